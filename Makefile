@@ -1,0 +1,45 @@
+# HARLEV build and verification
+
+PYTHON ?= python3
+CONFIG := signoff/harlev.toml
+BENCHES := agc envelope mismatch steps thd bw wake pd active stage noise stability
+SEQ_NET := build/seq/harlev_seq.spice
+
+export TMPDIR ?= /tmp
+
+.PHONY: all tables seq typ test pytest signoff layout model flow datasheet clean
+
+all: tables seq
+
+# gm/ID tables of sg13_lv devices at the locked corners
+tables:
+	$(PYTHON) scripts/gmid_tables.py --out build/tables
+
+doc/gmid.png:
+	$(PYTHON) scripts/gmid_tables.py --out build/tables --plot $@
+
+# sequencer: Yosys onto sg13g2_stdcell, then a SPICE netlist of kit cells
+seq: $(SEQ_NET)
+
+$(SEQ_NET): rtl/harlev_seq.sv synth/harlev_seq.ys scripts/seq_netlist.py
+	mkdir -p build/seq
+	yosys -q -s synth/harlev_seq.ys
+	$(PYTHON) scripts/seq_netlist.py build/seq/harlev_seq.json $@
+
+# whole macro at the typical corner, one bench a job
+typ: seq
+	$(PYTHON) scripts/typ_table.py $(CONFIG) $(BENCHES)
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff: seq
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+layout model flow datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

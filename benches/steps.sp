@@ -1,0 +1,21 @@
+* HARLEV settling after 20 dB steps
+.param trel=0.56u vcm=0.8
+.include ../cells/harlev_agc.spice
+.include fixture.inc
+
+* Release between clock edges puts the start S at 1.0 us, so detector 0 resets from
+* 2.0 us on every whole microsecond and detector 1 half a microsecond later. Each step
+* down comes 275 ns after a detector-0 reset ends, just after that capacitor has captured
+* the old crest, so the stale amplitude is held for the longest time.
+VAMP AMP 0 PWL(0 400 5.4u 400 5.401u 40 8.4u 40 8.401u 400 9.4u 400 9.401u 630
++ 11.4u 630 11.401u 63 14.4u 63 14.401u 630)
+
+.save v(outp) v(outn) v(xdut.rst0) v(xdut.rst1)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 15.5u 0 5n
+let vd = v(outp) - v(outn)
+wrdata steps.txt vd v(xdut.rst0) v(xdut.rst1)
+.endc
+.end
