@@ -1,0 +1,53 @@
+HARLEV VGA stage gain over the control range
+
+* bias, 10 uA into NB
+XBIAS vdda 0 pd nb nc pb pc harlev_bias
+VPD pd 0 0
+IB vdda nb 10u
+VDDA vdda 0 {vdd}
+
+* main and auxiliary inputs, small DC differential about 0.80 V
+.param vdiff=2m
+.csparam vtop={vdd-0.1}
+.csparam vdiff={vdiff}
+VCM cm 0 0.8
+EIP inp cm vd 0 0.5
+EIN inn cm vd 0 -0.5
+VD vd 0 {vdiff}
+VCTRL vctrl 0 0
+
+* stage 1 loaded by stage 2, stage 2 by 250 fF
+X1 vdda 0 inp inn o1p o1n inp inn a1p a1n vctrl nb harlev_vga_stage1
+X2 vdda 0 o1p o1n o2p o2n a1p a1n a2p a2n vctrl nb harlev_vga_stage2
+CLP o2p 0 250f
+CLN o2n 0 250f
+CAP a2p 0 30f
+CAN a2n 0 30f
+
+.control
+dc vctrl 0 $&vtop 0.01
+let d1p = v(o1p) - v(o1n)
+let d2p = v(o2p) - v(o2n)
+let ctl = v(vctrl)
+let vneg = -vdiff
+alter vd dc = vneg
+dc vctrl 0 $&vtop 0.01
+let g1 = (dc1.d1p - (v(o1p) - v(o1n))) / (2 * vdiff)
+let g2 = (dc1.d2p - (v(o2p) - v(o2n))) / (dc1.d1p - (v(o1p) - v(o1n)))
+let g1db = db(g1)
+let g2db = db(g2)
+wrdata stage_law.txt g1db g2db
+
+* stage 1
+let mn = vecmin(g1db)
+let mx = vecmax(g1db)
+echo "gain_min_db = $&mn"
+echo "gain_max_db = $&mx"
+
+* stage 2
+let mn = vecmin(g2db)
+let mx = vecmax(g2db)
+echo "gain_min_db = $&mn"
+echo "gain_max_db = $&mx"
+.endc
+.end
