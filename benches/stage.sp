@@ -25,10 +25,10 @@ CAP a2p 0 30f
 CAN a2n 0 30f
 
 .control
+* sweep VCTRL with +vdiff, then with -vdiff, and take the differential gain of each stage
 dc vctrl 0 $&vtop 0.01
 let d1p = v(o1p) - v(o1n)
 let d2p = v(o2p) - v(o2n)
-let ctl = v(vctrl)
 let vneg = -vdiff
 alter vd dc = vneg
 dc vctrl 0 $&vtop 0.01
