@@ -19,6 +19,8 @@ EAN AUXN 0 VOL='0.85-v(x)/2'
 XE VDDA 0 AUXP AUXN VREFP VREFN PD VCTRL NB NC PB PC harlev_erramp
 CL VCTRL 0 1p
 RL VCTRL 0 1meg
+* the VGA ladders push 20 uA into VCTRL
+ILAD 0 VCTRL 20u
 
 .control
 dc VX 0.19 0.21 0.0002

@@ -27,9 +27,9 @@ XMA2 F2 AUXN S2 VSS sg13_lv_nmos w=20u l=1u ng=4 as=3.4e-12 ad=3.4e-12 ps=25u pd
 XMB1 F1 VREFN S3 VSS sg13_lv_nmos w=20u l=1u ng=4 as=3.4e-12 ad=3.4e-12 ps=25u pd=25u
 XMB2 F2 VREFP S4 VSS sg13_lv_nmos w=20u l=1u ng=4 as=3.4e-12 ad=3.4e-12 ps=25u pd=25u
 
-* degeneration: 100 kohm rhigh sets Gm near 8 uS, so the loop crosses over near 1 MHz
-XRA S1 S2 VSS rhigh w=0.5e-6 l=36e-6
-XRB S3 S4 VSS rhigh w=0.5e-6 l=36e-6
+* degeneration: 40 kohm rhigh sets Gm near 35 uS; the loop crosses over at 0.3 to 2.7 MHz
+XRA S1 S2 VSS rhigh w=0.5e-6 l=14e-6
+XRB S3 S4 VSS rhigh w=0.5e-6 l=14e-6
 
 * folding sources, 15 uA each (3 units): 10 uA of the two pairs plus 5 uA down the cascodes
 XMF1A F1 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
@@ -49,12 +49,16 @@ XMN2 B2 G1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.
 XMNC1 G1 NC B1 VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XMNC2 O1 NC B2 VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 
-* second stage: NMOS replica of the mirror (4 units, 20 uA) so that O1 rests at G1
-* and the stage adds no systematic offset; PMOS load from PB
+* second stage: NMOS replica of the mirror (8 units, 40 uA at O1 = G1) so that it adds
+* no systematic offset while sinking its own 20 uA load and the VGA ladders' 20 uA
 XMS1 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XMS2 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XMS3 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XMS4 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+XMS5 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+XMS6 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+XMS7 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+XMS8 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XML1 VCTRL PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 XML2 VCTRL PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 XML3 VCTRL PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
