@@ -1,6 +1,5 @@
 * HARLEV regulation at 200 mVpp
 .param trel=0.5u vcm=0.8
-.include ../cells/harlev_agc.spice
 .include fixture.inc
 VAMP AMP 0 200
 

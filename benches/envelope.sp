@@ -1,6 +1,5 @@
 * HARLEV output envelope from 40 to 630 mVpp
 .param trel=0.5u vcm=0.8
-.include ../cells/harlev_agc.spice
 .include fixture.inc
 
 * Step up through the seven levels in one run, 4 dB at a time: 40 mVpp for 4 us from

@@ -3,6 +3,10 @@
 * Expects .param trel (release), vcm (input common mode) and a source VAMP driving
 * node AMP with the input amplitude in mVpp differential.
 
+* macro parents
+.include ../cells/harlev_vga.spice
+.include ../cells/harlev_agc.spice
+
 * supplies
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}

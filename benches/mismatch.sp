@@ -1,6 +1,5 @@
 * HARLEV envelope under mismatch
 .param trel=0.5u vcm=0.8
-.include ../cells/harlev_agc.spice
 .include fixture.inc
 
 * 40 mVpp for 4 us from release, then 630 mVpp; the last period of each is measured

@@ -1,6 +1,5 @@
 * HARLEV power-down current
 .param trel=10u vcm=0.8
-.include ../cells/harlev_agc.spice
 .include fixture.inc
 VAMP AMP 0 630
 

@@ -1,6 +1,5 @@
 * HARLEV settling after 20 dB steps
 .param trel=0.56u vcm=0.8
-.include ../cells/harlev_agc.spice
 .include fixture.inc
 
 * Release between clock edges puts the start S at 1.0 us, so detector 0 resets from

@@ -49,10 +49,10 @@ foreach vpp 630 400 250 040
   let vreg = vreg{$vpp}
   echo "vctrl_$&vn = $&vreg"
 
-  * run the main chain at that gain and keep the last 4 us, 8 periods
+  * run the main chain at that gain; the post script takes 2 to 6 us, 8 periods
   alter vctrl dc = vreg
   alter @vs[sin] = [ 0 $&amp 2meg ]
-  tran 1n 6u 2u
+  tran 1n 6u 1.9u
   let vd = v(outp) - v(outn)
   wrdata thd_{$vpp}.txt vd
   let vpk = (vecmax(vd) - vecmin(vd)) * 1000

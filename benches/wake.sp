@@ -1,6 +1,5 @@
 * HARLEV wake-up from a settled power-down
 .param trel=0.5u vcm=0.8 amp=40
-.include ../cells/harlev_agc.spice
 .include fixture.inc
 VAMP AMP 0 {amp}
 

@@ -13,7 +13,7 @@ import math
 import re
 import sys
 
-from . import envelope as envelope_module
+from .envelope import envelope as period_envelope
 from .envelope import PERIOD, TARGET_VPP, error_db, last_vpp, mean_vpp
 from .settling import BAND, worst_settling
 from .thd import F0, thd_dbc
@@ -60,7 +60,7 @@ def run_envelope(args):
     if args.error_name:
         emit(args.error_name, error_db(vpp, args.target))
     if args.each:
-        ends, values = envelope_module.envelope(time, signal, args.start, args.stop, args.period)
+        ends, values = period_envelope(time, signal, args.start, args.stop, args.period)
         for end, value in zip(ends, values):
             print(f"# period ending {end:.6g} s: {value * VOLT_UNITS[args.unit]:.6g} {args.unit}pp")
 

@@ -52,6 +52,15 @@ def test_envelope_window_and_units(tone_file):
     assert figures(result.stdout)["vpp"] == pytest.approx(0.4, abs=1e-4)
 
 
+def test_envelope_lists_each_period(tone_file):
+    result = harlev("envelope", tone_file, "--signal", "v(outp)", "--minus", "v(outn)",
+                    "--start", "1u", "--stop", "3e-6", "--each")
+    assert result.returncode == 0, result.stderr
+    listed = re.findall(r"# period ending (\S+) s: (\S+) mVpp", result.stdout)
+    assert [float(end) for end, _ in listed] == pytest.approx([1.5e-6, 2e-6, 2.5e-6, 3e-6])
+    assert [float(vpp) for _, vpp in listed] == pytest.approx([400, 400, 200, 200], abs=0.1)
+
+
 def test_settling_prints_the_worst(tmp_path):
     time = tones.sim_time(10e-6)
     levels = [0.4] * 4 + [0.04] + [0.4] * 7 + [0.04] * 3 + [0.4]

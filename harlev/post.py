@@ -1,0 +1,155 @@
+"""Figures of the HARLEV benches from their waveform files.
+
+signoff runs ``python3 -m harlev.post BENCH`` after each run of a bench, from the
+project's root, with the run folder in ``SIGNOFF_DIR``. Each function reads the
+files that its deck wrote and prints ``name = number`` lines. The stimulus times
+below are the decks' own; a deck that moves them must move them here too.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .envelope import envelope, error_db, last_vpp
+from .settling import settling_time
+from .thd import thd_dbc
+from .waveform import MeasurementError, load
+
+US = 1e-6
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasurementError("neither SIGNOFF_VDDD nor SIGNOFF_VDD is set")
+    return float(text)
+
+
+def rising_edges(time, signal, level):
+    """Times at which the signal crosses level upwards, interpolated."""
+    above = signal > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, level):
+    return rising_edges(time, -signal, -level)
+
+
+def agc(folder):
+    # release 0.5 us; the last period of the 4 us after it
+    wave = load(folder / "agc.txt")
+    emit("out_mvpp", 1e3 * last_vpp(wave.time, wave["vd"], 4.0 * US, 4.5 * US))
+
+
+def envelope_levels(folder):
+    # 40 mVpp until 4.5 us, then a level every 2.5 us up to 630 mVpp, ending at 19.5 us
+    wave = load(folder / "envelope.txt")
+    levels = (40, 63, 100, 160, 250, 400, 630)
+    ends = (4.5, 7.0, 9.5, 12.0, 14.5, 17.0, 19.5)
+    for level, end in zip(levels, ends):
+        vpp = last_vpp(wave.time, wave["vd"], (end - 0.5) * US, end * US)
+        err = error_db(vpp)
+        emit(f"out_{level}mvpp_mvpp", 1e3 * vpp)
+        emit(f"err_{level}mvpp_db", err)
+        emit("err_db", err)
+
+
+def mismatch(folder):
+    # 40 mVpp until 4.5 us, then 630 mVpp until 7.5 us
+    wave = load(folder / "mismatch.txt")
+    for level, end in ((40, 4.5), (630, 7.5)):
+        err = error_db(last_vpp(wave.time, wave["vd"], (end - 0.5) * US, end * US))
+        emit(f"err_{level}mvpp_db", err)
+        emit("err_db", err)
+
+
+def steps(folder):
+    # down at 5.4 and 11.4 us, up at 8.4 and 14.4 us, end at 15.5 us
+    wave = load(folder / "steps.txt")
+    time, vd = wave.time, wave["vd"]
+
+    # check that each step down follows a detector-0 reset by 200 to 350 ns
+    resets = falling_edges(time, wave["v(xdut.rst0)"], supply() / 2)
+    for step in (5.4 * US, 11.4 * US):
+        before = step - resets
+        if not np.any((before >= 0.2 * US) & (before <= 0.35 * US)):
+            raise MeasurementError(
+                f"no detector-0 reset ended 200 to 350 ns before the step at {step / US:.3g} us "
+                f"(reset ends: {', '.join(f'{t / US:.3f}' for t in resets)} us)")
+
+    for step, stop in ((5.4, 8.4), (11.4, 14.4)):
+        emit("down_settle_us", settling_time(time, vd, step * US, stop * US) / US)
+    for step, stop in ((8.4, 9.4), (14.4, 15.4)):
+        emit("up_settle_ns", settling_time(time, vd, step * US, stop * US) / 1e-9)
+
+
+def wake(folder):
+    # release at 0.5 us (on a rising clock edge) and 0.6 us (between edges); runs end at 4.2 us
+    level = supply() / 2
+    for amplitude in (40, 630):
+        for release in ("0.5e-6", "0.6e-6"):
+            wave = load(folder / f"wake_{amplitude}_{release}.txt")
+            time, vd = wave.time, wave["vd"]
+            edges = rising_edges(time, wave["v(ready)"], level)
+            if len(edges) != 1:
+                raise MeasurementError(
+                    f"READY rose {len(edges)} times after the release at {release} s, not once")
+            ready = edges[0]
+            tag = f"{amplitude}mvpp_{'edge' if release == '0.5e-6' else 'mid'}"
+            emit(f"ready_{tag}_us", (ready - float(release)) / US)
+            emit("ready_us", (ready - float(release)) / US)
+            _, values = envelope(time, vd, ready)
+            errors = [error_db(vpp) for vpp in values]
+            emit(f"err_{tag}_min_db", min(errors))
+            emit(f"err_{tag}_max_db", max(errors))
+            emit("err_db", min(errors))
+            emit("err_db", max(errors))
+
+
+def thd(folder):
+    # each file holds 2 to 6 us of the main VGA's output, 8 whole periods
+    for level in (40, 250, 400, 630):
+        wave = load(folder / f"thd_{level:03d}.txt")
+        emit(f"hd_{level}mvpp_dbc", thd_dbc(wave.time, wave["vd"], 2.0 * US, 6.0 * US))
+
+
+BENCHES = {
+    "agc": agc,
+    "envelope": envelope_levels,
+    "mismatch": mismatch,
+    "steps": steps,
+    "wake": wake,
+    "thd": thd,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m harlev.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](run_dir())
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"harlev.post {argv[0]}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
