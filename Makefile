@@ -34,7 +34,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff: seq
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j 8
 
 test: pytest signoff
 

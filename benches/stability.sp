@@ -1,4 +1,4 @@
-HARLEV loop stability: detector loops, mux followers and the VRST follower
+HARLEV loop stability: detector loops, mux followers, VRST follower and gain loop
 
 * Middlebrook's method at each loop's feedback gate. Every loop is broken as
 *   source side -- VMY -- n -- VINJ -- x -- VMX -- feedback gate
@@ -10,6 +10,7 @@ HARLEV loop stability: detector loops, mux followers and the VRST follower
 .include ../cells/harlev_peakdet.spice
 .include ../cells/harlev_mux.spice
 .include ../cells/harlev_cmref.spice
+.include ../cells/harlev_vga.spice
 
 VDD vdda 0 {vdd}
 VPD pd 0 0
@@ -211,6 +212,36 @@ VMYr8 nr8 outr8 0
 VINJr8 xr8 nr8 0 ac 1
 IINJr8 0 nr8 0 ac 0
 VMXr8 xr8 fbr8 0
+
+* ---- Gain-adjustment loop bias and reference
+IBG vdda nbg 10u
+XBG vdda 0 pd nbg ncg pbg pcg harlev_bias
+VRP rp 0 0.9
+VRN rn 0 0.7
+RRP rp vrefp 10k
+RRN rn vrefn 10k
+
+* ---- Gain-adjustment loop: auxiliary VGA, error amplifier and the main VGA's load on VCTRL.
+* Middlebrook's double injection at VCTRL, between the error amplifier (EO) and the VGAs (VC).
+* The auxiliary input A steps over the seven envelope levels, which covers the lowest and
+* the highest slope of the gain law; the closed loop sets its own operating point.
+.param aloop=0.1
+VLAP GAP 0 {0.8+aloop/2}
+VLAN GAN 0 {0.8-aloop/2}
+VLCM GIN 0 0.8
+
+* two copies of the loop: voltage injection in the first, current injection in the second
+XGV vdda 0 GIN GIN GOP GON GAP GAN GXP GXN VC nbg harlev_vga
+XGE vdda 0 GXP GXN vrefp vrefn pd EO nbg ncg pbg pcg harlev_erramp
+CGOP GOP 0 250f
+CGON GON 0 250f
+VGI VC EO dc 0 ac 1
+XHV vdda 0 GIN GIN HOP HON GAP GAN HXP HXN HC nbg harlev_vga
+XHE vdda 0 HXP HXN vrefp vrefn pd HO nbg ncg pbg pcg harlev_erramp
+CHOP HOP 0 250f
+CHON HON 0 250f
+VHI HC HO dc 0 ac 0
+IHI 0 HC dc 0 ac 1
 
 .control
 set num_threads=1
@@ -479,8 +510,30 @@ echo "pm_vrst_8p_deg = $&pm"
 echo "fc_vrst_8p_mhz = $&fcm"
 echo "pm_deg = $&pm"
 
-* gain-adjustment loop: lowest and highest slope of the gain law
-* (place for the gain-loop margins; each prints pm_deg = ... like the loops above)
+* gain-adjustment loop at the seven envelope levels
+echo "progress: gain loop"
+foreach app 40 63 100 160 250 400 630
+  alterparam aloop = {$app}e-3/2
+  reset
+  op
+  let vcop = v(vc)
+  echo "vctrl_loop_{$app}_v = $&vcop"
+  ac dec 40 10k 1g
+  let tv = -v(eo)/v(vc)
+  let ifw = -i(vhi)
+  let ti = -ifw/(ifw + 1)
+  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(tl)
+  let tph = 180/pi*cph(tl)
+  * Use fresh measure names each level: a failed measure keeps its old value.
+  meas ac fcg{$app} when tdb=0 fall=1
+  meas ac phg{$app} find tph when tdb=0 fall=1
+  let pm = 180 + phg{$app}
+  let fcm = fcg{$app}/1e6
+  echo "pm_loop_{$app}_deg = $&pm"
+  echo "fc_loop_{$app}_mhz = $&fcm"
+  echo "pm_deg = $&pm"
+end
 
 .endc
 .end

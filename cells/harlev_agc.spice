@@ -37,4 +37,7 @@ CW11 PB VSS 40f
 CW12 PC VSS 40f
 CW13 AUXP VSS 10f
 CW14 AUXN VSS 10f
+CW15 CLK VSS 20f
+CW16 PD VSS 20f
+CW17 READY VSS 5f
 .ends harlev_agc

@@ -46,12 +46,12 @@ XOTA VDDA VSS IN FB OP NB NC PB PC harlev_peakdet_ota
 * transconductor's range; the cascode holds OP near NC and passes the sink current.
 XNC G NC OP VSS sg13_lv_nmos w=4u l=0.5u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 
-* standing current through the cascode, about 0.2 uA
+* standing current through the cascode, about 1 uA
 * Keep the cascode's source pole above the loop crossover at nanoampere charging
 * currents: matched sinks take the same current out of OP and, through a PMOS
 * mirror, put it into G, so the charger mirror never sees it.
-XSK OP NB VSS VSS sg13_lv_nmos w=0.2u l=10u as=0.07e-12 ad=0.07e-12 ps=1.08u pd=1.08u
-XSR SR NB VSS VSS sg13_lv_nmos w=0.2u l=10u as=0.07e-12 ad=0.07e-12 ps=1.08u pd=1.08u
+XSK OP NB VSS VSS sg13_lv_nmos w=0.5u l=5u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+XSR SR NB VSS VSS sg13_lv_nmos w=0.5u l=5u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 XSD SR SR VDDA VDDA sg13_lv_pmos w=0.5u l=2u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 XSM G SR VDDA VDDA sg13_lv_pmos w=0.5u l=2u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 
@@ -60,12 +60,14 @@ XHP H OP VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.68u p
 XHN H NB VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.07e-12 ad=0.07e-12 ps=1.08u pd=1.08u
 XPU G H VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 
-* mirror: diode, charger at twice its width, shunt diode
+* mirror: diode, charger at twice its width, shunt diode as wide as the diode
 * The shunt keeps the gate pole above the loop crossover down to nanoampere
 * charging currents; its rhigh source resistor caps what it takes at high current.
 XMD G G VDDA VDDA sg13_lv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XMC PK G VDDA VDDA sg13_lv_pmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
-XMS G G Q VDDA sg13_lv_pmos w=5u l=1u as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
+* Keep the shunt narrow: at small errors it takes its share of the OTA current
+* from the charger, and a 5:1 shunt left 4 mV of creep in one refresh period.
+XMS G G Q VDDA sg13_lv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XRS VDDA Q VSS rhigh w=0.5e-6 l=110e-6
 
 * charger off during reset
@@ -81,10 +83,11 @@ CW3 H VSS 3f
 .subckt harlev_peakdet_trough VDDA VSS IN FB TR SN RST NB NC PB PC
 XOTA VDDA VSS IN FB G NB NC PB PC harlev_peakdet_ota
 
-* mirror: diode, discharger at twice its width, shunt diode
+* mirror: diode, discharger at twice its width, shunt diode at twice its width
+* The trough loop keeps a 2:1 shunt: at 1:1 its margin at 100 nA fell to 50 degrees.
 XMD G G SN VSS sg13_lv_nmos w=0.5u l=1u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 XMC TR G SN VSS sg13_lv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS G G Q VSS sg13_lv_nmos w=2.5u l=1u as=0.85e-12 ad=0.85e-12 ps=5.68u pd=5.68u
+XMS G G Q VSS sg13_lv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XRS Q SN VSS rhigh w=0.5e-6 l=110e-6
 
 * discharger off during reset

@@ -6,7 +6,7 @@ mirror's gate. Near zero charging current that gate sits within 0.25 V of VDDA,
 where the output-side PMOS cascode leaves saturation. The transconductor then
 sank about 0.1 uA at balance, so the charger stayed on until the input was
 2.4 mV below PK, and PK crept 3 mV above the crest over one hold at 40 mVpp
-(``signoff sim signoff/dev_det.toml peakdet --corner typ``, schematic).
+(``signoff sim signoff/harlev.toml peakdet --corner typ``, schematic).
 Lifting the diode-side branch to match did not help, because both branches
 were then out of saturation and the balance point moved 5 uA/V with the gate.
 

@@ -3,7 +3,7 @@ Crest loop margin at nanoampere charging currents
 
 With the output cascode in place, the crest loop had 6.7 degrees of phase
 margin at a 1 nA load and 44 degrees at 10 nA
-(``signoff sim signoff/dev_det.toml stability --corner typ``, schematic). The
+(``signoff sim signoff/harlev.toml stability --corner typ``, schematic). The
 cascode then carries only a few nanoamperes, so its source conductance and the
 capacitance on OP form a pole near the 0.5 MHz crossover.
 

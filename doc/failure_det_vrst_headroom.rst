@@ -6,7 +6,7 @@ slow_cold, 1.08 V, with a 0.85 V common mode. VRST then sits 37 mV below
 VCM0, outside the 10 mV window between the smallest crest and trough. At
 40 mVpp the trough capacitor resets below the trough and stays there, so the
 stored amplitude is 5.2 dB high
-(``signoff sim signoff/dev_det.toml peakdet --corner slow_cold --at vcm=0.85``,
+(``signoff sim signoff/harlev.toml peakdet --corner slow_cold --at vcm=0.85``,
 schematic). The 630 mVpp case in the same run captures the 1.01 V crest
 within 0.19 dB.
 

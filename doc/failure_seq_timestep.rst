@@ -22,7 +22,7 @@ Fix
 
 The bench now carries an estimated clock route load of 50 fF (``CCLK``),
 as every schematic carries its wire loads. The typical run
-(``signoff sim signoff/dev_seq.toml seqcheck --corner typ``, schematic)
+(``signoff sim signoff/harlev.toml seqcheck --corner typ``, schematic)
 then completes in about 340 s of one thread. The figures measured before
 1.5 us did not move (the start 350.5 ns after a release between edges,
 reset pulses 124.9 ns wide).

@@ -20,7 +20,7 @@ Run (schematic, slow)                  gain_min_db
 0.56 V span, G4 on its own string      -5.31 (stage 2)
 =====================================  ==================
 
-Figures are from ``signoff sim signoff/dev_vga.toml stage --corner slow``.
+Figures are from ``signoff sim signoff/harlev.toml stage --corner slow``.
 
 Fix
 ---

@@ -23,7 +23,7 @@ G4 240 mV above G3, small switches     -36.3
 G4 string 320 mV above G3 (final)      -42.0
 =====================================  ==================
 
-Figures are ngspice ``fourier`` of ``signoff sim signoff/dev_vga.toml thd --corner typ``.
+Figures are ngspice ``fourier`` of ``signoff sim signoff/harlev.toml thd --corner typ``.
 
 Fix
 ---

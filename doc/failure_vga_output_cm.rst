@@ -26,4 +26,4 @@ I*RL 0.32 V, pair 75/2                 0.737           12.92 (stage 1)
 =====================================  ==============  ==================
 
 The output common mode is from an operating point at ``slow_cold`` with the input common
-mode at 0.75 V, the gains from ``signoff sim signoff/dev_vga.toml stage --corner slow``.
+mode at 0.75 V, the gains from ``signoff sim signoff/harlev.toml stage --corner slow``.

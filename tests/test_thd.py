@@ -89,3 +89,12 @@ def test_no_fundamental_fails():
     time = tones.sim_time(3 * US)
     with pytest.raises(MeasurementError, match="no fundamental"):
         thd_dbc(time, np.zeros_like(time), 0.5 * US)
+
+
+def test_window_before_the_data_fails():
+    # the data start at 1.9 us, as the thd deck saves them
+    time = tones.sim_time(6 * US)
+    keep = time >= 1.9 * US
+    signal = tones.distorted_tone(time, 0.2, {3: -45})
+    with pytest.raises(WindowError, match="before the waveform"):
+        thd_dbc(time[keep], signal[keep], 1.5 * US, 6 * US)

@@ -1,0 +1,174 @@
+# Bench post-processing
+
+import re
+
+import numpy as np
+import pytest
+
+import tones
+from harlev import post
+
+US = 1e-6
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def run(monkeypatch, capsys, folder, bench, vddd="1.2"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDDD", vddd)
+    code = post.main([bench])
+    out, err = capsys.readouterr()
+    return code, figures(out), err
+
+
+def pulse(time, starts, width, high=1.2):
+    """Logic pulses of ``width`` starting at each of ``starts``, with 1 ns edges."""
+    level = np.zeros_like(time)
+    for start in starts:
+        level += np.clip((time - start) / 1e-9, 0, 1) - np.clip((time - start - width) / 1e-9, 0, 1)
+    return high * level
+
+
+# ---- edges
+
+def test_rising_edge_of_a_ramp():
+    time = np.linspace(0, 10e-9, 11)
+    edges = post.rising_edges(time, time * 1e8, 0.55)
+    assert edges == pytest.approx([5.5e-9])
+
+
+def test_edges_keep_their_direction():
+    time = np.linspace(0, 1 * US, 10001)
+    signal = pulse(time, [0.2 * US], 0.3 * US)
+    assert post.rising_edges(time, signal, 0.6) == pytest.approx([0.2005 * US], abs=1e-10)
+    assert post.falling_edges(time, signal, 0.6) == pytest.approx([0.5005 * US], abs=1e-10)
+
+
+# ---- agc
+
+def write_agc(folder, vpp):
+    time = tones.sim_time(4.5 * US)
+    tones.write_wrdata(folder / "agc.txt", {
+        "time": time, "vd": tones.stepped_tone(time, [vpp]), "v(ready)": 0 * time})
+
+
+def test_agc_reads_the_last_period(tmp_path, monkeypatch, capsys):
+    write_agc(tmp_path, 0.4)
+    code, found, _ = run(monkeypatch, capsys, tmp_path, "agc")
+    assert code == 0
+    assert found["out_mvpp"] == pytest.approx([400], abs=0.5)
+
+
+def test_agc_tells_half_the_swing(tmp_path, monkeypatch, capsys):
+    write_agc(tmp_path, 0.2)
+    _, found, _ = run(monkeypatch, capsys, tmp_path, "agc")
+    assert found["out_mvpp"] == pytest.approx([200], abs=0.5)
+
+
+def test_agc_without_its_file_fails(tmp_path, monkeypatch, capsys):
+    code, found, err = run(monkeypatch, capsys, tmp_path, "agc")
+    assert code == 1 and not found
+    assert "agc.txt" in err
+
+
+def test_agc_with_a_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "agc.txt").write_text(" time vd v(ready)\n 0.0 0.1 nope\n")
+    code, found, _ = run(monkeypatch, capsys, tmp_path, "agc")
+    assert code == 1 and not found
+
+
+def test_no_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["agc"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert post.main(["nokit"]) == 2
+
+
+# ---- envelope
+
+def test_envelope_reports_each_level(tmp_path, monkeypatch, capsys):
+    time = tones.sim_time(19.5 * US)
+    # 400 mVpp throughout, except 200 mVpp over the 100 mVpp level's last 1.5 us
+    periods = [0.4] * 39
+    for k in range(16, 19):
+        periods[k] = 0.2
+    tones.write_wrdata(tmp_path / "envelope.txt",
+                       {"time": time, "vd": tones.stepped_tone(time, periods)})
+    code, found, _ = run(monkeypatch, capsys, tmp_path, "envelope")
+    assert code == 0
+    assert found["err_100mvpp_db"] == pytest.approx([-6.02], abs=0.02)
+    assert found["err_40mvpp_db"] == pytest.approx([0], abs=0.02)
+    assert found["err_630mvpp_db"] == pytest.approx([0], abs=0.02)
+    assert len(found["err_db"]) == 7
+
+
+# ---- steps
+
+def write_steps(folder, reset_lead):
+    time = tones.sim_time(15.5 * US)
+    resets = [5.4 * US - reset_lead - 125e-9, 11.4 * US - reset_lead - 125e-9]
+    tones.write_wrdata(folder / "steps.txt", {
+        "time": time, "vd": tones.stepped_tone(time, [0.4]),
+        "v(xdut.rst0)": pulse(time, resets, 125e-9), "v(xdut.rst1)": 0 * time})
+
+
+def test_steps_after_a_reset_are_timed(tmp_path, monkeypatch, capsys):
+    write_steps(tmp_path, 0.25 * US)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "steps")
+    assert code == 0, err
+    assert len(found["down_settle_us"]) == 2 and len(found["up_settle_ns"]) == 2
+    assert max(found["down_settle_us"]) < 0.6
+
+
+def test_steps_far_from_a_reset_fail(tmp_path, monkeypatch, capsys):
+    write_steps(tmp_path, 0.5 * US)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "steps")
+    assert code == 1 and not found
+    assert "reset" in err
+
+
+# ---- wake
+
+def write_wake(folder, ready_count):
+    time = tones.sim_time(4.2 * US)
+    for amplitude in (40, 630):
+        for release in ("0.5e-6", "0.6e-6"):
+            starts = [float(release) + 2.75 * US + k * 0.3 * US for k in range(ready_count)]
+            width = 0.1 * US if ready_count > 1 else 4.2 * US
+            tones.write_wrdata(folder / f"wake_{amplitude}_{release}.txt", {
+                "time": time, "vd": tones.stepped_tone(time, [0.4]),
+                "v(ready)": pulse(time, starts, width)})
+
+
+def test_wake_times_ready_from_each_release(tmp_path, monkeypatch, capsys):
+    write_wake(tmp_path, 1)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "wake")
+    assert code == 0, err
+    assert found["ready_40mvpp_edge_us"] == pytest.approx([2.7505], abs=2e-3)
+    assert found["ready_630mvpp_mid_us"] == pytest.approx([2.7505], abs=2e-3)
+    assert len(found["ready_us"]) == 4
+
+
+def test_wake_with_a_second_ready_edge_fails(tmp_path, monkeypatch, capsys):
+    write_wake(tmp_path, 2)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "wake")
+    assert code == 1
+    assert "2 times" in err
+
+
+def test_wake_without_a_supply_fails(tmp_path, monkeypatch, capsys):
+    write_wake(tmp_path, 1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert post.main(["wake"]) == 1

@@ -1,0 +1,86 @@
+# HARLEV
+
+HARLEV is a feed-forward automatic gain control macro for the 2 MHz low-IF receive chain of a wireless microcontroller, on IHP SG13G2 `sg13_lv` devices at 1.2 V. It holds a 400 mVpp differential output within 1 dB for inputs from 40 to 630 mVpp, settles after 20 dB steps, and powers down between packets.
+
+Two ping-pong detectors store the crest and the trough of the input. A comparator with hysteresis picks the detector with the larger stored amplitude, and a transmission-gate mux passes it through two followers to an auxiliary VGA, a quarter-current replica of the main VGA. A two-stage error amplifier servoes the auxiliary output to VREFP - VREFN, and its control voltage VCTRL sets the main VGA as well, so the detectors' hold time never enters the signal path. A sequencer on the 4 MHz clock refreshes each capacitor every 1 us, 500 ns apart, and raises READY 2.625 to 2.875 us after a release. The technique follows the source paper, *A feed-forward automatic gain control with parallel-detect singular-store peak detection*, sections on the detector and the swing prediction.
+
+```
+ INP, INN ──┬────────────────────────────────────────────► main VGA (stage 1, stage 2) ──► OUTP, OUTN
+            │                                                          ▲ VCTRL
+            ├──► detector 0 ── PK0, TR0 ──┬──► mux ──► followers ──► aux VGA ──► error amp ──┘
+            ├──► detector 1 ── PK1, TR1 ──┤     ▲ SEL    PK, TR                   ▲ VREFP, VREFN
+            │        ▲ RST0, RST1, VRST   └──► comparator
+            └──► CM divider ── VCM0 ──► VRST follower ── VRST   (VRST tied to VCM0 while PD)
+ CLK, PD ──► sequencer ──► RST0, RST1, READY
+ IBIAS ────► bias mirror tree ──► every block, off while PD is high
+```
+
+## Ports
+
+| Pin | Type | Function |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | 1.2 V analog and sequencer supplies (1.08 to 1.32 V), ground |
+| INP, INN | analog in | 40 to 630 mVpp differential at 2 MHz, common mode 0.80 V ±50 mV |
+| OUTP, OUTN | analog out | 400 mVpp differential into 250 fF a pin |
+| VREFP, VREFN | analog in | 200 mV apart about 0.80 V, the regulated output peak |
+| IBIAS | analog in | 10 uA into the pin, the bias tree's input; off while PD is high |
+| CLK | digital in | 4 MHz |
+| PD | digital in | high for power-down; its falling edge is the release |
+| READY | digital out | high once the output is in regulation after a release; falls with PD |
+
+## Results at the typical corner
+
+Every figure below is from the schematic (kit models, junction areas and estimated wire loads, the sequencer as kit-cell transistors), at the `typ` corner (tt, 1.2 V, 27 C). Each bench was run once by `make typ`, which runs `signoff sim signoff/harlev.toml BENCH --corner typ` for each bench. The other corners run in CI; their misses are in `signoff/pending`.
+
+| Row | Bench | Limit | Typical | Status |
+|---|---|---|---|---|
+| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 432.9 mVpp | met at typ |
+| envelope | envelope | ±1 dB, 40 to 630 mVpp | @ENVELOPE@ | @ENVSTATUS@ |
+| envelope_mismatch | mismatch, 10 samples | ±2 dB | @MISMATCH@ | @MMSTATUS@ |
+| settle_down | steps | at most 2.5 us | 1.0 us | met at typ |
+| settle_up | steps | at most 600 ns | 500 ns | met at typ |
+| thd_high_gain | thd | at most -40 dBc | -52.9 dBc | met at typ |
+| thd_low_gain | thd | at most -34 dBc | -42.0 dBc | met at typ |
+| bandwidth | bw | at least 20 MHz | 24.7 MHz | met at typ |
+| ready_envelope | wake | ±1 dB | @WAKEERR@ | @WAKESTATUS@ |
+| ready_time | wake | at most 3.0 us | @READY@ | @READYSTATUS@ |
+| pd_current | pd (fast corner, 85 C in CI) | at most 2 uA | 0.17 uA at typ, 85 C | met at typ |
+| active_current | active | at most 1.3 mA | 0.396 mA | met |
+| stage_span_low | stage | at most -4 dB | -5.26 dB | met at typ |
+| stage_span_high | stage | at least 12 dB | 13.65 dB | met at typ |
+| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 11.4 nV/rtHz | met at typ |
+| stability | stability, 22 loops | at least 45 degrees | 54.6 degrees (worst) | met at typ |
+| det_capture_40 (project) | peakdet | ±0.2 dB | -0.34 dB | missed |
+| det_hold_40 (project) | peakdet | ±0.2 dB | -0.02 dB | met |
+| det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.41 mV (fast, 85 C) | missed |
+| det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.14 mV | met |
+
+Other figures of the same runs: THD at the 400 and 250 mVpp gains is -31.6 and -30.9 dBc (no row), the error amplifier's offset is -0.07 mV with 65.6 dB of gain (`erramp`), and the mux followers' offsets are about 0.5 mV (`detsel`).
+
+The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet, and the VGA stage cells are not drawn. They are listed in `signoff/pending`.
+
+## Using it
+
+You need ngspice, Yosys, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` is required: only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make tables` | sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at the four corners into `build/tables/` (gm/ID, ID/W, gm*ro, fT, VGS) |
+| `make seq` | synthesises `rtl/harlev_seq.sv` onto `sg13g2_stdcell` and writes `build/seq/harlev_seq.spice` |
+| `make typ` | runs every bench of the whole macro at typ and prints the results |
+| `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml` |
+
+On a fresh machine, `make typ` and `make test` do all the set-up that they need, after `pip install -e ".[test]"`. `.ci/run` does the same from nothing and prints the pending list and its elapsed time.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, leaf cells and the parents `harlev_vga` and `harlev_agc` |
+| `benches/` | one ngspice deck a bench; `fixture.inc` holds the whole-macro test fixture |
+| `harlev/` | envelope, THD and settling extractors and the benches' post scripts |
+| `rtl/`, `synth/` | the sequencer and its Yosys script |
+| `scripts/` | gm/ID tables, the sequencer netlist writer, the typical-corner table |
+| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `doc/` | the design review table and a note for each design failure |
+| `tests/` | pytest suite; synthetic tones in `tests/cases/` |
