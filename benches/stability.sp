@@ -213,35 +213,179 @@ VINJr8 xr8 nr8 0 ac 1
 IINJr8 0 nr8 0 ac 0
 VMXr8 xr8 fbr8 0
 
-* ---- Gain-adjustment loop bias and reference
-IBG vdda nbg 10u
-XBG vdda 0 pd nbg ncg pbg pcg harlev_bias
+* ---- Gain-adjustment loop references
 VRP rp 0 0.9
 VRN rn 0 0.7
-RRP rp vrefp 10k
-RRN rn vrefn 10k
 
 * ---- Gain-adjustment loop: auxiliary VGA, error amplifier and the main VGA's load on VCTRL.
 * Middlebrook's double injection at VCTRL, between the error amplifier (EO) and the VGAs (VC).
 * The auxiliary input A steps over the seven envelope levels, which covers the lowest and
-* the highest slope of the gain law; the closed loop sets its own operating point.
-.param aloop=0.1
-VLAP GAP 0 {0.8+aloop/2}
-VLAN GAN 0 {0.8-aloop/2}
-VLCM GIN 0 0.8
+* the highest slope of the gain law; each closed loop sets its own operating point.
+* Each level has two copies of the loop: voltage injection in the first, current injection
+* in the second, so one AC run serves both. Every copy has its own bias tree and reference
+* resistors, so that no injection reaches another copy.
+VLCM gin 0 0.8
 
-* two copies of the loop: voltage injection in the first, current injection in the second
-XGV vdda 0 GIN GIN GOP GON GAP GAN GXP GXN VC nbg harlev_vga
-XGE vdda 0 GXP GXN vrefp vrefn pd EO nbg ncg pbg pcg harlev_erramp
-CGOP GOP 0 250f
-CGON GON 0 250f
-VGI VC EO dc 0 ac 1
-XHV vdda 0 GIN GIN HOP HON GAP GAN HXP HXN HC nbg harlev_vga
-XHE vdda 0 HXP HXN vrefp vrefn pd HO nbg ncg pbg pcg harlev_erramp
-CHOP HOP 0 250f
-CHON HON 0 250f
-VHI HC HO dc 0 ac 0
-IHI 0 HC dc 0 ac 1
+* gain loop at 40 mVpp
+VLAP40 gap40 0 0.81
+VLAN40 gan40 0 0.79
+IBG40 vdda nbg40 10u
+XBG40 vdda 0 pd nbg40 ncg40 pbg40 pcg40 harlev_bias
+RRPG40 rp rpg40 10k
+RRNG40 rn rng40 10k
+XGV40 vdda 0 gin gin gop40 gon40 gap40 gan40 gxp40 gxn40 vc40 nbg40 harlev_vga
+XGE40 vdda 0 gxp40 gxn40 rpg40 rng40 pd eo40 nbg40 ncg40 pbg40 pcg40 harlev_erramp
+CGOP40 gop40 0 250f
+CGON40 gon40 0 250f
+VGI40 vc40 eo40 dc 0 ac 1
+IBH40 vdda nbh40 10u
+XBH40 vdda 0 pd nbh40 nch40 pbh40 pch40 harlev_bias
+RRPH40 rp rph40 10k
+RRNH40 rn rnh40 10k
+XHV40 vdda 0 gin gin hop40 hon40 gap40 gan40 hxp40 hxn40 hc40 nbh40 harlev_vga
+XHE40 vdda 0 hxp40 hxn40 rph40 rnh40 pd ho40 nbh40 nch40 pbh40 pch40 harlev_erramp
+CHOP40 hop40 0 250f
+CHON40 hon40 0 250f
+VHI40 hc40 ho40 dc 0 ac 0
+IHI40 0 hc40 dc 0 ac 1
+
+* gain loop at 63 mVpp
+VLAP63 gap63 0 0.81575
+VLAN63 gan63 0 0.78425
+IBG63 vdda nbg63 10u
+XBG63 vdda 0 pd nbg63 ncg63 pbg63 pcg63 harlev_bias
+RRPG63 rp rpg63 10k
+RRNG63 rn rng63 10k
+XGV63 vdda 0 gin gin gop63 gon63 gap63 gan63 gxp63 gxn63 vc63 nbg63 harlev_vga
+XGE63 vdda 0 gxp63 gxn63 rpg63 rng63 pd eo63 nbg63 ncg63 pbg63 pcg63 harlev_erramp
+CGOP63 gop63 0 250f
+CGON63 gon63 0 250f
+VGI63 vc63 eo63 dc 0 ac 1
+IBH63 vdda nbh63 10u
+XBH63 vdda 0 pd nbh63 nch63 pbh63 pch63 harlev_bias
+RRPH63 rp rph63 10k
+RRNH63 rn rnh63 10k
+XHV63 vdda 0 gin gin hop63 hon63 gap63 gan63 hxp63 hxn63 hc63 nbh63 harlev_vga
+XHE63 vdda 0 hxp63 hxn63 rph63 rnh63 pd ho63 nbh63 nch63 pbh63 pch63 harlev_erramp
+CHOP63 hop63 0 250f
+CHON63 hon63 0 250f
+VHI63 hc63 ho63 dc 0 ac 0
+IHI63 0 hc63 dc 0 ac 1
+
+* gain loop at 100 mVpp
+VLAP100 gap100 0 0.825
+VLAN100 gan100 0 0.775
+IBG100 vdda nbg100 10u
+XBG100 vdda 0 pd nbg100 ncg100 pbg100 pcg100 harlev_bias
+RRPG100 rp rpg100 10k
+RRNG100 rn rng100 10k
+XGV100 vdda 0 gin gin gop100 gon100 gap100 gan100 gxp100 gxn100 vc100 nbg100 harlev_vga
+XGE100 vdda 0 gxp100 gxn100 rpg100 rng100 pd eo100 nbg100 ncg100 pbg100 pcg100 harlev_erramp
+CGOP100 gop100 0 250f
+CGON100 gon100 0 250f
+VGI100 vc100 eo100 dc 0 ac 1
+IBH100 vdda nbh100 10u
+XBH100 vdda 0 pd nbh100 nch100 pbh100 pch100 harlev_bias
+RRPH100 rp rph100 10k
+RRNH100 rn rnh100 10k
+XHV100 vdda 0 gin gin hop100 hon100 gap100 gan100 hxp100 hxn100 hc100 nbh100 harlev_vga
+XHE100 vdda 0 hxp100 hxn100 rph100 rnh100 pd ho100 nbh100 nch100 pbh100 pch100 harlev_erramp
+CHOP100 hop100 0 250f
+CHON100 hon100 0 250f
+VHI100 hc100 ho100 dc 0 ac 0
+IHI100 0 hc100 dc 0 ac 1
+
+* gain loop at 160 mVpp
+VLAP160 gap160 0 0.84
+VLAN160 gan160 0 0.76
+IBG160 vdda nbg160 10u
+XBG160 vdda 0 pd nbg160 ncg160 pbg160 pcg160 harlev_bias
+RRPG160 rp rpg160 10k
+RRNG160 rn rng160 10k
+XGV160 vdda 0 gin gin gop160 gon160 gap160 gan160 gxp160 gxn160 vc160 nbg160 harlev_vga
+XGE160 vdda 0 gxp160 gxn160 rpg160 rng160 pd eo160 nbg160 ncg160 pbg160 pcg160 harlev_erramp
+CGOP160 gop160 0 250f
+CGON160 gon160 0 250f
+VGI160 vc160 eo160 dc 0 ac 1
+IBH160 vdda nbh160 10u
+XBH160 vdda 0 pd nbh160 nch160 pbh160 pch160 harlev_bias
+RRPH160 rp rph160 10k
+RRNH160 rn rnh160 10k
+XHV160 vdda 0 gin gin hop160 hon160 gap160 gan160 hxp160 hxn160 hc160 nbh160 harlev_vga
+XHE160 vdda 0 hxp160 hxn160 rph160 rnh160 pd ho160 nbh160 nch160 pbh160 pch160 harlev_erramp
+CHOP160 hop160 0 250f
+CHON160 hon160 0 250f
+VHI160 hc160 ho160 dc 0 ac 0
+IHI160 0 hc160 dc 0 ac 1
+
+* gain loop at 250 mVpp
+VLAP250 gap250 0 0.8625
+VLAN250 gan250 0 0.7375
+IBG250 vdda nbg250 10u
+XBG250 vdda 0 pd nbg250 ncg250 pbg250 pcg250 harlev_bias
+RRPG250 rp rpg250 10k
+RRNG250 rn rng250 10k
+XGV250 vdda 0 gin gin gop250 gon250 gap250 gan250 gxp250 gxn250 vc250 nbg250 harlev_vga
+XGE250 vdda 0 gxp250 gxn250 rpg250 rng250 pd eo250 nbg250 ncg250 pbg250 pcg250 harlev_erramp
+CGOP250 gop250 0 250f
+CGON250 gon250 0 250f
+VGI250 vc250 eo250 dc 0 ac 1
+IBH250 vdda nbh250 10u
+XBH250 vdda 0 pd nbh250 nch250 pbh250 pch250 harlev_bias
+RRPH250 rp rph250 10k
+RRNH250 rn rnh250 10k
+XHV250 vdda 0 gin gin hop250 hon250 gap250 gan250 hxp250 hxn250 hc250 nbh250 harlev_vga
+XHE250 vdda 0 hxp250 hxn250 rph250 rnh250 pd ho250 nbh250 nch250 pbh250 pch250 harlev_erramp
+CHOP250 hop250 0 250f
+CHON250 hon250 0 250f
+VHI250 hc250 ho250 dc 0 ac 0
+IHI250 0 hc250 dc 0 ac 1
+
+* gain loop at 400 mVpp
+VLAP400 gap400 0 0.9
+VLAN400 gan400 0 0.7
+IBG400 vdda nbg400 10u
+XBG400 vdda 0 pd nbg400 ncg400 pbg400 pcg400 harlev_bias
+RRPG400 rp rpg400 10k
+RRNG400 rn rng400 10k
+XGV400 vdda 0 gin gin gop400 gon400 gap400 gan400 gxp400 gxn400 vc400 nbg400 harlev_vga
+XGE400 vdda 0 gxp400 gxn400 rpg400 rng400 pd eo400 nbg400 ncg400 pbg400 pcg400 harlev_erramp
+CGOP400 gop400 0 250f
+CGON400 gon400 0 250f
+VGI400 vc400 eo400 dc 0 ac 1
+IBH400 vdda nbh400 10u
+XBH400 vdda 0 pd nbh400 nch400 pbh400 pch400 harlev_bias
+RRPH400 rp rph400 10k
+RRNH400 rn rnh400 10k
+XHV400 vdda 0 gin gin hop400 hon400 gap400 gan400 hxp400 hxn400 hc400 nbh400 harlev_vga
+XHE400 vdda 0 hxp400 hxn400 rph400 rnh400 pd ho400 nbh400 nch400 pbh400 pch400 harlev_erramp
+CHOP400 hop400 0 250f
+CHON400 hon400 0 250f
+VHI400 hc400 ho400 dc 0 ac 0
+IHI400 0 hc400 dc 0 ac 1
+
+* gain loop at 630 mVpp
+VLAP630 gap630 0 0.9575
+VLAN630 gan630 0 0.6425
+IBG630 vdda nbg630 10u
+XBG630 vdda 0 pd nbg630 ncg630 pbg630 pcg630 harlev_bias
+RRPG630 rp rpg630 10k
+RRNG630 rn rng630 10k
+XGV630 vdda 0 gin gin gop630 gon630 gap630 gan630 gxp630 gxn630 vc630 nbg630 harlev_vga
+XGE630 vdda 0 gxp630 gxn630 rpg630 rng630 pd eo630 nbg630 ncg630 pbg630 pcg630 harlev_erramp
+CGOP630 gop630 0 250f
+CGON630 gon630 0 250f
+VGI630 vc630 eo630 dc 0 ac 1
+IBH630 vdda nbh630 10u
+XBH630 vdda 0 pd nbh630 nch630 pbh630 pch630 harlev_bias
+RRPH630 rp rph630 10k
+RRNH630 rn rnh630 10k
+XHV630 vdda 0 gin gin hop630 hon630 gap630 gan630 hxp630 hxn630 hc630 nbh630 harlev_vga
+XHE630 vdda 0 hxp630 hxn630 rph630 rnh630 pd ho630 nbh630 nch630 pbh630 pch630 harlev_erramp
+CHOP630 hop630 0 250f
+CHON630 hon630 0 250f
+VHI630 hc630 ho630 dc 0 ac 0
+IHI630 0 hc630 dc 0 ac 1
 
 .control
 set num_threads=1
@@ -249,6 +393,113 @@ set num_threads=1
 * voltage injection
 ac dec 20 1 10g
 echo "progress: voltage injection done"
+
+* gain-adjustment loop at the seven envelope levels, from the same run
+let tv = -v(eo40)/v(vc40)
+let ifw = -i(vhi40)
+let ti = -ifw/(ifw + 1)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac fcg40 when tdb=0 fall=1
+meas ac phg40 find tph when tdb=0 fall=1
+let pm = 180 + phg40
+let fcm = fcg40/1e6
+echo "pm_loop_40_deg = $&pm"
+echo "fc_loop_40_mhz = $&fcm"
+echo "pm_deg = $&pm"
+unlet pm fcm
+
+let tv = -v(eo63)/v(vc63)
+let ifw = -i(vhi63)
+let ti = -ifw/(ifw + 1)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac fcg63 when tdb=0 fall=1
+meas ac phg63 find tph when tdb=0 fall=1
+let pm = 180 + phg63
+let fcm = fcg63/1e6
+echo "pm_loop_63_deg = $&pm"
+echo "fc_loop_63_mhz = $&fcm"
+echo "pm_deg = $&pm"
+unlet pm fcm
+
+let tv = -v(eo100)/v(vc100)
+let ifw = -i(vhi100)
+let ti = -ifw/(ifw + 1)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac fcg100 when tdb=0 fall=1
+meas ac phg100 find tph when tdb=0 fall=1
+let pm = 180 + phg100
+let fcm = fcg100/1e6
+echo "pm_loop_100_deg = $&pm"
+echo "fc_loop_100_mhz = $&fcm"
+echo "pm_deg = $&pm"
+unlet pm fcm
+
+let tv = -v(eo160)/v(vc160)
+let ifw = -i(vhi160)
+let ti = -ifw/(ifw + 1)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac fcg160 when tdb=0 fall=1
+meas ac phg160 find tph when tdb=0 fall=1
+let pm = 180 + phg160
+let fcm = fcg160/1e6
+echo "pm_loop_160_deg = $&pm"
+echo "fc_loop_160_mhz = $&fcm"
+echo "pm_deg = $&pm"
+unlet pm fcm
+
+let tv = -v(eo250)/v(vc250)
+let ifw = -i(vhi250)
+let ti = -ifw/(ifw + 1)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac fcg250 when tdb=0 fall=1
+meas ac phg250 find tph when tdb=0 fall=1
+let pm = 180 + phg250
+let fcm = fcg250/1e6
+echo "pm_loop_250_deg = $&pm"
+echo "fc_loop_250_mhz = $&fcm"
+echo "pm_deg = $&pm"
+unlet pm fcm
+
+let tv = -v(eo400)/v(vc400)
+let ifw = -i(vhi400)
+let ti = -ifw/(ifw + 1)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac fcg400 when tdb=0 fall=1
+meas ac phg400 find tph when tdb=0 fall=1
+let pm = 180 + phg400
+let fcm = fcg400/1e6
+echo "pm_loop_400_deg = $&pm"
+echo "fc_loop_400_mhz = $&fcm"
+echo "pm_deg = $&pm"
+unlet pm fcm
+
+let tv = -v(eo630)/v(vc630)
+let ifw = -i(vhi630)
+let ti = -ifw/(ifw + 1)
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac fcg630 when tdb=0 fall=1
+meas ac phg630 find tph when tdb=0 fall=1
+let pm = 180 + phg630
+let fcm = fcg630/1e6
+echo "pm_loop_630_deg = $&pm"
+echo "fc_loop_630_mhz = $&fcm"
+echo "pm_deg = $&pm"
+unlet pm fcm
+
 let tvc1n = -v(nc1n)/v(xc1n)
 let tvc10n = -v(nc10n)/v(xc10n)
 let tvc100n = -v(nc100n)/v(xc100n)
@@ -313,6 +564,8 @@ let fcm = fcc1n/1e6
 echo "pm_crest_1n_deg = $&pm"
 echo "fc_crest_1n_mhz = $&fcm"
 echo "pm_deg = $&pm"
+* Drop each margin once printed, so that a failed measure cannot reprint it.
+unlet pm fcm
 
 let q = i(vmyc10n)/i(vmxc10n)
 let tv = ac1.tvc10n
@@ -327,6 +580,7 @@ let fcm = fcc10n/1e6
 echo "pm_crest_10n_deg = $&pm"
 echo "fc_crest_10n_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyc100n)/i(vmxc100n)
 let tv = ac1.tvc100n
@@ -341,6 +595,7 @@ let fcm = fcc100n/1e6
 echo "pm_crest_100n_deg = $&pm"
 echo "fc_crest_100n_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyc1u)/i(vmxc1u)
 let tv = ac1.tvc1u
@@ -355,6 +610,7 @@ let fcm = fcc1u/1e6
 echo "pm_crest_1u_deg = $&pm"
 echo "fc_crest_1u_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyc4u)/i(vmxc4u)
 let tv = ac1.tvc4u
@@ -369,6 +625,7 @@ let fcm = fcc4u/1e6
 echo "pm_crest_4u_deg = $&pm"
 echo "fc_crest_4u_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyt1n)/i(vmxt1n)
 let tv = ac1.tvt1n
@@ -383,6 +640,7 @@ let fcm = fct1n/1e6
 echo "pm_trough_1n_deg = $&pm"
 echo "fc_trough_1n_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyt10n)/i(vmxt10n)
 let tv = ac1.tvt10n
@@ -397,6 +655,7 @@ let fcm = fct10n/1e6
 echo "pm_trough_10n_deg = $&pm"
 echo "fc_trough_10n_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyt100n)/i(vmxt100n)
 let tv = ac1.tvt100n
@@ -411,6 +670,7 @@ let fcm = fct100n/1e6
 echo "pm_trough_100n_deg = $&pm"
 echo "fc_trough_100n_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyt1u)/i(vmxt1u)
 let tv = ac1.tvt1u
@@ -425,6 +685,7 @@ let fcm = fct1u/1e6
 echo "pm_trough_1u_deg = $&pm"
 echo "fc_trough_1u_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyt4u)/i(vmxt4u)
 let tv = ac1.tvt4u
@@ -439,6 +700,7 @@ let fcm = fct4u/1e6
 echo "pm_trough_4u_deg = $&pm"
 echo "fc_trough_4u_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyfp)/i(vmxfp)
 let tv = ac1.tvfp
@@ -453,6 +715,7 @@ let fcm = fcfp/1e6
 echo "pm_mux_pk_deg = $&pm"
 echo "fc_mux_pk_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyft)/i(vmxft)
 let tv = ac1.tvft
@@ -467,6 +730,7 @@ let fcm = fcft/1e6
 echo "pm_mux_tr_deg = $&pm"
 echo "fc_mux_tr_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyr0)/i(vmxr0)
 let tv = ac1.tvr0
@@ -481,6 +745,7 @@ let fcm = fcr0/1e6
 echo "pm_vrst_0p_deg = $&pm"
 echo "fc_vrst_0p_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyr4)/i(vmxr4)
 let tv = ac1.tvr4
@@ -495,6 +760,7 @@ let fcm = fcr4/1e6
 echo "pm_vrst_4p_deg = $&pm"
 echo "fc_vrst_4p_mhz = $&fcm"
 echo "pm_deg = $&pm"
+unlet pm fcm
 
 let q = i(vmyr8)/i(vmxr8)
 let tv = ac1.tvr8
@@ -509,31 +775,7 @@ let fcm = fcr8/1e6
 echo "pm_vrst_8p_deg = $&pm"
 echo "fc_vrst_8p_mhz = $&fcm"
 echo "pm_deg = $&pm"
-
-* gain-adjustment loop at the seven envelope levels
-echo "progress: gain loop"
-foreach app 40 63 100 160 250 400 630
-  alterparam aloop = {$app}e-3/2
-  reset
-  op
-  let vcop = v(vc)
-  echo "vctrl_loop_{$app}_v = $&vcop"
-  ac dec 40 10k 1g
-  let tv = -v(eo)/v(vc)
-  let ifw = -i(vhi)
-  let ti = -ifw/(ifw + 1)
-  let tl = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(tl)
-  let tph = 180/pi*cph(tl)
-  * Use fresh measure names each level: a failed measure keeps its old value.
-  meas ac fcg{$app} when tdb=0 fall=1
-  meas ac phg{$app} find tph when tdb=0 fall=1
-  let pm = 180 + phg{$app}
-  let fcm = fcg{$app}/1e6
-  echo "pm_loop_{$app}_deg = $&pm"
-  echo "fc_loop_{$app}_mhz = $&fcm"
-  echo "pm_deg = $&pm"
-end
+unlet pm fcm
 
 .endc
 .end

@@ -57,10 +57,10 @@ def agc(folder):
 
 
 def envelope_levels(folder):
-    # 40 mVpp until 4.5 us, then a level every 2.5 us up to 630 mVpp, ending at 19.5 us
+    # 40 mVpp until 4.5 us, then a level every 2 us up to 630 mVpp, ending at 16.5 us
     wave = load(folder / "envelope.txt")
     levels = (40, 63, 100, 160, 250, 400, 630)
-    ends = (4.5, 7.0, 9.5, 12.0, 14.5, 17.0, 19.5)
+    ends = (4.5, 6.5, 8.5, 10.5, 12.5, 14.5, 16.5)
     for level, end in zip(levels, ends):
         vpp = last_vpp(wave.time, wave["vd"], (end - 0.5) * US, end * US)
         err = error_db(vpp)
@@ -70,9 +70,9 @@ def envelope_levels(folder):
 
 
 def mismatch(folder):
-    # 40 mVpp until 4.5 us, then 630 mVpp until 7.5 us
+    # 40 mVpp until 4.0 us, then 630 mVpp until 5.5 us
     wave = load(folder / "mismatch.txt")
-    for level, end in ((40, 4.5), (630, 7.5)):
+    for level, end in ((40, 4.0), (630, 5.5)):
         err = error_db(last_vpp(wave.time, wave["vd"], (end - 0.5) * US, end * US))
         emit(f"err_{level}mvpp_db", err)
         emit("err_db", err)

@@ -97,10 +97,10 @@ def test_unknown_bench_is_refused(capsys):
 # ---- envelope
 
 def test_envelope_reports_each_level(tmp_path, monkeypatch, capsys):
-    time = tones.sim_time(19.5 * US)
+    time = tones.sim_time(16.5 * US)
     # 400 mVpp throughout, except 200 mVpp over the 100 mVpp level's last 1.5 us
-    periods = [0.4] * 39
-    for k in range(16, 19):
+    periods = [0.4] * 33
+    for k in range(14, 17):
         periods[k] = 0.2
     tones.write_wrdata(tmp_path / "envelope.txt",
                        {"time": time, "vd": tones.stepped_tone(time, periods)})
