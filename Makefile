@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 CONFIG := signoff/harlev.toml
-BENCHES := agc envelope mismatch steps thd bw wake pd active stage noise stability
+BENCHES := agc envelope mismatch steps thd bw wake pd active stage noise stability peakdet detsel erramp seqcheck
+SETUP := build/setup.stamp
 SEQ_NET := build/seq/harlev_seq.spice
 
 export TMPDIR ?= /tmp
@@ -26,14 +27,20 @@ $(SEQ_NET): rtl/harlev_seq.sv synth/harlev_seq.ys scripts/seq_netlist.py
 	yosys -q -s synth/harlev_seq.ys
 	$(PYTHON) scripts/seq_netlist.py build/seq/harlev_seq.json $@
 
-# whole macro at the typical corner, one bench a job
-typ: seq
-	$(PYTHON) scripts/typ_table.py $(CONFIG) $(BENCHES)
+# Python package and test tools
+$(SETUP): pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
 
-pytest:
+# whole macro at the typical corner, one bench a job
+typ: $(SETUP) seq
+	JOBS=8 $(PYTHON) scripts/typ_table.py $(CONFIG) $(BENCHES)
+
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -v tests
 
-signoff: seq
+signoff: $(SETUP) seq
 	signoff run $(CONFIG) -j 8
 
 test: pytest signoff

@@ -5,8 +5,9 @@ The plan was reviewed twice by reading, before any simulation. Each finding
 below came with a failing case from the plan's own numbers, and the circuit
 carries the fix. The right-hand column names the bench or test that covers
 it and its figure at the typical corner. Unless a row says otherwise, the
-figures come from the schematic, each bench run once by
-``signoff sim signoff/harlev.toml BENCH --corner typ`` (``make typ``).
+figures come from the schematic, in one whole run of
+``signoff run signoff/harlev.toml -j 8``; the crossing runs were made with
+``signoff sim``.
 
 First review
 ------------
@@ -36,7 +37,7 @@ First review
      - Each detector stores crest and trough, and the auxiliary VGA gets
        PK - TR about the input common mode through two followers. The error
        amplifier compares it with VREFP - VREFN directly.
-     - ``envelope`` at 400 and 630 mVpp: @ENV400@ and @ENV630@.
+     - ``envelope`` at 400 and 630 mVpp: +0.52 dB and +0.34 dB at typ, within 0.53 dB at every corner (``signoff run``).
    * - 3
      - A near-threshold triode set THD at the 630 mVpp gain (-25 dBc).
      - fatal
@@ -74,19 +75,20 @@ First review
      - Followers between the mux and the auxiliary VGA, switched nodes of
        5 fF, 2 pF hold capacitors.
      - ``steps``, each step down 275 ns after a detector-0 reset ends
-       (the post script checks the placement): @STEPS@.
+       (the post script checks the placement): down 0.5 and 1.0 us, up 500 ns at typ. At fast, slow and slow_cold the 40 mVpp level itself lies outside the band, so the rows are listed.
    * - 7
      - The 10-sample mismatch row had no margin at 3 sigma.
      - serious
      - 150 um2 OTA pairs, crest and trough double the auxiliary input.
-     - ``mismatch``, 10 samples: @MISMATCH@.
+     - ``mismatch``, 10 samples: 40 mVpp errors of -2.71 to +1.82 dB, 3 of 20 values outside ±2 dB, listed.
    * - 8
      - A release on a rising CLK edge put READY after 3.0 us.
      - serious
      - READY on the falling CLK edge after the 11th rising edge; both
        capacitors held in reset through power-down.
      - ``wake`` with the release on a rising edge and between edges:
-       @WAKE@. ``seqcheck`` (four release phases): READY 2.63 to 2.88 us
+       READY 2.876 and 2.776 us after release at typ, 2.78 to 2.88 us at
+       every corner. ``seqcheck`` (four release phases): READY 2.63 to 2.88 us
        after release.
 
 Second review
@@ -130,7 +132,10 @@ Second review
        divider holds all four capacitors near the common mode. The gate
        opens at release.
      - ``wake`` starts from the operating point with PD high, which is the
-       settled power-down state: @WAKE@.
+       settled power-down state. At typ the envelope is +0.72 dB (40 mVpp)
+       and +0.34 dB (630 mVpp) when READY rises. At slow and fast the 40 mVpp
+       figure carries the envelope row's static error (-2.14 and +1.33 dB),
+       listed.
    * - R4
      - The stability bench measured idle detector loops and left out the
        mux and VRST followers.
@@ -139,6 +144,9 @@ Second review
        10 nA, 100 nA, 1 uA and 4 uA, both mux followers are measured, the
        VRST follower with 0, 4 and 8 pF, and the gain loop at seven input
        levels. Every margin is printed as ``pm_deg``.
-     - ``stability``: 54.6 to 89.4 degrees over 22 loops. Lowest: trough
-       loop at 100 nA (54.6 degrees), gain loop at 160 mVpp (56.1 degrees),
-       VRST follower with no capacitor (56.5 degrees).
+     - ``stability`` at typ: 54.6 to 89.6 degrees over 29 loops. Lowest:
+       trough loop at 100 nA (54.6 degrees), VRST follower with no
+       capacitor (56.5 degrees). The gain loop reads 86.9 to 89.6 degrees
+       (``failure_gain_loop_bench.rst``). At slow and fast the trough loop
+       with a 4 uA load has no crossover, because the raised trough source
+       leaves its OTA no output range at that current; listed.

@@ -1,59 +1,68 @@
-Transients stop at a clock edge (open)
-======================================
+Transients stopped at a clock edge
+==================================
 
-Whole-macro transients stop with "timestep too small; trouble with node
-clk". Every stop lies 0.3 to 0.6 ns into a clock edge, while CLK crosses the
-clock inverters' threshold, and the place moves with any small change of the
-circuit, the options or the mismatch draw. A given netlist and option set
-stops at the same time on every run, so a result repeats.
+Whole-macro transients stopped with "timestep too small; trouble with node
+clk". Every stop lay 0.3 to 0.6 ns into a clock edge, while CLK crossed the
+clock inverters' threshold, and the place moved with any small change of
+the circuit, the options or the mismatch draw. A given netlist and option
+set stopped at the same time on every run.
 
-What was seen
--------------
+Failure
+-------
 
-At typ (schematic), with ``method=gear reltol=1e-4``:
+At typ (schematic), with ``method=gear reltol=1e-4``, ``agc`` stopped at
+1.0 us, 1.5 us and 2.0 us after three unrelated detector changes. In one
+``make typ`` run, ``envelope`` stopped at 18.0 us and ``wake`` at 1.75 us,
+and 5 of the 10 ``mismatch`` samples stopped.
 
-* ``agc`` stopped at 1.0 us, 1.5 us and 2.0 us after three unrelated
-  detector changes, and ran clean after others.
-* In one ``make typ`` run, ``envelope`` stopped at 18.0 us and ``wake`` at
-  1.75 us, and 5 of the 10 ``mismatch`` samples stopped, while ``steps``
-  and ``agc`` ran through.
+The last accepted point before a stop is ordinary: CLK near 0.45 V, the
+flip-flops' floating stack nodes between -0.1 V and 1.27 V, no NaN and no
+model warning. Every later step, down to 6.25e-21 s, fails to converge.
+ngspice names the first node that failed its test, and CLK is the first free
+node of the decks, so the name does not locate the fault.
 
-The sequencer alone shows it. Its kit-cell netlist, driven from a 4 MHz
-PULSE source through 50 ohm with 20 fF on CLK and 60 fF on each reset
-output, ran for 20 us under eight mismatch seeds (``mos_tt_mismatch``).
-Seeds 2 and 6 stopped at 3.00037 us and 5.00037 us, and the nominal models
-stopped at 5.25 us with 30 fF on CLK. The last accepted point before a
-stop is ordinary: CLK at 0.45 V, the flip-flops' floating stack nodes
-between -0.1 V and 1.27 V, no NaN and no model warning. Every later step,
-down to 6.25e-21 s, fails to converge. ngspice names the first node that
-failed its test, and CLK is the first free node of both decks, so the name
-does not locate the fault.
+Cause
+-----
 
-Tried on these reproducers
---------------------------
+One ``sg13g2_dfrbpq_1`` toggling through an ``sg13g2_inv_1``, clocked at
+4 MHz, shows it: over 20 us, 3 of 20 mismatch seeds stopped, with a 50 ohm
+or an ideal clock source alike, while an inverter alone never stopped.
+ngspice's charge tolerance ``chgtol`` defaults to 1e-14 C, more than the
+whole gate charge of a minimum kit device at 1.2 V. The step control
+therefore accepts long steps across a clock edge with the cells' internal
+charges poorly resolved, and the next step starts from a point that Newton
+cannot leave.
 
-None of these stops it on every seed: a larger clock route load (50, 100
-and 200 fF), ``rshunt=1e12``, ``cshunt=1e-16``, ``cshunt=1e-15``,
-``gmin=1e-9``, ``gmin=1e-11 abstol=1e-11``, ``abstol=1e-9``,
-``vntol=1e-4``, ``reltol=1e-3``, ``reltol=1e-5``, ``trtol=1``,
-``maxord=1``, ``itl4=200 itl3=50``, ``method=trap``, KLU in place of
-Sparse, 2 ns clock edges, a 1 ns maximum step, and a 1 kohm ``rppd`` in
-series with the sequencer's clock pin. Each moved the stops, and each
-failed on at least one seed or bench. A 0.001 ohm or a 500 ohm clock
-source ran clean on the seeds tried, but the specification's source is
-50 ohm, so neither is used.
+Fix
+---
 
-What stands
------------
+``signoff/harlev.toml`` sets ``chgtol=1e-16``. On the same flip-flop deck
+over 40 seeds:
 
-``harlev_agc`` carries route loads on CLK (20 fF), PD (20 fF) and READY
-(5 fF), and ``signoff/harlev.toml`` keeps ``rshunt=1e12 cshunt=1e-16``
-beside ``method=gear reltol=1e-4``. The figures in ``README.md`` were made
-with these options. Three option sets that ran the ``agc`` deck through
-agreed to 0.3 mVpp on the regulated output (432.6 to 432.9 mVpp), so the
-options do not move a figure.
+.. list-table::
+   :header-rows: 1
 
-A row whose run stops this way is not measured, which fails it, and it
-stays in ``signoff/pending`` with that reason. The next step is a reduced
-deck of one flip-flop on the same clock source, swept over seeds, to find
-the device whose evaluation breaks the Newton iteration.
+   * - Options beside ``method=gear reltol=1e-4``
+     - Seeds that stopped
+   * - none
+     - 3 of 20
+   * - ``vntol=1e-7``
+     - 8 of 40
+   * - ``chgtol=1e-15``
+     - 1 of 40
+   * - ``chgtol=1e-16``
+     - 0 of 40
+
+Options that moved the stops without ending them, on the flip-flop deck or
+the sequencer alone: ``abstol=1e-9`` and ``1e-15``, ``gmin=1e-9`` and
+``1e-11``, ``reltol=1e-3`` and ``1e-5``, ``trtol=1``, ``maxord=1`` and
+``4``, ``itl4=200``, ``method=trap``, KLU in place of Sparse, a larger clock
+route load, 2 ns clock edges, a 1 ns maximum step and a 1 kohm ``rppd`` in
+series with the clock pin. ``rshunt=1e12 cshunt=1e-16`` stay from the first
+attempts and move no figure. The ``agc`` regulated output moved from
+432.9 mVpp to 432.6 mVpp with ``chgtol``.
+
+The price is time: the flip-flop deck runs about twice as long, and so do
+the whole-macro benches. The envelope and mismatch benches were shortened
+to keep CI near its 30 minutes (levels 2 us apart, and 1.5 us at 630 mVpp
+in the mismatch run).

@@ -30,34 +30,38 @@ Two ping-pong detectors store the crest and the trough of the input. A comparato
 
 ## Results at the typical corner
 
-Every figure below is from the schematic (kit models, junction areas and estimated wire loads, the sequencer as kit-cell transistors), at the `typ` corner (tt, 1.2 V, 27 C). Each bench was run once by `make typ`, which runs `signoff sim signoff/harlev.toml BENCH --corner typ` for each bench. The other corners run in CI; their misses are in `signoff/pending`.
+Every figure below is from the schematic (kit models, junction areas and estimated wire loads, the sequencer as kit-cell transistors) at the `typ` corner (tt, 1.2 V, 27 C), from one whole sign-off run, `signoff run signoff/harlev.toml -j 8` (the `make signoff` step of `make test`). That run ended in SIGNOFF FAIL before `signoff/pending` was written, and every failed item is now listed there. The worst corner is given where a row misses at another corner.
 
-| Row | Bench | Limit | Typical | Status |
+| Row | Bench | Limit | Typical | Worst corner, where missed |
 |---|---|---|---|---|
-| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 432.9 mVpp | met at typ |
-| envelope | envelope | ±1 dB, 40 to 630 mVpp | @ENVELOPE@ | @ENVSTATUS@ |
-| envelope_mismatch | mismatch, 10 samples | ±2 dB | @MISMATCH@ | @MMSTATUS@ |
-| settle_down | steps | at most 2.5 us | 1.0 us | met at typ |
-| settle_up | steps | at most 600 ns | 500 ns | met at typ |
-| thd_high_gain | thd | at most -40 dBc | -52.9 dBc | met at typ |
-| thd_low_gain | thd | at most -34 dBc | -42.0 dBc | met at typ |
-| bandwidth | bw | at least 20 MHz | 24.7 MHz | met at typ |
-| ready_envelope | wake | ±1 dB | @WAKEERR@ | @WAKESTATUS@ |
-| ready_time | wake | at most 3.0 us | @READY@ | @READYSTATUS@ |
-| pd_current | pd (fast corner, 85 C in CI) | at most 2 uA | 0.17 uA at typ, 85 C | met at typ |
+| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 432.6 mVpp | met at all four (419.7 mVpp at slow) |
+| envelope | envelope | ±1 dB, 40 to 630 mVpp | +0.34 to +0.84 dB | -2.48 dB at slow, 40 mVpp |
+| envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.71 to +1.82 dB | 3 of 20 values outside |
+| settle_down | steps | at most 2.5 us | 1.0 us | not settled at fast, slow, slow_cold |
+| settle_up | steps | at most 600 ns | 500 ns | not measured at fast, slow, slow_cold |
+| thd_high_gain | thd | at most -40 dBc | -52.9 dBc | -37.2 dBc at fast |
+| thd_low_gain | thd | at most -34 dBc | -41.9 dBc | -17.7 dBc at slow |
+| bandwidth | bw | at least 20 MHz | 24.7 MHz | met (20.5 MHz at slow_cold) |
+| ready_envelope | wake | ±1 dB | +0.34 to +0.72 dB | -2.14 dB at slow, 40 mVpp |
+| ready_time | wake | at most 3.0 us | 2.78 to 2.88 us | met |
+| pd_current | pd, fast corner and 85 C | at most 2 uA | 0.59 uA (fast, 85 C) | met |
 | active_current | active | at most 1.3 mA | 0.396 mA | met |
-| stage_span_low | stage | at most -4 dB | -5.26 dB | met at typ |
-| stage_span_high | stage | at least 12 dB | 13.65 dB | met at typ |
-| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 11.4 nV/rtHz | met at typ |
-| stability | stability, 22 loops | at least 45 degrees | 54.6 degrees (worst) | met at typ |
-| det_capture_40 (project) | peakdet | ±0.2 dB | -0.34 dB | missed |
-| det_hold_40 (project) | peakdet | ±0.2 dB | -0.02 dB | met |
+| stage_span_low | stage, both cells | at most -4 dB | -5.26 dB | met (-4.66 dB at slow_cold) |
+| stage_span_high | stage, both cells | at least 12 dB | 13.65 dB | met (12.72 dB at slow) |
+| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 11.4 nV/rtHz | met (18.3 at slow_cold) |
+| stability | stability, 29 loops | at least 45 degrees | 54.6 degrees, worst | no crossover for the trough loop at 4 uA at slow and fast |
+| det_capture_40 (project) | peakdet | ±0.2 dB | -0.34 dB | typ only |
+| det_hold_40 (project) | peakdet | ±0.2 dB | -0.02 dB | typ only |
 | det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.41 mV (fast, 85 C) | missed |
-| det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.14 mV | met |
+| det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
-Other figures of the same runs: THD at the 400 and 250 mVpp gains is -31.6 and -30.9 dBc (no row), the error amplifier's offset is -0.07 mV with 65.6 dB of gain (`erramp`), and the mux followers' offsets are about 0.5 mV (`detsel`).
+Other figures: THD at the 400 and 250 mVpp gains is -31.6 and -30.9 dBc at typ (no row). Run alone by `signoff sim signoff/harlev.toml BENCH --corner typ`, the error amplifier's offset is -0.07 mV with 65.6 dB of gain (`erramp`), the mux followers' offsets are about 0.5 mV (`detsel`), and the sequencer's READY comes 2.63 to 2.88 us after a release over four release phases (`seqcheck`). The `erramp` and `seqcheck` benches carry no row, so `signoff run` does not run them.
 
-The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet, and the VGA stage cells are not drawn. They are listed in `signoff/pending`.
+The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet, and the VGA stage cells are not drawn. They are listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings and the runs that cover them, and `doc/` holds a note for each design failure.
+
+![gm/ID of sg13_lv devices at typ](doc/gmid.png)
+
+`doc/gmid.png` is generated by `make doc/gmid.png` (`scripts/gmid_tables.py --plot`, which needs matplotlib: `pip install -e ".[plot]"`).
 
 ## Using it
 
@@ -68,9 +72,9 @@ You need ngspice, Yosys, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_
 | `make tables` | sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at the four corners into `build/tables/` (gm/ID, ID/W, gm*ro, fT, VGS) |
 | `make seq` | synthesises `rtl/harlev_seq.sv` onto `sg13g2_stdcell` and writes `build/seq/harlev_seq.spice` |
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
-| `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml` |
+| `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml -j 8` |
 
-On a fresh machine, `make typ` and `make test` do all the set-up that they need, after `pip install -e ".[test]"`. `.ci/run` does the same from nothing and prints the pending list and its elapsed time.
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. A whole sign-off run takes about 40 minutes on 8 cores, over the 30 minutes that CI aims at, because the whole-macro transients need a tight charge tolerance (`doc/failure_macro_timestep.rst`).
 
 ## Layout of the repository
 
