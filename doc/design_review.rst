@@ -147,6 +147,6 @@ Second review
      - ``stability`` at typ: 54.6 to 89.6 degrees over 29 loops. Lowest:
        trough loop at 100 nA (54.6 degrees), VRST follower with no
        capacitor (56.5 degrees). The gain loop reads 86.9 to 89.6 degrees
-       (``failure_gain_loop_bench.rst``). At slow and fast the trough loop
+       (``failure_gain_loop_bench.rst``). At slow and slow_cold the trough loop
        with a 4 uA load has no crossover, because the raised trough source
        leaves its OTA no output range at that current; listed.

@@ -41,5 +41,6 @@ Result (``signoff sim signoff/harlev.toml peakdet --corner typ``,
 schematic): the stored amplitude at 40 mVpp is -0.34 dB one period after
 release and -0.02 dB at the end of the hold, against -1.46 dB and -0.39 dB
 before. The ``det_capture_40`` row is still missed and stays in
-``signoff/pending``. The ``agc`` run regulates at 432.9 mVpp. The
-detector margins at typ stay above 54 degrees (``stability``).
+``signoff/pending``. In the whole sign-off run the ``agc`` bench regulates at
+432.6 mVpp at typ, and the detector margins at typ stay above 54 degrees
+(``stability``).
