@@ -20,10 +20,10 @@ levels) and at every level from 63 mVpp up at every corner, but not at
      - -1.09 dB and -0.87 dB
    * - slow_cold (ss, 1.08 V, -40 C)
      - +1.30 dB
-     - not run
+     - not run at 0.80 V common mode
    * - slow (ss, 1.08 V, 85 C)
      - -2.48 dB
-     - not run
+     - not run at 0.80 V common mode
 
 Cause
 -----
