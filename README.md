@@ -2,7 +2,7 @@
 
 HARLEV is a feed-forward automatic gain control macro for the 2 MHz low-IF receive chain of a wireless microcontroller, on IHP SG13G2 `sg13_lv` devices at 1.2 V. It holds a 400 mVpp differential output within 1 dB for inputs from 40 to 630 mVpp, settles after 20 dB steps, and powers down between packets.
 
-Two ping-pong detectors store the crest and the trough of the input. A comparator with hysteresis picks the detector with the larger stored amplitude, and a transmission-gate mux passes it through two followers to an auxiliary VGA, a quarter-current replica of the main VGA. A two-stage error amplifier servoes the auxiliary output to VREFP - VREFN, and its control voltage VCTRL sets the main VGA as well, so the detectors' hold time never enters the signal path. A sequencer on the 4 MHz clock refreshes each capacitor every 1 us, 500 ns apart, and raises READY 2.625 to 2.875 us after a release. The technique follows the source paper, *A feed-forward automatic gain control with parallel-detect singular-store peak detection*, sections on the detector and the swing prediction.
+Two ping-pong detectors store the crest and the trough of the input. A comparator with hysteresis picks the detector with the larger stored amplitude, and a transmission-gate mux passes it through two followers to an auxiliary VGA, a quarter-current replica of the main VGA. A two-stage error amplifier servoes the auxiliary output to VREFP - VREFN, and its control voltage VCTRL sets the main VGA as well, so the detectors' hold time never enters the signal path. A sequencer on the 4 MHz clock refreshes each capacitor every 1 us, 500 ns apart, and raises READY 2.625 to 2.875 us after a release. The technique follows Yang and Wang, *Feed-forward Output Swing Prediction AGC design with Parallel-Detect Singular-Store Peak Detector* (2012), Section 2.1 (swing prediction loop) and Section 2.2 (peak detector).
 
 ```
  INP, INN ──┬────────────────────────────────────────────► main VGA (stage 1, stage 2) ──► OUTP, OUTN
