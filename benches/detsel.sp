@@ -7,7 +7,9 @@ VDD vdda 0 {vdd}
 * power-down until 0.5 us, both detectors in reset through it
 VPD pds 0 pulse({vdd} 0 0.5u 1n 1n 10u 20u)
 RPD pds pd 50
-IB vdda nb 10u
+* Start the bias current at release, as the macro fixture does: with 10 uA into
+* the clamped diode the operating point failed and fell back to a transient one.
+IB vdda nb pwl(0 0 0.5u 0 0.501u 10u)
 XBIAS vdda 0 pd nb nc pb pc harlev_bias
 
 * 2 MHz input, 200 mVpp falling to 100 mVpp at 2.5 us, 500 ohm per side

@@ -66,3 +66,41 @@ The price is time: the flip-flop deck runs about twice as long, and so do
 the whole-macro benches. The envelope and mismatch benches were shortened
 to keep CI near its 30 minutes (levels 2 us apart, and 1.5 us at 630 mVpp
 in the mismatch run).
+
+Where the time goes
+-------------------
+
+A deck of the sequencer netlist alone (kit cells, 4 MHz clock through
+50 ohm, PD released at 0.5 us, 5 us at typ, schematic) shows the cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options beside ``method=gear reltol=1e-4``
+     - Time points
+     - Analysis time
+   * - none
+     - 2925
+     - 101 s
+   * - ``chgtol=1e-16`` (as built)
+     - 7998
+     - 202 s
+   * - ``chgtol=1e-15``
+     - 7998
+     - 218 s
+   * - ``chgtol=1e-16 trtol=50``
+     - 4433
+     - 139 s
+
+Most points fall 0.5 to 1.5 ns into each clock edge, at steps of 2 to
+4 ps. A ``sg13g2_buf_2`` between the CLK pin and the flip-flops raised the
+count to 8989, so the slow input edge is not the cause. ``trtol=50`` was
+not tested against the stops and is not used. In the whole run of
+``.ci/run`` the benches took 439 CPU minutes in all; ``wake``,
+``envelope`` and ``steps`` took 26 to 30 minutes each per corner.
+
+In that run, with 8 runs at once, ``steps`` at ``fast`` and ``slow_cold``
+reached signoff's default time-out of 30 minutes and were cut off without
+a figure, and ``envelope`` at ``fast`` ended 12 s short of it. The three
+longest benches now carry ``minutes = 60`` in ``signoff/harlev.toml`` and
+start first.
