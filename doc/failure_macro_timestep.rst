@@ -102,5 +102,4 @@ not tested against the stops and is not used. In the whole run of
 In that run, with 8 runs at once, ``steps`` at ``fast`` and ``slow_cold``
 reached signoff's default time-out of 30 minutes and were cut off without
 a figure, and ``envelope`` at ``fast`` ended 12 s short of it. The three
-longest benches now carry ``minutes = 60`` in ``signoff/harlev.toml`` and
-start first.
+longest benches now carry ``minutes = 60`` in ``signoff/harlev.toml``.
