@@ -144,7 +144,7 @@ Second review
        10 nA, 100 nA, 1 uA and 4 uA, both mux followers are measured, the
        VRST follower with 0, 4 and 8 pF, and the gain loop at seven input
        levels. Every margin is printed as ``pm_deg``.
-     - ``stability`` at typ: 54.6 to 89.6 degrees over 29 loops. Lowest:
+     - ``stability`` at typ: 54.6 to 89.6 degrees over 22 loops. Lowest:
        trough loop at 100 nA (54.6 degrees), VRST follower with no
        capacitor (56.5 degrees). The gain loop reads 86.9 to 89.6 degrees
        (``failure_gain_loop_bench.rst``). At slow and slow_cold the trough loop

@@ -49,7 +49,7 @@ Every figure below is from the schematic (kit models, junction areas and estimat
 | stage_span_low | stage, both cells | at most -4 dB | -5.26 dB | met (-4.66 dB at slow_cold) |
 | stage_span_high | stage, both cells | at least 12 dB | 13.65 dB | met (12.72 dB at slow) |
 | noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 11.4 nV/rtHz | met (18.3 at slow_cold) |
-| stability | stability, 29 loops | at least 45 degrees | 54.6 degrees, worst | no crossover for the trough loop at 4 uA at slow and slow_cold |
+| stability | stability, 22 loops | at least 45 degrees | 54.6 degrees, worst | no crossover for the trough loop at 4 uA at slow and slow_cold |
 | det_capture_40 (project) | peakdet | ±0.2 dB | -0.34 dB | typ only |
 | det_hold_40 (project) | peakdet | ±0.2 dB | -0.02 dB | typ only |
 | det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.41 mV (fast, 85 C) | missed |
