@@ -103,3 +103,43 @@ In that run, with 8 runs at once, ``steps`` at ``fast`` and ``slow_cold``
 reached signoff's default time-out of 30 minutes and were cut off without
 a figure, and ``envelope`` at ``fast`` ended 12 s short of it. The three
 longest benches now carry ``minutes = 60`` in ``signoff/harlev.toml``.
+
+Faster options that stop
+------------------------
+
+``scripts/stop_test.py`` rebuilds the flip-flop deck (``sg13g2_dfrbpq_1``
+toggling through ``sg13g2_inv_1``, 4 MHz clock through 50 ohm, 1 ns edges,
+20 us at tt with mismatch) and runs it once a seed. Its runs of 40 seeds,
+each with ``rshunt=1e12 cshunt=1e-16`` beside the options shown:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Seeds that stopped
+     - Mean time points of the rest
+   * - ``method=gear reltol=1e-4``
+     - 0 of 40
+     - 9190
+   * - ``method=gear reltol=1e-4 chgtol=1e-16`` (as built)
+     - 0 of 40
+     - 22236
+   * - ``method=gear reltol=3e-4 chgtol=1e-16``
+     - 1 of 40
+     - 16618
+   * - ``method=gear reltol=1e-4 chgtol=1e-16 trtol=50``
+     - 3 of 40
+     - 13037
+   * - ``method=gear reltol=1e-3``
+     - 5 of 40
+     - 6066
+   * - ``method=gear reltol=1e-3 chgtol=1e-16``
+     - 7 of 40
+     - 11658
+
+The rebuilt deck does not stop without ``chgtol``, where the first one
+stopped on 3 of 20 seeds, so this deck alone no longer shows the cause; the
+whole-macro stops above it did. Every option that saves time stops on some
+seeds. On a 1.5 us ``agc`` deck at typ, ``reltol=1e-3`` took 50 s against
+84 s as built and moved the output by under 0.4 mV, but it is not used. The
+sign-off run therefore stays near an hour on 8 cores.
