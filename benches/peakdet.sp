@@ -22,6 +22,10 @@ XCM vdda 0 inp inn pd vcm0 vrst nb nc pb pc harlev_cmref
 XPD vdda 0 inp inn rst vrst pk tr nb nc pb pc harlev_peakdet
 
 .save v(pk) v(tr) v(inp) v(inn) v(vrst) v(vcm0) v(rst)
+* charger currents and gate drives, to tell hold leakage from a charger left on
+.save @n.xpd.xcp.xmc.nsg13_lv_pmos[ids] @n.xpd.xcn.xmc.nsg13_lv_pmos[ids]
+.save @n.xpd.xtp.xmc.nsg13_lv_nmos[ids] @n.xpd.xtn.xmc.nsg13_lv_nmos[ids]
+.save v(vdda) v(xpd.xcp.g) v(xpd.xtp.g) v(xpd.sn)
 
 .control
 set num_threads=1
@@ -55,6 +59,16 @@ foreach amp 40 630
   meas tran cmhi max v(vcm0) from=3u to=3.2u
   meas tran cmlo min v(vcm0) from=3u to=3.2u
 
+  * mean charger currents and gate drives over the hold
+  let ichg = @n.xpd.xcp.xmc.nsg13_lv_pmos[ids] + @n.xpd.xcn.xmc.nsg13_lv_pmos[ids]
+  let idis = @n.xpd.xtp.xmc.nsg13_lv_nmos[ids] + @n.xpd.xtn.xmc.nsg13_lv_nmos[ids]
+  let vsgpk = v(vdda) - v(xpd.xcp.g)
+  let vgstr = v(xpd.xtp.g) - v(xpd.sn)
+  meas tran ichgm avg ichg from=3.625u to=3.995u
+  meas tran idism avg idis from=3.625u to=3.995u
+  meas tran vsgm avg vsgpk from=3.625u to=3.995u
+  meas tran vgsm avg vgstr from=3.625u to=3.995u
+
   let caperr = (acap - apin) * 1e3
   let caperrdb = 20 * log10(acap / apin)
   let droop = (aend - acap) * 1e3
@@ -74,6 +88,14 @@ foreach amp 40 630
   echo "res_pk_{$amp}_mv = $&respk"
   echo "res_tr_{$amp}_mv = $&restr"
   echo "vcm0_exc_{$amp}_mv = $&cmexc"
+  let ichgna = abs(ichgm) * 1e9
+  let idisna = abs(idism) * 1e9
+  let vsgmv = vsgm * 1e3
+  let vgsmv = vgsm * 1e3
+  echo "hold_i_crest_{$amp}_na = $&ichgna"
+  echo "hold_i_trough_{$amp}_na = $&idisna"
+  echo "hold_vsg_crest_{$amp}_mv = $&vsgmv"
+  echo "hold_vgs_trough_{$amp}_mv = $&vgsmv"
   wrdata peakdet_{$amp}.txt v(pk) v(tr) v(inp) v(inn) v(vrst)
 end
 .endc

@@ -108,9 +108,11 @@ Second review
        the stored amplitude grows and the output reads low.
      - serious
      - The trough discharger's sources sit on SN, about 0.2 V, so an off
-       NMOS sees a negative gate-source voltage. The crest charger cannot
-       take the same step, because PK must reach 1.01 V at ``slow_cold``.
-       Open.
+       NMOS sees a negative gate-source voltage. The case holds, for another
+       reason than off-device leakage: at 40 mVpp neither loop turns off in
+       hold, and the chargers pass 12.3 nA (crest, gate 69 mV below VDDA)
+       and 9.0 nA (trough, gate 14 mV below SN). Open;
+       ``doc/failure_det_hold_hot.rst``.
      - Project row ``det_hold_hot`` (``peakdet`` at ``fast``, 85 C, limit
        ±0.5 mV): 3.41 mV of growth over a hold, 2.17 mV at typ and 85 C.
        Listed in ``signoff/pending``.

@@ -31,8 +31,8 @@ Cause
 At the cold corners the output is high by about what the detector reads
 low: the capture creep of ``failure_det_capture.rst`` grows in the cold,
 and at A = 20 mV a millivolt is 0.4 dB. At slow the output is low instead
-(300 mVpp); that case has not been analysed yet. The hold leakage of the
-crest charger (``det_hold_hot``) pulls the same way at high temperature.
+(300 mVpp); that case has not been analysed yet. The chargers left on in
+hold (``det_hold_hot``) pull the same way at high temperature.
 
 The ``steps`` rows at these corners fail for the same reason: after the
 step down to 40 mVpp the envelope settles outside the band, so no settling

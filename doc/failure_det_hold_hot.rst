@@ -1,0 +1,57 @@
+Stored amplitude grows in hold at fast and 85 C
+===============================================
+
+At ``fast`` and 85 C, with 40 mVpp in, the stored amplitude grows by
+3.41 mV over the 370 ns hold window of the detector bench, against a
+project limit of ±0.5 mV (``det_hold_hot``). At typ and 27 C it grows by
+0.72 mV. Figures from ``signoff sim signoff/harlev.toml peakdet --corner
+fast --at temp=85`` and ``--corner typ``, schematic.
+
+Cause
+-----
+
+The chargers are not off in hold: at 40 mVpp the input never falls far
+enough below the stored crest to turn either loop off. The bench prints the
+mean charger currents and gate drives over the hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - 40 mVpp, hold
+     - typ, 27 C
+     - fast, 85 C
+   * - Crest chargers, both
+     - 3.9 nA
+     - 12.3 nA
+   * - Crest charger VSG
+     - 94 mV
+     - 69 mV
+   * - Trough dischargers, both
+     - 0.7 nA
+     - 9.0 nA
+   * - Trough discharger VGS
+     - -15 mV
+     - -14 mV
+
+Crest: the OTA sources only a fraction of a microampere at a 10 to 20 mV
+error, less than the standing current of the output cascode. The cascode
+therefore keeps conducting, the release never trips, and the gate rests
+where the standing-current PMOS runs out of headroom, 69 mV below VDDA.
+A 2u/1u ``sg13_lv_pmos`` at VSG = 0 leaks only 0.31 nA at ``ff`` and 85 C
+(DC sweep of one device), so the plan's picture of a charger leaking at
+VGS = 0 does not hold here.
+
+Trough: the OTA output bottoms out near 0.18 V, only 14 mV below the raised
+source SN, and an ``sg13_lv_nmos`` leaks several nanoamperes per square at
+that bias at ``fast`` and 85 C. The 21 nA together give 3.9 mV over 370 ns
+on 2 pF, close to the 3.41 mV measured.
+
+Fix
+---
+
+Not built. Both loops need a hard off state in hold that costs no offset
+in capture: a crest release that trips at a few millivolts of error rather
+than at the cascode's standing current, and a trough gate that goes well
+below SN. A higher SN alone is not open: at ``slow`` and ``slow_cold`` the
+trough loop already has no crossover at 4 uA (``stability``). The row stays
+in ``signoff/pending``.
