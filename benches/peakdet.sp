@@ -54,8 +54,9 @@ foreach amp 40 630
   let acap = pkcap - trcap
   let aend = pkend - trend
 
-  * VCM0 excursion during the reset
+  * VCM0 excursion during the reset, and the VRST follower's offset before it
   meas tran cmref find v(vcm0) at=2.99u
+  meas tran vrpre find v(vrst) at=2.99u
   meas tran cmhi max v(vcm0) from=3u to=3.2u
   meas tran cmlo min v(vcm0) from=3u to=3.2u
 
@@ -76,6 +77,7 @@ foreach amp 40 630
   let respk = (pkres - vrres) * 1e3
   let restr = (trres - vrres) * 1e3
   let cmexc = max(abs(cmhi - cmref), abs(cmlo - cmref)) * 1e3
+  let vrstoff = (vrpre - cmref) * 1e3
   let apinmv = apin * 1e3
   let acmv = acap * 1e3
 
@@ -88,6 +90,7 @@ foreach amp 40 630
   echo "res_pk_{$amp}_mv = $&respk"
   echo "res_tr_{$amp}_mv = $&restr"
   echo "vcm0_exc_{$amp}_mv = $&cmexc"
+  echo "vrst_off_{$amp}_mv = $&vrstoff"
   let ichgna = abs(ichgm) * 1e9
   let idisna = abs(idism) * 1e9
   let vsgmv = vsgm * 1e3

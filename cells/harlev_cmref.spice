@@ -4,15 +4,18 @@
 * FB is OUT in the reference; the stability bench breaks it there.
 .subckt harlev_cmref_follower VDDA VSS IN FB OUT NB
 
-* input pair, large for offset
-XMA X IN TF VSS sg13_lv_nmos w=40u l=8u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u
-XMB OUT FB TF VSS sg13_lv_nmos w=40u l=8u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.36u pd=41.36u
+* input pair, 320 um2 of gate each for offset
+* Keep it long and narrow: a VGS well above threshold puts TF low, so the
+* left device stays saturated under X at 1.08 V. At 40u/8u it ran 47 mV from
+* triode at slow and VRST sat 28 mV below VCM0.
+XMA X IN TF VSS sg13_lv_nmos w=10u l=32u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.36u pd=11.36u
+XMB OUT FB TF VSS sg13_lv_nmos w=10u l=32u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.36u pd=11.36u
 
-* mirror load, wide so that X sits near the output and long for gain
-* The single stage has a gain near 100, so the systematic offset is the
-* difference between X and OUT divided by that gain.
-XMPA X X VDDA VDDA sg13_lv_pmos w=32u l=4u as=10.9e-12 ad=10.9e-12 ps=64.7u pd=64.7u
-XMPB OUT X VDDA VDDA sg13_lv_pmos w=32u l=4u as=10.9e-12 ad=10.9e-12 ps=64.7u pd=64.7u
+* mirror load
+* The systematic offset is the difference between X and OUT divided by the
+* gain. A wider or longer mirror gave more offset at slow, not less.
+XMPA X X VDDA VDDA sg13_lv_pmos w=16u l=4u as=5.44e-12 ad=5.44e-12 ps=32.68u pd=32.68u
+XMPB OUT X VDDA VDDA sg13_lv_pmos w=16u l=4u as=5.44e-12 ad=5.44e-12 ps=32.68u pd=32.68u
 
 * tail, 5 uA
 XMTF TF NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
