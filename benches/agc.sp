@@ -6,6 +6,9 @@ VAMP AMP 0 200
 .save v(outp) v(outn) v(ready)
 .control
 set wr_singlescale
+* Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
+* and at the default 10 digits two of them print as one time.
+set numdgt=17
 set wr_vecnames
 tran 1n 4.5u 0 5n
 let vd = v(outp) - v(outn)

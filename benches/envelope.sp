@@ -10,6 +10,9 @@ VAMP AMP 0 PWL(0 40 4.5u 40 4.501u 63 6.5u 63 6.501u 100 8.5u 100 8.501u 160
 .save v(outp) v(outn)
 .control
 set wr_singlescale
+* Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
+* and at the default 10 digits two of them print as one time.
+set numdgt=17
 set wr_vecnames
 tran 1n 16.5u 0 5n
 let vd = v(outp) - v(outn)

@@ -9,6 +9,9 @@ VAMP AMP 0 PWL(0 40 4u 40 4.001u 630)
 .save v(outp) v(outn)
 .control
 set wr_singlescale
+* Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
+* and at the default 10 digits two of them print as one time.
+set numdgt=17
 set wr_vecnames
 tran 1n 5.5u 0 5n
 let vd = v(outp) - v(outn)

@@ -12,6 +12,9 @@ VAMP AMP 0 PWL(0 400 5.4u 400 5.401u 40 8.4u 40 8.401u 400 9.4u 400 9.401u 630
 .save v(outp) v(outn) v(xdut.rst0) v(xdut.rst1)
 .control
 set wr_singlescale
+* Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
+* and at the default 10 digits two of them print as one time.
+set numdgt=17
 set wr_vecnames
 tran 1n 15.5u 0 5n
 let vd = v(outp) - v(outn)

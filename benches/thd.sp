@@ -32,6 +32,9 @@ CAN aoutn 0 30f
 
 .control
 set wr_singlescale
+* Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
+* and at the default 10 digits two of them print as one time.
+set numdgt=17
 set wr_vecnames
 set fourgridsize = 4000
 let k = 0

@@ -8,6 +8,9 @@ VAMP AMP 0 {amp}
 .save v(outp) v(outn) v(ready)
 .control
 set wr_singlescale
+* Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
+* and at the default 10 digits two of them print as one time.
+set numdgt=17
 set wr_vecnames
 foreach level 40 630
   foreach release 0.5e-6 0.6e-6

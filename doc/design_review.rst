@@ -75,12 +75,12 @@ First review
      - Followers between the mux and the auxiliary VGA, switched nodes of
        5 fF, 2 pF hold capacitors.
      - ``steps``, each step down 275 ns after a detector-0 reset ends
-       (the post script checks the placement): down 0.5 and 1.0 us, up 500 ns at typ. At fast, slow and slow_cold the 40 mVpp level itself lies outside the band, so the rows are listed.
+       (the post script checks the placement): down 0.5 and 1.0 us, up 500 ns at typ, and the same at slow. At fast and slow_cold the 40 mVpp level itself lies outside the band, so the rows are listed.
    * - 7
      - The 10-sample mismatch row had no margin at 3 sigma.
      - serious
      - 150 um2 OTA pairs, crest and trough double the auxiliary input.
-     - ``mismatch``, 10 samples: 40 mVpp errors of -2.71 to +1.82 dB, 3 of 20 values outside ±2 dB, listed.
+     - ``mismatch``, 10 samples: 40 mVpp errors of -2.67 to +1.85 dB, 3 of 20 values outside ±2 dB, listed.
    * - 8
      - A release on a rising CLK edge put READY after 3.0 us.
      - serious
@@ -110,11 +110,11 @@ Second review
      - The trough discharger's sources sit on SN, about 0.2 V, so an off
        NMOS sees a negative gate-source voltage. The case holds, for another
        reason than off-device leakage: at 40 mVpp neither loop turns off in
-       hold, and the chargers pass 12.3 nA (crest, gate 69 mV below VDDA)
+       hold, and the chargers pass 12.5 nA (crest, gate 70 mV below VDDA)
        and 9.0 nA (trough, gate 14 mV below SN). Open;
        ``doc/failure_det_hold_hot.rst``.
      - Project row ``det_hold_hot`` (``peakdet`` at ``fast``, 85 C, limit
-       ±0.5 mV): 3.41 mV of growth over a hold, 2.17 mV at typ and 85 C.
+       ±0.5 mV): 3.43 mV of growth over a hold at fast and 85 C.
        Listed in ``signoff/pending``.
    * - R2
      - One drawn stage cell cannot serve as both VGA stages: stage 2's
@@ -134,10 +134,10 @@ Second review
        divider holds all four capacitors near the common mode. The gate
        opens at release.
      - ``wake`` starts from the operating point with PD high, which is the
-       settled power-down state. At typ the envelope is +0.72 dB (40 mVpp)
-       and +0.34 dB (630 mVpp) when READY rises. At slow and fast the 40 mVpp
-       figure carries the envelope row's static error (-2.14 and +1.33 dB),
-       listed.
+       settled power-down state. At typ the envelope is +0.76 dB (40 mVpp)
+       and +0.34 dB (630 mVpp) when READY rises. At fast and slow_cold the
+       40 mVpp figure carries the envelope row's static error (+1.33 and
+       +1.21 dB), listed.
    * - R4
      - The stability bench measured idle detector loops and left out the
        mux and VRST followers.
@@ -148,7 +148,9 @@ Second review
        levels. Every margin is printed as ``pm_deg``.
      - ``stability`` at typ: 54.6 to 89.6 degrees over 22 loops. Lowest:
        trough loop at 100 nA (54.6 degrees), VRST follower with no
-       capacitor (56.5 degrees). The gain loop reads 86.9 to 89.6 degrees
+       capacitor (55.1 degrees). The gain loop reads 86.9 to 89.6 degrees
        (``failure_gain_loop_bench.rst``). At slow and slow_cold the trough loop
        with a 4 uA load has no crossover, because the raised trough source
-       leaves its OTA no output range at that current; listed.
+       leaves its OTA no output range at that current. The trough loop also
+       reads 26.4 and 34.5 degrees at 1 and 10 nA at slow_cold, and 40.2
+       degrees at 10 nA at fast; listed.

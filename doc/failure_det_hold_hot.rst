@@ -2,10 +2,10 @@ Stored amplitude grows in hold at fast and 85 C
 ===============================================
 
 At ``fast`` and 85 C, with 40 mVpp in, the stored amplitude grows by
-3.41 mV over the 370 ns hold window of the detector bench, against a
+3.43 mV over the 370 ns hold window of the detector bench, against a
 project limit of ±0.5 mV (``det_hold_hot``). At typ and 27 C it grows by
-0.72 mV. Figures from ``signoff sim signoff/harlev.toml peakdet --corner
-fast --at temp=85`` and ``--corner typ``, schematic.
+0.72 mV. Figures from the ``peakdet`` runs of the whole sign-off run
+(``signoff run signoff/harlev.toml -j 8``), schematic.
 
 Cause
 -----
@@ -22,29 +22,29 @@ mean charger currents and gate drives over the hold:
      - fast, 85 C
    * - Crest chargers, both
      - 3.9 nA
-     - 12.3 nA
+     - 12.5 nA
    * - Crest charger VSG
      - 94 mV
-     - 69 mV
+     - 70 mV
    * - Trough dischargers, both
      - 0.7 nA
      - 9.0 nA
    * - Trough discharger VGS
-     - -15 mV
+     - -16 mV
      - -14 mV
 
 Crest: the OTA sources only a fraction of a microampere at a 10 to 20 mV
 error, less than the standing current of the output cascode. The cascode
 therefore keeps conducting, the release never trips, and the gate rests
-where the standing-current PMOS runs out of headroom, 69 mV below VDDA.
+where the standing-current PMOS runs out of headroom, 70 mV below VDDA.
 A 2u/1u ``sg13_lv_pmos`` at VSG = 0 leaks only 0.31 nA at ``ff`` and 85 C
-(DC sweep of one device), so the plan's picture of a charger leaking at
+(a DC sweep of one device, not kept as a bench), so the plan's picture of a charger leaking at
 VGS = 0 does not hold here.
 
 Trough: the OTA output bottoms out near 0.18 V, only 14 mV below the raised
 source SN, and an ``sg13_lv_nmos`` leaks several nanoamperes per square at
-that bias at ``fast`` and 85 C. The 21 nA together give 3.9 mV over 370 ns
-on 2 pF, close to the 3.41 mV measured.
+that bias at ``fast`` and 85 C. The 21.5 nA together give 4.0 mV over 370 ns
+on 2 pF, close to the 3.43 mV measured.
 
 Fix
 ---

@@ -1,40 +1,47 @@
 Envelope at 40 mVpp off at the corners (open)
 =============================================
 
-In the whole sign-off run (``signoff run signoff/harlev.toml -j 8``,
-schematic) the envelope holds at typ (+0.34 to +0.84 dB over the seven
-levels) and at every level from 63 mVpp up at every corner, but not at
-40 mVpp:
+In the whole sign-off run of ``.ci/run`` (``signoff run
+signoff/harlev.toml -j 8``, schematic) the envelope holds at typ (+0.34 to
++0.85 dB over the seven levels) and at slow, but not at 40 mVpp at fast and
+slow_cold. The detector columns come from ``signoff sim
+signoff/harlev.toml peakdet --corner C`` at 0.80 V common mode:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - 40 mVpp envelope
-     - Detector at 40 mVpp (``peakdet``)
+     - Detector at 40 mVpp, one period after release and at the end of the hold
    * - typ
-     - +0.72 dB
-     - -0.34 dB one period after release, -0.02 dB at the end of the hold
+     - +0.76 dB
+     - -0.33 dB and -0.01 dB
    * - fast (ff, 1.32 V, -40 C)
-     - +1.33 dB
-     - -1.09 dB and -0.87 dB
+     - +1.34 dB
+     - -1.08 dB and -0.86 dB
    * - slow_cold (ss, 1.08 V, -40 C)
-     - +1.30 dB
-     - not run at 0.80 V common mode
+     - +1.20 dB
+     - +3.86 dB and +3.87 dB, from the bench's start-up
+       (``failure_det_vrst_headroom.rst``)
    * - slow (ss, 1.08 V, 85 C)
-     - -2.48 dB
-     - not run at 0.80 V common mode
+     - -0.15 dB
+     - +0.16 dB and +0.70 dB
 
 Cause
 -----
 
-At the cold corners the output is high by about what the detector reads
-low: the capture creep of ``failure_det_capture.rst`` grows in the cold,
-and at A = 20 mV a millivolt is 0.4 dB. At slow the output is low instead
-(300 mVpp); that case has not been analysed yet. The chargers left on in
-hold (``det_hold_hot``) pull the same way at high temperature.
+At fast the output is high by about what the detector reads low: the
+capture creep of ``failure_det_capture.rst`` grows in the cold, and at
+A = 20 mV a millivolt is 0.4 dB. The slow_cold case has not been analysed
+at the macro level yet.
 
-The ``steps`` rows at these corners fail for the same reason: after the
-step down to 40 mVpp the envelope settles outside the band, so no settling
-time exists, and ``wake`` shows the same 40 mVpp error when READY rises.
-The rows stay in ``signoff/pending``.
+At slow the output was low (296 mVpp, -2.48 dB) until the VRST follower
+was changed: it sat 28 mV below VCM0, the trough capacitor reset below the
+40 mVpp trough, and the detector read 3.2 dB high
+(``failure_det_vrst_headroom.rst``). The chargers left on in hold
+(``det_hold_hot``) still make the detector read high at 85 C.
+
+The ``steps`` rows at fast and slow_cold fail for the same reason: after
+the step down to 40 mVpp the envelope settles outside the band, so no
+settling time exists, and ``wake`` shows the same 40 mVpp error when READY
+rises. The rows stay in ``signoff/pending``.

@@ -97,7 +97,11 @@ Most points fall 0.5 to 1.5 ns into each clock edge, at steps of 2 to
 count to 8989, so the slow input edge is not the cause. ``trtol=50`` was
 not tested against the stops and is not used. In the whole run of
 ``.ci/run`` the benches took 439 CPU minutes in all; ``wake``,
-``envelope`` and ``steps`` took 26 to 30 minutes each per corner.
+``envelope`` and ``steps`` took 26 to 30 minutes each per corner. In a
+later run, after the VRST follower change of
+``failure_det_vrst_headroom.rst``, they took 349 CPU minutes, 17 to 21
+minutes each, and ``.ci/run`` took 46 minutes. Which part of that is the
+circuit and which the machine was not measured.
 
 In that run, with 8 runs at once, ``steps`` at ``fast`` and ``slow_cold``
 reached signoff's default time-out of 30 minutes and were cut off without
@@ -142,4 +146,4 @@ stopped on 3 of 20 seeds, so this deck alone no longer shows the cause; the
 whole-macro stops above it did. Every option that saves time stops on some
 seeds. On a 1.5 us ``agc`` deck at typ, ``reltol=1e-3`` took 50 s against
 84 s as built and moved the output by under 0.4 mV, but it is not used. The
-sign-off run therefore stays near an hour on 8 cores.
+sign-off run therefore stays well over 30 minutes on 8 cores.

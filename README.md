@@ -30,29 +30,29 @@ Two ping-pong detectors store the crest and the trough of the input. A comparato
 
 ## Results at the typical corner
 
-Every figure below is from the schematic (kit models, junction areas and estimated wire loads, the sequencer as kit-cell transistors) at the `typ` corner (tt, 1.2 V, 27 C), from one whole sign-off run, `signoff run signoff/harlev.toml -j 8` (the `make signoff` step of `make test`). That run ended in SIGNOFF FAIL before `signoff/pending` was written, and every failed item is now listed there. The worst corner is given where a row misses at another corner.
+Every figure below is from the schematic (kit models, junction areas and estimated wire loads, the sequencer as kit-cell transistors) at the `typ` corner (tt, 1.2 V, 27 C), from one whole sign-off run in `.ci/run`, `signoff run signoff/harlev.toml -j 8` (the `make signoff` step of `make test`). That run ended in SIGNOFF OPEN, with every failed item listed in `signoff/pending`. The worst corner is given where a row misses at another corner.
 
 | Row | Bench | Limit | Typical | Worst corner, where missed |
 |---|---|---|---|---|
-| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 432.6 mVpp | met at all four (419.7 mVpp at slow) |
-| envelope | envelope | ±1 dB, 40 to 630 mVpp | +0.34 to +0.84 dB | -2.48 dB at slow, 40 mVpp |
-| envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.71 to +1.82 dB | 3 of 20 values outside |
-| settle_down | steps | at most 2.5 us | 1.0 us | not settled at fast, slow, slow_cold |
-| settle_up | steps | at most 600 ns | 500 ns | not measured at fast, slow, slow_cold |
+| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 432.5 mVpp | met at all four (419.7 mVpp at slow) |
+| envelope | envelope | ±1 dB, 40 to 630 mVpp | +0.34 to +0.85 dB | +1.34 dB at fast, 40 mVpp |
+| envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.67 to +1.85 dB | 3 of 20 values outside |
+| settle_down | steps | at most 2.5 us | 1.0 us | not settled at fast, slow_cold |
+| settle_up | steps | at most 600 ns | 500 ns | not measured at fast, slow_cold |
 | thd_high_gain | thd | at most -40 dBc | -52.9 dBc | -37.2 dBc at fast |
 | thd_low_gain | thd | at most -34 dBc | -41.9 dBc | -17.7 dBc at slow |
 | bandwidth | bw | at least 20 MHz | 24.7 MHz | met (20.5 MHz at slow_cold) |
-| ready_envelope | wake | ±1 dB | +0.34 to +0.72 dB | -2.14 dB at slow, 40 mVpp |
+| ready_envelope | wake | ±1 dB | +0.34 to +0.76 dB | +1.33 dB at fast, 40 mVpp |
 | ready_time | wake | at most 3.0 us | 2.78 to 2.88 us | met |
-| pd_current | pd, fast corner and 85 C | at most 2 uA | 0.59 uA (fast, 85 C) | met |
-| active_current | active | at most 1.3 mA | 0.396 mA | met |
+| pd_current | pd, fast corner and 85 C | at most 2 uA | 0.57 uA (fast, 85 C) | met |
+| active_current | active | at most 1.3 mA | 0.395 mA | met |
 | stage_span_low | stage, both cells | at most -4 dB | -5.26 dB | met (-4.66 dB at slow_cold) |
 | stage_span_high | stage, both cells | at least 12 dB | 13.65 dB | met (12.72 dB at slow) |
 | noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 11.4 nV/rtHz | met (18.3 at slow_cold) |
-| stability | stability, 22 loops | at least 45 degrees | 54.6 degrees, worst | no crossover for the trough loop at 4 uA at slow and slow_cold |
-| det_capture_40 (project) | peakdet | ±0.2 dB | -0.34 dB | typ only |
-| det_hold_40 (project) | peakdet | ±0.2 dB | -0.02 dB | typ only |
-| det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.41 mV (fast, 85 C) | missed |
+| stability | stability, 22 loops | at least 45 degrees | 54.6 degrees, worst | trough loop: no crossover at 4 uA at slow and slow_cold, 26.4 degrees at 1 nA at slow_cold |
+| det_capture_40 (project) | peakdet | ±0.2 dB | -0.33 dB | typ only |
+| det_hold_40 (project) | peakdet | ±0.2 dB | -0.01 dB | typ only |
+| det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.43 mV (fast, 85 C) | missed |
 | det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
 Other figures: THD at the 400 and 250 mVpp gains is -31.6 and -30.9 dBc at typ (no row). Run alone by `signoff sim signoff/harlev.toml BENCH --corner typ`, the error amplifier's offset is -0.07 mV with 65.6 dB of gain (`erramp`), the mux followers' offsets are about 0.5 mV (`detsel`), and the sequencer's READY comes 2.63 to 2.88 us after a release over four release phases (`seqcheck`). The `erramp` and `seqcheck` benches carry no row, so `signoff run` does not run them.
@@ -74,7 +74,7 @@ You need ngspice, Yosys, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
 | `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml -j 8` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. A whole sign-off run takes about an hour on 8 cores, twice the 30 minutes that CI aims at: the whole-macro transients need a tight charge tolerance, and a run of `wake`, `envelope` or `steps` takes 26 to 30 minutes a corner (`doc/failure_macro_timestep.rst`).
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The last `.ci/run` took 46 minutes on 8 cores, half as long again as the 30 minutes that CI aims at: the whole-macro transients need a tight charge tolerance, and a run of `wake`, `envelope` or `steps` takes 17 to 21 minutes a corner (`doc/failure_macro_timestep.rst`).
 
 ## Layout of the repository
 
