@@ -100,7 +100,8 @@ not tested against the stops and is not used. In the whole run of
 ``envelope`` and ``steps`` took 26 to 30 minutes each per corner. In a
 later run, after the VRST follower change of
 ``failure_det_vrst_headroom.rst``, they took 349 CPU minutes, 17 to 21
-minutes each, and ``.ci/run`` took 46 minutes. Which part of that is the
+minutes each, and ``.ci/run`` took 46 minutes (41 minutes in the run
+after it). Which part of that is the
 circuit and which the machine was not measured.
 
 In that run, with 8 runs at once, ``steps`` at ``fast`` and ``slow_cold``

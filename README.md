@@ -74,7 +74,7 @@ You need ngspice, Yosys, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
 | `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml -j 8` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The last `.ci/run` took 46 minutes on 8 cores, half as long again as the 30 minutes that CI aims at: the whole-macro transients need a tight charge tolerance, and a run of `wake`, `envelope` or `steps` takes 17 to 21 minutes a corner (`doc/failure_macro_timestep.rst`).
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The last two runs of `.ci/run` took 46 and 41 minutes on 8 cores, well over the 30 minutes that CI aims at: the whole-macro transients need a tight charge tolerance, and a run of `wake`, `envelope` or `steps` takes 17 to 21 minutes a corner (`doc/failure_macro_timestep.rst`).
 
 ## Layout of the repository
 
