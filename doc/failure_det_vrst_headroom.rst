@@ -64,7 +64,8 @@ At ``slow`` the detector's 40 mVpp capture error went from +3.21 dB to
 +0.16 dB, and the whole-macro envelope now lies within -0.15 and +0.40 dB
 (``signoff sim signoff/harlev.toml envelope --corner slow``, schematic).
 
-The price is speed: the pair's gm fell from 58 uS to 22 uS at typ, and the
+The price is speed: the pair's gm fell from 58 uS to 22 uS at typ (an
+operating point of ``harlev_cmref`` alone, not kept as a bench), and the
 VRST loop crosses over at 0.35 MHz into 8 pF, with 55 degrees of margin
 unloaded (``stability`` at typ). A reset of 125 ns no longer restores VRST
 after a large one-sided charge. The detector bench starts with TR near
