@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 CONFIG := signoff/harlev.toml
-BENCHES := agc envelope mismatch steps thd bw wake pd active stage noise stability peakdet detsel erramp seqcheck
+BENCHES := agc agc_rtl envelope mismatch steps thd bw wake pd active stage noise stability peakdet detsel erramp seqcheck
 SETUP := build/setup.stamp
 SEQ_NET := build/seq/harlev_seq.spice
+SEQ_VVP := build/seq/harlev_seq_bank.vvp
+IVLNG_VPI := $(dir $(shell command -v ngspice))../lib/ngspice/ivlng.vpi
 
 export TMPDIR ?= /tmp
 
@@ -19,13 +21,22 @@ tables:
 doc/gmid.png:
 	$(PYTHON) scripts/gmid_tables.py --out build/tables --plot $@
 
-# sequencer: Yosys onto sg13g2_stdcell, then a SPICE netlist of kit cells
-seq: $(SEQ_NET)
+# sequencer: Yosys onto sg13g2_stdcell, then a SPICE netlist of kit cells;
+# and the RTL in Icarus, with ngspice's VPI module, for the co-simulated benches
+seq: $(SEQ_NET) $(SEQ_VVP) build/seq/ivlng.vpi
 
 $(SEQ_NET): rtl/harlev_seq.sv synth/harlev_seq.ys scripts/seq_netlist.py
 	mkdir -p build/seq
 	yosys -q -s synth/harlev_seq.ys
 	$(PYTHON) scripts/seq_netlist.py build/seq/harlev_seq.json $@
+
+$(SEQ_VVP): benches/harlev_seq_bank.sv rtl/harlev_seq.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o $@ $^
+
+build/seq/ivlng.vpi: $(IVLNG_VPI)
+	mkdir -p build/seq
+	cp $< $@
 
 # Python package and test tools
 $(SETUP): pyproject.toml

@@ -1,5 +1,9 @@
 * HARLEV regulation at 200 mVpp
-.param trel=0.5u vcm=0.8
+.param trel=0.56u vcm=0.8
+
+* Release between clock edges. On an edge, whether the synchroniser takes that
+* edge is a race, which the kit-cell netlist and the RTL can settle apart, one
+* clock period apart; the wake bench covers that case.
 .include fixture.inc
 VAMP AMP 0 200
 

@@ -1,14 +1,19 @@
 * HARLEV output envelope from 40 to 630 mVpp
 .param trel=0.5u vcm=0.8
-.include fixture.inc
+.include fixture_rtl.inc
 
 * Step up through the seven levels in one run, 4 dB at a time: 40 mVpp for 4 us from
-* release, then 2 us a level. The last period before each step is measured.
+* release, then 2 us a level. The last 1 us before each step is measured.
 VAMP AMP 0 PWL(0 40 4.5u 40 4.501u 63 6.5u 63 6.501u 100 8.5u 100 8.501u 160
 + 10.5u 160 10.501u 250 12.5u 250 12.501u 400 14.5u 400 14.501u 630)
 
+* Take ngspice's default charge tolerance: only the kit-cell flip-flops need
+* 1e-16 (doc/failure_macro_timestep.rst), and here the sequencer is RTL.
+.option chgtol=1e-14
+
 .save v(outp) v(outn)
 .control
+shell cp $ROOT/build/seq/ivlng.vpi .
 set wr_singlescale
 * Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
 * and at the default 10 digits two of them print as one time.

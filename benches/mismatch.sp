@@ -1,13 +1,18 @@
 * HARLEV envelope under mismatch
 .param trel=0.5u vcm=0.8
-.include fixture.inc
+.include fixture_rtl.inc
 
 * 40 mVpp for 3.5 us from release, then 630 mVpp for 1.5 us; the last period of each
 * is measured
 VAMP AMP 0 PWL(0 40 4u 40 4.001u 630)
 
+* Take ngspice's default charge tolerance: only the kit-cell flip-flops need
+* 1e-16 (doc/failure_macro_timestep.rst), and here the sequencer is RTL.
+.option chgtol=1e-14
+
 .save v(outp) v(outn)
 .control
+shell cp $ROOT/build/seq/ivlng.vpi .
 set wr_singlescale
 * Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
 * and at the default 10 digits two of them print as one time.

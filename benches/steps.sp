@@ -1,6 +1,6 @@
 * HARLEV settling after 20 dB steps
 .param trel=0.56u vcm=0.8
-.include fixture.inc
+.include fixture_rtl.inc
 
 * Release between clock edges puts the start S at 1.0 us, so detector 0 resets from
 * 2.0 us on every whole microsecond and detector 1 half a microsecond later. Each step
@@ -9,8 +9,13 @@
 VAMP AMP 0 PWL(0 400 5.4u 400 5.401u 40 8.4u 40 8.401u 400 9.4u 400 9.401u 630
 + 11.4u 630 11.401u 63 14.4u 63 14.401u 630)
 
-.save v(outp) v(outn) v(xdut.rst0) v(xdut.rst1)
+* Take ngspice's default charge tolerance: only the kit-cell flip-flops need
+* 1e-16 (doc/failure_macro_timestep.rst), and here the sequencer is RTL.
+.option chgtol=1e-14
+
+.save v(outp) v(outn) v(rst0) v(rst1)
 .control
+shell cp $ROOT/build/seq/ivlng.vpi .
 set wr_singlescale
 * Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
 * and at the default 10 digits two of them print as one time.
@@ -18,6 +23,6 @@ set numdgt=17
 set wr_vecnames
 tran 1n 15.5u 0 5n
 let vd = v(outp) - v(outn)
-wrdata steps.txt vd v(xdut.rst0) v(xdut.rst1)
+wrdata steps.txt vd v(rst0) v(rst1)
 .endc
 .end

@@ -1,27 +1,62 @@
 * HARLEV wake-up from a settled power-down
-.param trel=0.5u vcm=0.8 amp=40
-.include fixture.inc
-VAMP AMP 0 {amp}
+.param vcm=0.8
 
-* Start from the operating point with PD high, which is the state after a long
-* power-down. Release once on a rising CLK edge (0.5 us) and once between edges.
-.save v(outp) v(outn) v(ready)
+.include ../cells/harlev_vga.spice
+.include ../cells/harlev_agc.spice
+.include seq_rtl.inc
+.include sources.inc
+
+* One macro with its drive, wires and loads. Icarus runs once per ngspice
+* process, so the four wake-ups run side by side in one transient, each macro
+* with its own sequencer channel, from the operating point with PD high.
+.subckt wake_copy VDDA VDDD CLK RFP RFN PD RST0 RST1 READY OUTP OUTN params: trel=0.5u amp=40
+VAMP AMP 0 {amp}
+XDRV VDDD VDDA RFP RFN AMP PD IBIAS VREFP VREFN INP INN harlev_drive trel={trel} vcm={vcm}
+XDUT VDDA 0 INP INN OUTP OUTN VREFP VREFN IBIAS PD RST0 RST1 harlev_core
+CW6 RST0 0 15f
+CW7 RST1 0 15f
+CW15 CLK 0 20f
+CW17 READY 0 5f
+CLP OUTP 0 250f
+CLN OUTN 0 250f
+CRDY READY 0 10f
+.ends wake_copy
+
+* release on a rising CLK edge (0.5 us) and between edges (0.6 us), at 40 and 630 mVpp
+XW0 VDDA VDDD CLK RFP RFN PD0 RST00 RST10 READY0 OP0 ON0 wake_copy trel=0.5u amp=40
+XW1 VDDA VDDD CLK RFP RFN PD1 RST01 RST11 READY1 OP1 ON1 wake_copy trel=0.6u amp=40
+XW2 VDDA VDDD CLK RFP RFN PD2 RST02 RST12 READY2 OP2 ON2 wake_copy trel=0.5u amp=630
+XW3 VDDA VDDD CLK RFP RFN PD3 RST03 RST13 READY3 OP3 ON3 wake_copy trel=0.6u amp=630
+XSEQ CLK PD0 PD1 PD2 PD3 RST00 RST10 READY0 RST01 RST11 READY1 RST02 RST12 READY2
++ RST03 RST13 READY3 VDDD 0 harlev_seq_bank
+
+* Take ngspice's default charge tolerance: only the kit-cell flip-flops need
+* 1e-16 (doc/failure_macro_timestep.rst), and here the sequencer is RTL.
+.option chgtol=1e-14
+
+.save v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3)
++ v(ready0) v(ready1) v(ready2) v(ready3)
 .control
+shell cp $ROOT/build/seq/ivlng.vpi .
 set wr_singlescale
 * Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
 * and at the default 10 digits two of them print as one time.
 set numdgt=17
 set wr_vecnames
-foreach level 40 630
-  foreach release 0.5e-6 0.6e-6
-    alterparam amp = $level
-    alterparam trel = $release
-    reset
-    tran 1n 4.2u 0 5n
-    let vd = v(outp) - v(outn)
-    set fname = "wake_{$level}_{$release}.txt"
-    wrdata $fname vd v(ready)
-  end
-end
+tran 1n 4.2u 0 5n
+
+* write each copy as its own file, named by level and release
+let vd = v(op0) - v(on0)
+let ready = v(ready0)
+wrdata wake_40_0.5e-6.txt vd ready
+let vd = v(op1) - v(on1)
+let ready = v(ready1)
+wrdata wake_40_0.6e-6.txt vd ready
+let vd = v(op2) - v(on2)
+let ready = v(ready2)
+wrdata wake_630_0.5e-6.txt vd ready
+let vd = v(op3) - v(on3)
+let ready = v(ready3)
+wrdata wake_630_0.6e-6.txt vd ready
 .endc
 .end

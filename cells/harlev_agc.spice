@@ -3,11 +3,13 @@
 * Ping-pong crest/trough detectors predict the output swing through the auxiliary VGA;
 * the error amplifier servoes it to VREFP - VREFN and sets the main VGA with the same VCTRL.
 * IBIAS is the bias tree's NB line.
-.subckt harlev_agc VDDA VDDD VSS INP INN OUTP OUTN VREFP VREFN IBIAS CLK PD READY
 
-* bias and sequencer
+* Keep the analog blocks in a core of their own, so that the long benches can
+* drive RST0 and RST1 from the sequencer's RTL in place of its kit-cell netlist.
+.subckt harlev_core VDDA VSS INP INN OUTP OUTN VREFP VREFN IBIAS PD RST0 RST1
+
+* bias
 XBIAS VDDA VSS PD IBIAS NC PB PC harlev_bias
-XSEQ CLK PD RST0 RST1 READY VDDD VSS harlev_seq
 
 * common-mode reference and the two detectors
 XCM VDDA VSS INP INN PD VCM0 VRST IBIAS NC PB PC harlev_cmref
@@ -28,8 +30,6 @@ CW2 INN VSS 40f
 CW3 PK VSS 20f
 CW4 TR VSS 20f
 CW5 VCTRL VSS 60f
-CW6 RST0 VSS 15f
-CW7 RST1 VSS 15f
 CW8 VRST VSS 30f
 CW9 IBIAS VSS 40f
 CW10 NC VSS 40f
@@ -37,7 +37,16 @@ CW11 PB VSS 40f
 CW12 PC VSS 40f
 CW13 AUXP VSS 10f
 CW14 AUXN VSS 10f
-CW15 CLK VSS 20f
 CW16 PD VSS 20f
+.ends harlev_core
+
+.subckt harlev_agc VDDA VDDD VSS INP INN OUTP OUTN VREFP VREFN IBIAS CLK PD READY
+XSEQ CLK PD RST0 RST1 READY VDDD VSS harlev_seq
+XCORE VDDA VSS INP INN OUTP OUTN VREFP VREFN IBIAS PD RST0 RST1 harlev_core
+
+* sequencer wires
+CW6 RST0 VSS 15f
+CW7 RST1 VSS 15f
+CW15 CLK VSS 20f
 CW17 READY VSS 5f
 .ends harlev_agc

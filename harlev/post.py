@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .envelope import envelope, error_db, last_vpp
-from .settling import settling_time
+from .settling import SettlingError, settling_time
 from .thd import thd_dbc
 from .waveform import MeasurementError, load
 
@@ -50,41 +50,88 @@ def falling_edges(time, signal, level):
     return rising_edges(time, -signal, -level)
 
 
+def level_errors(wave, end):
+    """Print the envelope error of each period in the last 1 us before ``end`` (s).
+
+    That 1 us holds one period after each capacitor's refresh. Returns the
+    worst period's peak-to-peak value and error, the error farthest from
+    0 dB on either side.
+    """
+    _, values = envelope(wave.time, wave["vd"], end - 1.0 * US, end)
+    errors = [error_db(vpp) for vpp in values]
+    for error in errors:
+        emit("err_db", error)
+    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
+    return values[worst], errors[worst]
+
+
+def check_cosim(folder):
+    """Refuse a run whose co-simulated sequencer did not connect.
+
+    Without ivlng.vpi in the run folder ngspice only warns of mismatched
+    input counts, and the sequencer's outputs stay at 0.
+    """
+    log = folder / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"{log}: cannot read the simulator's log ({error})") from None
+    for line in text.splitlines():
+        if "co-simulator" in line and "mismatch" in line:
+            raise MeasurementError(f"{log}: the sequencer's co-simulation did not connect: {line.strip()}")
+
+
 def agc(folder):
-    # release 0.5 us; the last period of the 4 us after it
+    # release 0.56 us; the last period before 4.5 us
     wave = load(folder / "agc.txt")
     emit("out_mvpp", 1e3 * last_vpp(wave.time, wave["vd"], 4.0 * US, 4.5 * US))
 
 
+def agc_rtl(folder):
+    check_cosim(folder)
+    agc(folder)
+
+
 def envelope_levels(folder):
     # 40 mVpp until 4.5 us, then a level every 2 us up to 630 mVpp, ending at 16.5 us
+    check_cosim(folder)
     wave = load(folder / "envelope.txt")
     levels = (40, 63, 100, 160, 250, 400, 630)
     ends = (4.5, 6.5, 8.5, 10.5, 12.5, 14.5, 16.5)
     for level, end in zip(levels, ends):
-        vpp = last_vpp(wave.time, wave["vd"], (end - 0.5) * US, end * US)
-        err = error_db(vpp)
+        vpp, error = level_errors(wave, end * US)
         emit(f"out_{level}mvpp_mvpp", 1e3 * vpp)
-        emit(f"err_{level}mvpp_db", err)
-        emit("err_db", err)
+        emit(f"err_{level}mvpp_db", error)
+        if level in (40, 630):
+            emit(f"thd_{level}mvpp_dbc", thd_dbc(wave.time, wave["vd"], (end - 1.0) * US, end * US))
 
 
 def mismatch(folder):
     # 40 mVpp until 4.0 us, then 630 mVpp until 5.5 us
+    check_cosim(folder)
     wave = load(folder / "mismatch.txt")
     for level, end in ((40, 4.0), (630, 5.5)):
-        err = error_db(last_vpp(wave.time, wave["vd"], (end - 0.5) * US, end * US))
-        emit(f"err_{level}mvpp_db", err)
-        emit("err_db", err)
+        emit(f"err_{level}mvpp_db", level_errors(wave, end * US)[1])
+
+
+def step_settling(time, vd, step, stop, name, scale):
+    """Print one step's settling time; an unsettled step prints its window as a lower bound."""
+    try:
+        emit(name, settling_time(time, vd, step * US, stop * US) / scale)
+    except SettlingError as error:
+        print(f"harlev.post steps: {error}; {name} printed as the whole window, a lower bound",
+              file=sys.stderr, flush=True)
+        emit(name, (stop - step) * US / scale)
 
 
 def steps(folder):
     # down at 5.4 and 11.4 us, up at 8.4 and 14.4 us, end at 15.5 us
+    check_cosim(folder)
     wave = load(folder / "steps.txt")
     time, vd = wave.time, wave["vd"]
 
     # check that each step down follows a detector-0 reset by 200 to 350 ns
-    resets = falling_edges(time, wave["v(xdut.rst0)"], supply() / 2)
+    resets = falling_edges(time, wave["v(rst0)"], supply() / 2)
     for step in (5.4 * US, 11.4 * US):
         before = step - resets
         if not np.any((before >= 0.2 * US) & (before <= 0.35 * US)):
@@ -92,20 +139,22 @@ def steps(folder):
                 f"no detector-0 reset ended 200 to 350 ns before the step at {step / US:.3g} us "
                 f"(reset ends: {', '.join(f'{t / US:.3f}' for t in resets)} us)")
 
+    # time each step on its own, so that one unsettled step hides no other
     for step, stop in ((5.4, 8.4), (11.4, 14.4)):
-        emit("down_settle_us", settling_time(time, vd, step * US, stop * US) / US)
+        step_settling(time, vd, step, stop, "down_settle_us", US)
     for step, stop in ((8.4, 9.4), (14.4, 15.4)):
-        emit("up_settle_ns", settling_time(time, vd, step * US, stop * US) / 1e-9)
+        step_settling(time, vd, step, stop, "up_settle_ns", 1e-9)
 
 
 def wake(folder):
     # release at 0.5 us (on a rising clock edge) and 0.6 us (between edges); runs end at 4.2 us
+    check_cosim(folder)
     level = supply() / 2
     for amplitude in (40, 630):
         for release in ("0.5e-6", "0.6e-6"):
             wave = load(folder / f"wake_{amplitude}_{release}.txt")
             time, vd = wave.time, wave["vd"]
-            edges = rising_edges(time, wave["v(ready)"], level)
+            edges = rising_edges(time, wave["ready"], level)
             if len(edges) != 1:
                 raise MeasurementError(
                     f"READY rose {len(edges)} times after the release at {release} s, not once")
@@ -130,6 +179,7 @@ def thd(folder):
 
 BENCHES = {
     "agc": agc,
+    "agc_rtl": agc_rtl,
     "envelope": envelope_levels,
     "mismatch": mismatch,
     "steps": steps,

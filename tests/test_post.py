@@ -28,6 +28,11 @@ def run(monkeypatch, capsys, folder, bench, vddd="1.2"):
     return code, figures(out), err
 
 
+def clean_log(folder):
+    """The simulator's log of a co-simulated run that connected."""
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+
+
 def pulse(time, starts, width, high=1.2):
     """Logic pulses of ``width`` starting at each of ``starts``, with 1 ns edges."""
     level = np.zeros_like(time)
@@ -96,30 +101,82 @@ def test_unknown_bench_is_refused(capsys):
 
 # ---- envelope
 
-def test_envelope_reports_each_level(tmp_path, monkeypatch, capsys):
+def write_envelope(folder, periods, signal=None):
     time = tones.sim_time(16.5 * US)
+    vd = tones.stepped_tone(time, periods) if signal is None else signal(time)
+    tones.write_wrdata(folder / "envelope.txt", {"time": time, "vd": vd})
+    clean_log(folder)
+
+
+def test_envelope_reports_each_level(tmp_path, monkeypatch, capsys):
     # 400 mVpp throughout, except 200 mVpp over the 100 mVpp level's last 1.5 us
     periods = [0.4] * 33
     for k in range(14, 17):
         periods[k] = 0.2
-    tones.write_wrdata(tmp_path / "envelope.txt",
-                       {"time": time, "vd": tones.stepped_tone(time, periods)})
+    write_envelope(tmp_path, periods)
     code, found, _ = run(monkeypatch, capsys, tmp_path, "envelope")
     assert code == 0
     assert found["err_100mvpp_db"] == pytest.approx([-6.02], abs=0.02)
     assert found["err_40mvpp_db"] == pytest.approx([0], abs=0.02)
     assert found["err_630mvpp_db"] == pytest.approx([0], abs=0.02)
-    assert len(found["err_db"]) == 7
+    assert len(found["err_db"]) == 14
+
+
+@pytest.mark.parametrize("pair", [(0.45, 0.38), (0.38, 0.45)])
+def test_envelope_takes_the_worse_of_the_last_two_periods(tmp_path, monkeypatch, capsys, pair):
+    # the 40 mVpp level ends at 4.5 us: periods 7 and 8
+    periods = [0.4] * 33
+    periods[7:9] = pair
+    write_envelope(tmp_path, periods)
+    _, found, _ = run(monkeypatch, capsys, tmp_path, "envelope")
+    assert found["err_40mvpp_db"] == pytest.approx([1.023], abs=0.02)
+    assert found["out_40mvpp_mvpp"] == pytest.approx([450], abs=1)
+    assert sorted(found["err_db"][:2]) == pytest.approx([-0.446, 1.023], abs=0.02)
+
+
+@pytest.mark.parametrize("pair", [(0.42, 0.30), (0.30, 0.42)])
+def test_envelope_worst_period_keeps_its_sign(tmp_path, monkeypatch, capsys, pair):
+    periods = [0.4] * 33
+    periods[31:33] = pair
+    write_envelope(tmp_path, periods)
+    _, found, _ = run(monkeypatch, capsys, tmp_path, "envelope")
+    assert found["err_630mvpp_db"] == pytest.approx([-2.499], abs=0.02)
+
+
+def test_envelope_reads_closed_loop_distortion(tmp_path, monkeypatch, capsys):
+    write_envelope(tmp_path, None, lambda time: tones.distorted_tone(time, 0.2, {2: -45}))
+    code, found, err = run(monkeypatch, capsys, tmp_path, "envelope")
+    assert code == 0, err
+    assert found["thd_40mvpp_dbc"] == pytest.approx([-45], abs=0.1)
+    assert found["thd_630mvpp_dbc"] == pytest.approx([-45], abs=0.1)
+
+
+def test_envelope_refuses_an_unconnected_sequencer(tmp_path, monkeypatch, capsys):
+    write_envelope(tmp_path, [0.4] * 33)
+    (tmp_path / "run.log").write_text(
+        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
+    code, found, err = run(monkeypatch, capsys, tmp_path, "envelope")
+    assert code == 1 and not found
+    assert "co-simulation" in err
+
+
+def test_envelope_without_the_log_fails(tmp_path, monkeypatch, capsys):
+    write_envelope(tmp_path, [0.4] * 33)
+    (tmp_path / "run.log").unlink()
+    code, found, err = run(monkeypatch, capsys, tmp_path, "envelope")
+    assert code == 1 and not found
+    assert "run.log" in err
 
 
 # ---- steps
 
-def write_steps(folder, reset_lead):
+def write_steps(folder, reset_lead, periods=(0.4,)):
     time = tones.sim_time(15.5 * US)
     resets = [5.4 * US - reset_lead - 125e-9, 11.4 * US - reset_lead - 125e-9]
     tones.write_wrdata(folder / "steps.txt", {
-        "time": time, "vd": tones.stepped_tone(time, [0.4]),
-        "v(xdut.rst0)": pulse(time, resets, 125e-9), "v(xdut.rst1)": 0 * time})
+        "time": time, "vd": tones.stepped_tone(time, list(periods)),
+        "v(rst0)": pulse(time, resets, 125e-9), "v(rst1)": 0 * time})
+    clean_log(folder)
 
 
 def test_steps_after_a_reset_are_timed(tmp_path, monkeypatch, capsys):
@@ -128,6 +185,21 @@ def test_steps_after_a_reset_are_timed(tmp_path, monkeypatch, capsys):
     assert code == 0, err
     assert len(found["down_settle_us"]) == 2 and len(found["up_settle_ns"]) == 2
     assert max(found["down_settle_us"]) < 0.6
+
+
+def test_an_unsettled_step_hides_no_other(tmp_path, monkeypatch, capsys):
+    # out of band from the first step down (5.4 us, period 10) to the step up at 8.4 us;
+    # after the step down at 11.4 us, tone periods 22 to 24 (11.0 to 12.5 us) are out,
+    # which leaves two whole periods out from the step: settled at 1.0 us
+    periods = [0.4] * 31
+    periods[10:17] = [0.3] * 7
+    periods[22:25] = [0.3] * 3
+    write_steps(tmp_path, 0.25 * US, periods)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "steps")
+    assert code == 0, err
+    assert found["down_settle_us"] == pytest.approx([3.0, 1.0], abs=1e-6)
+    assert found["up_settle_ns"] == pytest.approx([0, 0], abs=1e-3)
+    assert "lower bound" in err
 
 
 def test_steps_far_from_a_reset_fail(tmp_path, monkeypatch, capsys):
@@ -147,7 +219,8 @@ def write_wake(folder, ready_count):
             width = 0.1 * US if ready_count > 1 else 4.2 * US
             tones.write_wrdata(folder / f"wake_{amplitude}_{release}.txt", {
                 "time": time, "vd": tones.stepped_tone(time, [0.4]),
-                "v(ready)": pulse(time, starts, width)})
+                "ready": pulse(time, starts, width)})
+    clean_log(folder)
 
 
 def test_wake_times_ready_from_each_release(tmp_path, monkeypatch, capsys):
