@@ -8,9 +8,12 @@
 + RST00 RST10 READY0 RST01 RST11 READY1 RST02 RST12 READY2 RST03 RST13 READY3 VDD VSS
 
 * Give the input bridge one threshold: an unknown band between two would reach
-* Icarus as an extra edge.
+* Icarus as an extra edge. Take 10 ps in place of the bridges' default 1 ns
+* delay, so that RST0 and RST1 follow the clock about as soon as the kit-cell
+* netlist's do. With the default they came 2 ns later, and agc_rtl read 1.1 mV
+* below agc; with 10 ps it reads 0.6 mV below.
 AIN [CLK PD3 PD2 PD1 PD0] [DCLK DPD3 DPD2 DPD1 DPD0] seq_adc
-.model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2}
+.model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 * the RTL; vectors map MSB first
 ASEQ [DCLK DPD3 DPD2 DPD1 DPD0]
@@ -19,7 +22,7 @@ ASEQ [DCLK DPD3 DPD2 DPD1 DPD0]
 
 AOUT [DR00 DR10 DY0 DR01 DR11 DY1 DR02 DR12 DY2 DR03 DR13 DY3]
 + [AR00 AR10 AY0 AR01 AR11 AY1 AR02 AR12 AY2 AR03 AR13 AY3] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+.model seq_dac dac_bridge out_low=0 out_high={vddd} t_rise=0.1n t_fall=0.1n
 
 * Drive each reset as the kit-cell netlist does, from an o21ai_1 whose A1 and
 * A2 stack pulls it up, and OR it with PD there. A d_cosim output is 0 at the

@@ -148,3 +148,56 @@ whole-macro stops above it did. Every option that saves time stops on some
 seeds. On a 1.5 us ``agc`` deck at typ, ``reltol=1e-3`` took 50 s against
 84 s as built and moved the output by under 0.4 mV, but it is not used. The
 sign-off run therefore stays well over 30 minutes on 8 cores.
+
+Sequencer RTL in the long benches
+---------------------------------
+
+The benches ``envelope``, ``steps``, ``mismatch`` and ``wake`` now run
+``rtl/harlev_seq.sv`` in Icarus through ngspice's ``d_cosim``
+(``benches/seq_rtl.inc``), and kit cells at transistor level drive RST0,
+RST1 and READY into the analog core ``harlev_core``. With no flip-flop at
+transistor level left in them, they take ngspice's default ``chgtol``
+(a deck's own ``.option`` line comes after the configuration's and wins).
+``agc``, ``pd``, ``active`` and ``seqcheck`` keep the kit-cell netlist and
+``chgtol=1e-16``, so regulation, currents and the sequencer itself are
+still judged at transistor level.
+
+Icarus runs once per ngspice process, so ``benches/harlev_seq_bank.sv``
+holds four sequencers on one clock behind one input and one output vector,
+and ``wake`` runs its four wake-ups (40 and 630 mVpp, released on a clock
+edge and between edges) as four macros side by side in one transient. A
+``d_cosim`` output is 0 at the operating point, so each reset driver ORs
+in PD: the power-down state is then the one the kit-cell netlist gives.
+The post script refuses a run whose log shows the co-simulator's
+port-count warning.
+
+The two views, run alone at typ (``signoff sim signoff/harlev.toml agc
+--corner typ`` and the same with ``agc_rtl``, schematic, both with
+``chgtol=1e-16``, release 0.56 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer view
+     - ``out_mvpp``
+     - READY after release
+     - Run time
+   * - kit-cell netlist (``agc``)
+     - 432.50 mVpp
+     - 2.816 us
+     - 388 s
+   * - RTL, bridges' default 1 ns delay
+     - 431.39 mVpp
+     - 2.818 us
+     - 225 s
+   * - RTL, 10 ps bridge delay (as built, ``agc_rtl``)
+     - 431.86 mVpp
+     - 2.817 us
+     - 296 s, beside three other runs
+
+With the default bridge delay the RTL's resets came 2 ns after the kit
+cells', which left the trough 0.11 mV higher at the end of each reset and
+the output 1.1 mV lower. The bridges now take 10 ps, and the two views
+agree within 0.64 mV. At typ, alone with default ``chgtol``, ``steps``
+took 405 s and ``wake`` (four macros) 795 s, against 17 to 21 minutes a
+bench and a corner before.
