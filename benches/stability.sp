@@ -1,4 +1,4 @@
-HARLEV loop stability: detector loops, mux followers, VRST follower and gain loop
+HARLEV loop stability: detector loops, VRST follower and gain loop
 
 * Middlebrook's method at each loop's feedback gate. Every loop is broken as
 *   source side -- VMY -- N -- VINJ -- X -- VMX -- feedback gate
@@ -8,7 +8,6 @@ HARLEV loop stability: detector loops, mux followers, VRST follower and gain loo
 
 * the channel and follower subcircuits live in the cell files
 .include ../cells/harlev_peakdet.spice
-.include ../cells/harlev_mux.spice
 .include ../cells/harlev_cmref.spice
 .include ../cells/harlev_vga.spice
 
@@ -17,58 +16,48 @@ VPD pd 0 0
 VIN inc 0 0.8
 VOFP inoffp 0 0.7
 VOFN inoffn 0 0.9
-VFP inpk 0 0.9
-VFT intr 0 0.7
 VCM vcm 0 0.8
 
 * Each loop has a bias tree of its own, so that no injection reaches another loop.
 
-* crest loop: one channel tracking IN, its twin off, 2 pF, DC load IL from PK
+* Each detector loop holds its own bias, its channel with both OTAs (the second
+* one's input 0.1 V below, so that it stays off), 2 pF of hold capacitor and the
+* detector's next stages on the buffer output. IL is the charging current in DC.
+
+* crest loop: the charger supplies IL out of the hold node
 .subckt crest_loop vdda pd in inoff params: il=1n
 IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
-XC vdda 0 in fb pk vdda nb nc pb pc harlev_peakdet_crest
-XD vdda 0 inoff pk pk vdda nb nc pb pc harlev_peakdet_crest
-XH pk 0 cap_cmim w=36.5u l=36.5u
-CW pk 0 20f
-IL pk 0 {il}
+XBI vdda 0 nb pbl pcl ncl nbl harlev_peakdet_bias
+XC vdda 0 in inoff fb h pk vdda nb pbl pcl ncl nbl harlev_peakdet_crest
+XH h 0 cap_cmim w=36.5u l=36.5u
+CW h 0 10f
+CL pk 0 1.07p
+IL h 0 {il}
 VMY n pk 0
 VINJ x n 0 ac 1
 IINJ 0 n 0 ac 0
 VMX x fb 0
 .ends crest_loop
 
-* trough loop: as the crest, with the raised source node of the detector
+* trough loop: the discharger sinks IL into the hold node
 .subckt trough_loop vdda pd in inoff params: il=1n
 IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
-XPS sn pb vdda vdda sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XRS sn 0 0 rppd w=1e-6 l=154e-6
-XT vdda 0 in fb tr sn 0 nb nc pb pc harlev_peakdet_trough
-XU vdda 0 inoff tr tr sn 0 nb nc pb pc harlev_peakdet_trough
-XH tr 0 cap_cmim w=36.5u l=36.5u
-CW tr 0 20f
-IL vdda tr {il}
+XBI vdda 0 nb pbl pcl ncl nbl harlev_peakdet_bias
+XT vdda 0 in inoff fb h tr 0 nb pbl pcl ncl nbl harlev_peakdet_trough
+XH h 0 cap_cmim w=36.5u l=36.5u
+CW h 0 10f
+CL tr 0 1.07p
+IL vdda h {il}
 VMY n tr 0
 VINJ x n 0 ac 1
 IINJ 0 n 0 ac 0
 VMX x fb 0
 .ends trough_loop
 
-* mux follower into the auxiliary VGA input, 0.5 pF and wire
-.subckt mux_loop vdda pd in
-IB vdda nb 10u
-XB vdda 0 pd nb nc pb pc harlev_bias
-XF vdda 0 in fb out nb nc pb pc harlev_mux_follower
-CL out 0 0.5p
-CW out 0 20f
-VMY n out 0
-VINJ x n 0 ac 1
-IINJ 0 n 0 ac 0
-VMX x fb 0
-.ends mux_loop
-
-* VRST follower with CL of 0, 4 pF or 8 pF: no detector, one or both in reset
+* VRST follower with CL of 0, 6 pF or 12 pF: no detector, one or both in reset
+* (a hold node is 2 pF, two 0.5 pF compensation capacitors and its wires)
 .subckt vrst_loop vdda pd in params: cl=0
 IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
@@ -91,11 +80,9 @@ Xtrough10n vdda pd inc inoffn trough_loop il=10n
 Xtrough100n vdda pd inc inoffn trough_loop il=100n
 Xtrough1u vdda pd inc inoffn trough_loop il=1u
 Xtrough4u vdda pd inc inoffn trough_loop il=4u
-Xmuxpk vdda pd inpk mux_loop
-Xmuxtr vdda pd intr mux_loop
 Xvrst0p vdda pd vcm vrst_loop cl=0
-Xvrst4p vdda pd vcm vrst_loop cl=4p
-Xvrst8p vdda pd vcm vrst_loop cl=8p
+Xvrst6p vdda pd vcm vrst_loop cl=6p
+Xvrst12p vdda pd vcm vrst_loop cl=12p
 
 * ---- Gain-adjustment loop: auxiliary VGA, error amplifier and the main VGA's load on VCTRL.
 * Middlebrook's double injection at VCTRL, between the error amplifier (EO) and the VGAs (VC).
@@ -166,7 +153,7 @@ foreach level 40 63 100 160 250 400 630
 end
 
 * keep each loop's Tv, then move its injection from voltage to current
-foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u muxpk muxtr vrst0p vrst4p vrst8p
+foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u vrst0p vrst6p vrst12p
   let tv{$loop} = -v(x{$loop}.n)/v(x{$loop}.x)
   alter @v.x{$loop}.vinj[acmag] = 0
   alter @i.x{$loop}.iinj[acmag] = 1
@@ -175,7 +162,7 @@ ac dec 20 1 10g
 echo "progress: current injection done"
 
 * combine and read each crossover
-foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u muxpk muxtr vrst0p vrst4p vrst8p
+foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u vrst0p vrst6p vrst12p
   let q = i(v.x{$loop}.vmy)/i(v.x{$loop}.vmx)
   let tv = ac1.tv{$loop}
   let r = (tv+1)/(q+1)

@@ -16,7 +16,7 @@ XD1 VDDA VSS INP INN RST1 VRST PK1 TR1 IBIAS NC PB PC harlev_peakdet
 
 * selection of the larger stored amplitude
 XCMP VDDA VSS PK0 TR0 PK1 TR1 SEL IBIAS NC PB PC harlev_comp
-XMUX VDDA VSS PK0 TR0 PK1 TR1 SEL RST0 RST1 PK TR IBIAS NC PB PC harlev_mux
+XMUX VDDA VSS PK0 TR0 PK1 TR1 SEL RST0 RST1 PK TR harlev_mux
 
 * main and auxiliary VGA, error amplifier
 XVGA VDDA VSS INP INN OUTP OUTN PK TR AUXP AUXN VCTRL IBIAS harlev_vga

@@ -1,101 +1,162 @@
 * HARLEV crest and trough detector
 
-* Folded-cascode NMOS-input transconductor with a current output.
-* OUT sinks current while IN is above FB and sources it while IN is below;
-* it is accurate for OUT between about 0.45 V and VDDA - 0.4 V.
-.subckt harlev_peakdet_ota VDDA VSS IN FB OUT NB NC PB PC
+* Folded-cascode NMOS-input OTA with a voltage output.
+* OUT falls while IN is above FB. PBL, PCL and NCL come from the detector's own bias.
+.subckt harlev_peakdet_ota VDDA VSS IN FB OUT D2 B2 NB PBL PCL NCL
 
-* input pair, 150 um2 of gate each for offset
-* Keep L short: the channel charge that moves as the pair steers lands on the
-* hold capacitor, and it grows with the square of L.
-XM1 D1 FB T VSS sg13_lv_nmos w=75u l=2u ng=4 as=6.38e-12 ad=6.38e-12 ps=80.1u pd=80.1u
-XM2 D2 IN T VSS sg13_lv_nmos w=75u l=2u ng=4 as=6.38e-12 ad=6.38e-12 ps=80.1u pd=80.1u
+* input pair, 120 um2 of gate each for offset, deep in weak inversion
+XM1 D1 FB T VSS sg13_lv_nmos w=60u l=2u ng=6 as=10.2e-12 ad=10.2e-12 ps=67.4u pd=67.4u
+XM2 D2 IN T VSS sg13_lv_nmos w=60u l=2u ng=6 as=10.2e-12 ad=10.2e-12 ps=67.4u pd=67.4u
 
-* tail, 3.5 uA, below the fold current so the cascodes never starve
-XMT T NB VSS VSS sg13_lv_nmos w=0.7u l=2u as=0.24e-12 ad=0.24e-12 ps=2.08u pd=2.08u
+* tail, 1 uA: the pair's gm of about 15 uS over the 0.5 pF current-buffer
+* capacitor puts the loop's crossover near 5 MHz
+XMT T NB VSS VSS sg13_lv_nmos w=0.2u l=2u as=0.07e-12 ad=0.07e-12 ps=1.08u pd=1.08u
 
-* fold sources, 5 uA each, unit size to keep the load on PB light
-XMP1 D1 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMP2 D2 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+* fold sources, 3 uA each, 192 um2 at the PBL diode's density
+* Run them at three times the tail, so that the cascode sources, which take the
+* compensation current, move little as the pair steers.
+XMP1 D1 PBL VDDA VDDA sg13_lv_pmos w=24u l=8u ng=4 as=4.08e-12 ad=4.08e-12 ps=29.44u pd=29.44u
+XMP2 D2 PBL VDDA VDDA sg13_lv_pmos w=24u l=8u ng=4 as=4.08e-12 ad=4.08e-12 ps=29.44u pd=29.44u
 
-* PMOS cascodes hold D1 and D2 near VDDA - 0.15 V
-XMC1 O1 PC D1 VDDA sg13_lv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=20.68u pd=20.68u
-XMC2 OUT PC D2 VDDA sg13_lv_pmos w=10u l=1u as=3.4e-12 ad=3.4e-12 ps=20.68u pd=20.68u
+* PMOS cascodes at the density of the PCL diode
+XMC1 O1 PCL D1 VDDA sg13_lv_pmos w=5u l=0.5u as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
+XMC2 OUT PCL D2 VDDA sg13_lv_pmos w=5u l=0.5u as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
 
-* wide-swing cascoded NMOS mirror
-XMB1 O1 NC B1 VSS sg13_lv_nmos w=4u l=1u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMB2 OUT NC B2 VSS sg13_lv_nmos w=4u l=1u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMM1 B1 O1 VSS VSS sg13_lv_nmos w=2u l=4u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
-XMM2 B2 O1 VSS VSS sg13_lv_nmos w=2u l=4u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+* wide-swing cascoded NMOS mirror, 36 um2 mirror devices for offset
+XMB1 O1 NCL B1 VSS sg13_lv_nmos w=2.5u l=0.5u as=0.85e-12 ad=0.85e-12 ps=6.68u pd=6.68u
+XMB2 OUT NCL B2 VSS sg13_lv_nmos w=2.5u l=0.5u as=0.85e-12 ad=0.85e-12 ps=6.68u pd=6.68u
+XMM1 B1 O1 VSS VSS sg13_lv_nmos w=3u l=12u as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
+XMM2 B2 O1 VSS VSS sg13_lv_nmos w=3u l=12u as=1.02e-12 ad=1.02e-12 ps=6.68u pd=6.68u
 
 * wire loads
 CW1 T VSS 5f
-CW2 D1 VSS 3f
-CW3 D2 VSS 3f
+CW2 D1 VSS 5f
+CW3 D2 VSS 5f
 CW4 O1 VSS 3f
-CW5 OUT VSS 5f
+CW5 OUT VSS 3f
 .ends harlev_peakdet_ota
 
-* One crest channel: transconductor, output cascode, release and charger mirror.
-* FB is the hold capacitor in the detector; the stability bench breaks it there.
-.subckt harlev_peakdet_crest VDDA VSS IN FB PK RSTB NB NC PB PC
-XOTA VDDA VSS IN FB OP NB NC PB PC harlev_peakdet_ota
+* Unity buffer: the OTA drives a PMOS source follower, which can reach within
+* 70 mV of VDDA. IN is the hold capacitor, OUT the detector output.
+.subckt harlev_peakdet_buffer VDDA VSS IN OUT NB PBL PCL NCL
 
-* output cascode
-* The charger gate sits within 0.25 V of VDDA near zero current, above the
-* transconductor's range; the cascode holds OP near NC and passes the sink current.
-XNC G NC OP VSS sg13_lv_nmos w=4u l=0.5u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+* input pair, small: its offset lies inside the detector loop
+XM1 D1 IN T VSS sg13_lv_nmos w=8u l=1u ng=2 as=1.36e-12 ad=1.36e-12 ps=10.68u pd=10.68u
+XM2 D2 OUT T VSS sg13_lv_nmos w=8u l=1u ng=2 as=1.36e-12 ad=1.36e-12 ps=10.68u pd=10.68u
+XMT T NB VSS VSS sg13_lv_nmos w=0.8u l=2u as=0.27e-12 ad=0.27e-12 ps=2.28u pd=2.28u
 
-* standing current through the cascode, about 1 uA
-* Keep the cascode's source pole above the loop crossover at nanoampere charging
-* currents: matched sinks take the same current out of OP and, through a PMOS
-* mirror, put it into G, so the charger mirror never sees it.
-XSK OP NB VSS VSS sg13_lv_nmos w=0.5u l=5u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
-XSR SR NB VSS VSS sg13_lv_nmos w=0.5u l=5u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
-XSD SR SR VDDA VDDA sg13_lv_pmos w=0.5u l=2u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
-XSM G SR VDDA VDDA sg13_lv_pmos w=0.5u l=2u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+* fold sources, 6 uA each, and cascodes
+XMP1 D1 PBL VDDA VDDA sg13_lv_pmos w=24u l=4u ng=2 as=4.08e-12 ad=4.08e-12 ps=26.72u pd=26.72u
+XMP2 D2 PBL VDDA VDDA sg13_lv_pmos w=24u l=4u ng=2 as=4.08e-12 ad=4.08e-12 ps=26.72u pd=26.72u
+XMC1 O1 PCL D1 VDDA sg13_lv_pmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
+XMC2 G PCL D2 VDDA sg13_lv_pmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
 
-* release: once OP rises past about VDDA - 0.4 V the gate goes to VDDA
-XHP H OP VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
-XHN H NB VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.07e-12 ad=0.07e-12 ps=1.08u pd=1.08u
-XPU G H VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+* cascoded NMOS mirror
+XMB1 O1 NCL B1 VSS sg13_lv_nmos w=4u l=0.5u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+XMB2 G NCL B2 VSS sg13_lv_nmos w=4u l=0.5u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+XMM1 B1 O1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+XMM2 B2 O1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
 
-* mirror: diode, charger at twice its width, shunt diode as wide as the diode
-* The shunt keeps the gate pole above the loop crossover down to nanoampere
-* charging currents; its rhigh source resistor caps what it takes at high current.
-XMD G G VDDA VDDA sg13_lv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMC PK G VDDA VDDA sg13_lv_pmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
-* Keep the shunt narrow: at small errors it takes its share of the OTA current
-* from the charger, and a 5:1 shunt left 4 mV of creep in one refresh period.
-XMS G G Q VDDA sg13_lv_pmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XRS VDDA Q VSS rhigh w=0.5e-6 l=110e-6
+* follower, 20 uA, own well tied to OUT so that no body effect moves it
+XMSF VSS G OUT OUT sg13_lv_pmos w=40u l=0.5u ng=4 as=6.8e-12 ad=6.8e-12 ps=44.08u pd=44.08u
+XMSS OUT PBL VDDA VDDA sg13_lv_pmos w=80u l=4u ng=8 as=13.6e-12 ad=13.6e-12 ps=88.4u pd=88.4u
+
+* dominant pole of the buffer loop
+XCG G VSS cap_cmim w=18.3u l=18.3u
+
+* wire loads
+CW1 T VSS 3f
+CW2 G VSS 5f
+CW3 OUT VSS 20f
+.ends harlev_peakdet_buffer
+
+* One crest channel: two OTAs, each driving the gate of its own PMOS charger.
+* H is the hold capacitor, PK the buffered output that both OTAs compare with.
+* The stability bench breaks the loop at FB; in the detector FB is PK.
+.subckt harlev_peakdet_crest VDDA VSS INP INN FB H PK RSTB NB PBL PCL NCL NBL
+XOP VDDA VSS INP FB GP DP BP NB PBL PCL NCL harlev_peakdet_ota
+XON VDDA VSS INN FB GN DN BN NB PBL PCL NCL harlev_peakdet_ota
+XCP VDDA VSS GP H BP RSTB harlev_peakdet_crest_charger
+XCN VDDA VSS GN H BN RSTB harlev_peakdet_crest_charger
+XB VDDA VSS H PK NB PBL PCL NCL harlev_peakdet_buffer
+.ends harlev_peakdet_crest
+
+* Charger of the crest channel and its compensation capacitor.
+.subckt harlev_peakdet_crest_charger VDDA VSS G H SX RSTB
+
+* charger, 8 uA at slow with the gate 0.3 V above VSS
+* In hold the gate rests within about 30 mV of VDDA, where a 2u/1u device leaks
+* under 0.5 nA at fast and 85 C into the 6 pF that the hold node carries.
+XMA H G VDDA VDDA sg13_lv_pmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+
+* compensation: the OTA's output cascode takes the capacitor's current into G
+XCC H SX cap_cmim w=36.5u l=36.5u
 
 * charger off during reset
 XOFF G RSTB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 
 * wire loads
 CW1 G VSS 5f
-CW2 OP VSS 5f
-CW3 H VSS 3f
-.ends harlev_peakdet_crest
+.ends harlev_peakdet_crest_charger
 
-* One trough channel: transconductor and discharger mirror with sources on SN.
-.subckt harlev_peakdet_trough VDDA VSS IN FB TR SN RST NB NC PB PC
-XOTA VDDA VSS IN FB G NB NC PB PC harlev_peakdet_ota
+* One trough channel, the crest channel mirrored: NMOS dischargers to VSS.
+.subckt harlev_peakdet_trough VDDA VSS INP INN FB H TR RST NB PBL PCL NCL NBL
+XOP VDDA VSS INP FB GP DP BP NB PBL PCL NCL harlev_peakdet_ota
+XON VDDA VSS INN FB GN DN BN NB PBL PCL NCL harlev_peakdet_ota
+XDP VDDA VSS GP H DP RST harlev_peakdet_trough_discharger
+XDN VDDA VSS GN H DN RST harlev_peakdet_trough_discharger
+XB VDDA VSS H TR NB PBL PCL NCL harlev_peakdet_buffer
+.ends harlev_peakdet_trough
 
-* mirror: diode, discharger at twice its width, shunt diode at twice its width
-* The trough loop keeps a 2:1 shunt: at 1:1 its margin at 100 nA fell to 50 degrees.
-XMD G G SN VSS sg13_lv_nmos w=0.5u l=1u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
-XMC TR G SN VSS sg13_lv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS G G Q VSS sg13_lv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XRS Q SN VSS rhigh w=0.5e-6 l=110e-6
+* Discharger of the trough channel and its compensation capacitor.
+* The OTA output falls while IN is above FB, so the discharger is on while the
+* input is below the stored trough.
+.subckt harlev_peakdet_trough_discharger VDDA VSS G H SX RST
+
+* stacked discharger, wide so that it stays saturated with H near 0.2 V
+XMA H G X VSS sg13_lv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+XMB X G VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+XMK X G VDDA VDDA sg13_lv_pmos w=0.15u l=10u as=0.05e-12 ad=0.05e-12 ps=0.98u pd=0.98u
+
+* compensation: the OTA's output cascode takes the capacitor's current into G
+XCC H SX cap_cmim w=36.5u l=36.5u
 
 * discharger off during reset
-XOFF G RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+XOFF G RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1e-12 ad=0.1e-12 ps=1.28u pd=1.28u
 
 * wire loads
 CW1 G VSS 5f
-.ends harlev_peakdet_trough
+CW2 X VSS 2f
+.ends harlev_peakdet_trough_discharger
+
+* Detector bias: fold-source gate PBL, cascode gates PCL and NCL from diodes at
+* the cascodes' own current density, and a long NMOS gate line NBL.
+.subckt harlev_peakdet_bias VDDA VSS NB PBL PCL NCL NBL
+
+* PBL diode, 5 uA at the fold sources' density
+XNB1 PBL NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+XPBD PBL PBL VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 as=3.4e-12 ad=3.4e-12 ps=22.68u pd=22.68u
+
+* PCL: cascode diode below 0.2 V across 40 kohm, so the fold drains sit 0.2 V under VDDA
+XRPC VDDA PE VSS rppd w=0.5e-6 l=75e-6
+XPCD PCL PCL PE VDDA sg13_lv_pmos w=10u l=0.5u as=3.4e-12 ad=3.4e-12 ps=20.68u pd=20.68u
+XNB2 PCL NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+
+* NCL: cascode diode above 0.3 V across 60 kohm, so the mirror drains sit at 0.3 V
+XPB3 NCL PBL VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 as=3.4e-12 ad=3.4e-12 ps=22.68u pd=22.68u
+XNCD NCL NCL NE VSS sg13_lv_nmos w=5u l=0.5u as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
+XRNC NE VSS VSS rppd w=0.5e-6 l=112e-6
+
+* NBL: long NMOS diode, 5 uA, for the current buffers' sinks
+XPB4 NBL PBL VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 as=3.4e-12 ad=3.4e-12 ps=22.68u pd=22.68u
+XNBD NBL NBL VSS VSS sg13_lv_nmos w=2u l=16u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+
+* wire loads
+CW1 PBL VSS 30f
+CW2 PCL VSS 20f
+CW3 NCL VSS 20f
+CW4 NBL VSS 10f
+.ends harlev_peakdet_bias
 
 .subckt harlev_peakdet VDDA VSS INP INN RST VRST PK TR NB NC PB PC
 
@@ -103,31 +164,29 @@ CW1 G VSS 5f
 XMIP RSTB RST VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 XMIN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 
-* crest and trough channels, one per input
-XCP VDDA VSS INP PK PK RSTB NB NC PB PC harlev_peakdet_crest
-XCN VDDA VSS INN PK PK RSTB NB NC PB PC harlev_peakdet_crest
-XTP VDDA VSS INP TR TR SN RST NB NC PB PC harlev_peakdet_trough
-XTN VDDA VSS INN TR TR SN RST NB NC PB PC harlev_peakdet_trough
+* own bias; NC, PB and PC of the tree are not used
+XBI VDDA VSS NB PBL PCL NCL NBL harlev_peakdet_bias
 
-* raised trough source, about 0.2 V
-* Hold SN above VSS so that an off discharger sees a negative gate-source
-* voltage; an NMOS leaks about 10 nA per square at VGS = 0 at fast and 85 C.
-XMSB SN PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XRSB SN VSS VSS rppd w=1e-6 l=154e-6
+* crest and trough channels
+XCR VDDA VSS INP INN PK HP PK RSTB NB PBL PCL NCL NBL harlev_peakdet_crest
+XTR VDDA VSS INP INN TR HT TR RST NB PBL PCL NCL NBL harlev_peakdet_trough
 
 * hold capacitors, 2 pF
-XCPK PK VSS cap_cmim w=36.5u l=36.5u
-XCTR TR VSS cap_cmim w=36.5u l=36.5u
+XCPK HP VSS cap_cmim w=36.5u l=36.5u
+XCTR HT VSS cap_cmim w=36.5u l=36.5u
 
 * reset switches to VRST
-XSPK PK RSTB VRST VDDA sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XSNK PK RST VRST VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
-XSPT TR RSTB VRST VDDA sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XSNT TR RST VRST VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
+* Keep them at 0.5 um: in hold both devices see a reverse gate drive, so their
+* leakage is small, and 0.5 um halves the charge they inject.
+XSPK HP RSTB VRST VDDA sg13_lv_pmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+XSNK HP RST VRST VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+XSPT HT RSTB VRST VDDA sg13_lv_pmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+XSNT HT RST VRST VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
 
 * wire loads
-CW1 PK VSS 20f
-CW2 TR VSS 20f
-CW3 SN VSS 10f
-CW4 RSTB VSS 5f
+CW1 HP VSS 10f
+CW2 HT VSS 10f
+CW3 PK VSS 20f
+CW4 TR VSS 20f
+CW5 RSTB VSS 5f
 .ends harlev_peakdet
