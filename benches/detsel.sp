@@ -1,4 +1,4 @@
-HARLEV detector pair, comparator and mux: selection, reset override, hysteresis, follower offset
+HARLEV detector pair, comparator and mux: selection, reset override, hysteresis, mux drop
 
 .param vcm=0.8
 
@@ -33,11 +33,11 @@ XCM vdda 0 inp inn pd vcm0 vrst nb nc pb pc harlev_cmref
 XD0 vdda 0 inp inn rst0 vrst pk0 tr0 nb nc pb pc harlev_peakdet
 XD1 vdda 0 inp inn rst1 vrst pk1 tr1 nb nc pb pc harlev_peakdet
 XCMP vdda 0 pk0 tr0 pk1 tr1 sel nb nc pb pc harlev_comp
-XMUX vdda 0 pk0 tr0 pk1 tr1 sel rst0 rst1 pk tr nb nc pb pc harlev_mux
+XMUX vdda 0 pk0 tr0 pk1 tr1 sel rst0 rst1 pk tr harlev_mux
 
-* auxiliary VGA inputs
-CLP pk 0 0.5p
-CLT tr 0 0.5p
+* auxiliary VGA inputs: stage-1 pair gates, 75u/2u with ng=10, about 1 pF a side
+CLP pk 0 1p
+CLT tr 0 1p
 
 * hysteresis: a second comparator on a slow amplitude ramp of +-10 mV
 * detector 0 holds 100 mV; detector 1 sweeps 90 to 110 mV and back
@@ -72,7 +72,7 @@ echo "sel_comp_is_det1 = $&sel_comp"
 echo "sel_during_rst0_is_det1 = $&sel_rst0"
 echo "sel_during_rst1_is_det1 = $&sel_rst1"
 
-* follower offsets against the selected pair
+* mux drop against the selected pair, in hold
 meas tran pa find v(pk) at=2.95u
 meas tran pb find v(pk0) at=2.95u
 meas tran ta find v(tr) at=2.95u
@@ -81,18 +81,18 @@ meas tran pc find v(pk) at=3.45u
 meas tran pd find v(pk1) at=3.45u
 meas tran tc find v(tr) at=3.45u
 meas tran td find v(tr1) at=3.45u
-let off_pk0 = (pa - pb) * 1e3
-let off_tr0 = (ta - tb) * 1e3
-let off_pk1 = (pc - pd) * 1e3
-let off_tr1 = (tc - td) * 1e3
-let off_a0 = off_pk0 - off_tr0
-let off_a1 = off_pk1 - off_tr1
-echo "fol_off_pk_mv = $&off_pk0"
-echo "fol_off_tr_mv = $&off_tr0"
-echo "fol_off_pk_mv = $&off_pk1"
-echo "fol_off_tr_mv = $&off_tr1"
-echo "fol_off_amp_mv = $&off_a0"
-echo "fol_off_amp_mv = $&off_a1"
+let drop_pk0 = (pa - pb) * 1e3
+let drop_tr0 = (ta - tb) * 1e3
+let drop_pk1 = (pc - pd) * 1e3
+let drop_tr1 = (tc - td) * 1e3
+let drop_a0 = drop_pk0 - drop_tr0
+let drop_a1 = drop_pk1 - drop_tr1
+echo "mux_drop_pk_mv = $&drop_pk0"
+echo "mux_drop_tr_mv = $&drop_tr0"
+echo "mux_drop_pk_mv = $&drop_pk1"
+echo "mux_drop_tr_mv = $&drop_tr1"
+echo "mux_drop_amp_mv = $&drop_a0"
+echo "mux_drop_amp_mv = $&drop_a1"
 
 * hysteresis from the ramp: trip points in stored-amplitude difference
 let dhys = (v(hpk1) - v(htr1)) - 0.1

@@ -55,3 +55,13 @@ than at the cascode's standing current, and a trough gate that goes well
 below SN. A higher SN alone is not open: at ``slow`` and ``slow_cold`` the
 trough loop already has no crossover at 4 uA (``stability``). The row stays
 in ``signoff/pending``.
+
+Rebuilt detector
+----------------
+
+The detector was rebuilt with voltage-output OTAs on the charger gates and no
+standing current or release. Its crest gate now rests within about 30 mV of
+VDDA in hold, but the trough OTA's output rests near 0.16 V at 85 C, and the
+stored amplitude still grows 12.3 mV over 875 ns at ``fast`` and 85 C
+(``signoff sim signoff/harlev.toml peakdet --corner fast``, schematic). See
+``failure_det_hold_trough.rst``.
