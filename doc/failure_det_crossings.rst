@@ -1,7 +1,7 @@
 Detector at the crossings of the specification's ranges
 =======================================================
 
-The detector bench was run once at each crossing, outside CI, with a
+The rebuilt detector's bench (not in the macro, ``failure_det_loop_speed.rst``) was run once at each crossing, outside CI, with a
 throw-away configuration that adds the crossing corners to the locked ones
 (``signoff sim build/cross.toml peakdet --corner NAME [--at vcm=...]``,
 schematic). The figures are the stored amplitude's error one period after a

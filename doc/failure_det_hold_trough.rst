@@ -1,7 +1,7 @@
 Trough hold and reset at the hot and cold corners
 =================================================
 
-Two faults of the built detector, from ``signoff sim signoff/harlev.toml
+Two faults of the rebuilt detector (not in the macro, ``failure_det_loop_speed.rst``), from ``signoff sim signoff/harlev.toml
 peakdet`` at each corner (schematic):
 
 - At 85 C the trough OTA's output rests near 0.16 V in hold, not near VSS. In

@@ -1,7 +1,8 @@
 Detector offset budget
 ======================
 
-Each device of the detector path was given a 1 mV source in series with its
+Each device of the rebuilt detector's path (not in the macro,
+``failure_det_loop_speed.rst``) was given a 1 mV source in series with its
 gate, one at a time, in a DC scratch deck (``build/offset/offset.sp``, built by
 ``build/offset/gen.py`` from the cell file, ``typ``, 10 nA of load on the hold
 node). The shift of the crest or trough output, times the device's threshold
