@@ -6,12 +6,13 @@ VPD pd 0 0
 IB vdda nb 10u
 VDDA vdda 0 {vdd}
 
-* auxiliary input holds the 40 mVpp crest and trough, 20 mV apart about 0.80 V
-VAP ainp 0 0.81
-VAN ainn 0 0.79
+* auxiliary input holds the 40 mVpp crest and trough, 20 mV apart about the input common mode
+VAP ainp 0 {vcm+0.01}
+VAN ainn 0 {vcm-0.01}
 
 * main input through 500 ohm per side
-VCM cm 0 0.8
+.param vcm=0.8
+VCM cm 0 {vcm}
 EIP sp cm vs 0 0.5
 EIN sn cm vs 0 -0.5
 VS vs 0 0 ac 1
@@ -19,7 +20,7 @@ RSP sp inp 500
 RSN sn inn 500
 
 VCTRL vctrl 0 0.6
-XVGA vdda 0 inp inn outp outn ainp ainn aoutp aoutn vctrl nb harlev_vga
+XVGA vdda 0 inp inn outp outn ainp ainn aoutp aoutn vctrl cm pd nb harlev_vga
 CLP outp 0 250f
 CLN outn 0 250f
 CAP aoutp 0 30f

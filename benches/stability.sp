@@ -114,7 +114,7 @@ IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
 RRP rp rpi 10k
 RRN rn rni 10k
-XV vdda 0 gin gin op on ap an xp xn vc nb harlev_vga
+XV vdda 0 gin gin op on ap an xp xn vc gin pd nb harlev_vga
 XE vdda 0 xp xn rpi rni pd eo nb nc pb pc harlev_erramp
 COP op 0 250f
 CON on 0 250f
@@ -138,6 +138,54 @@ Xg160 vdda pd rp rn gin gain_loop amp=40m
 Xg250 vdda pd rp rn gin gain_loop amp=62.5m
 Xg400 vdda pd rp rn gin gain_loop amp=100m
 Xg630 vdda pd rp rn gin gain_loop amp=157.5m
+
+* ---- VGA common-mode loops: each stage's loop opened between its amplifier's output
+* (CMO) and the bleed gates (BG), Middlebrook's double injection as in the gain loop.
+* Stage 1 drives a whole stage 2, stage 2 drives 250 fF; VCTRL sits at a low and a high gain.
+.subckt cm1_copy vdda pd vcm vct bg cmo
+IB vdda nb 10u
+XB vdda 0 pd nb nc pb pc harlev_bias
+X1 vdda 0 vcm vcm m1p m1n vcm vcm a1p a1n vct vcm pd nb cmo bg harlev_vga_stage1_core
+X2 vdda 0 m1p m1n op on a1p a1n ap an vct vcm pd nb harlev_vga_stage2
+COP op 0 250f
+CON on 0 250f
+CAP ap 0 30f
+CAN an 0 30f
+.ends cm1_copy
+
+.subckt cm2_copy vdda pd vcm vct bg cmo
+IB vdda nb 10u
+XB vdda 0 pd nb nc pb pc harlev_bias
+X1 vdda 0 vcm vcm m1p m1n vcm vcm a1p a1n vct vcm pd nb harlev_vga_stage1
+X2 vdda 0 m1p m1n op on a1p a1n ap an vct vcm pd nb cmo bg harlev_vga_stage2_core
+COP op 0 250f
+CON on 0 250f
+CAP ap 0 30f
+CAN an 0 30f
+.ends cm2_copy
+
+.subckt cm1_loop vdda pd vcm params: vc=0.3
+VCT vct 0 {vc}
+XG vdda pd vcm vct bgg eo cm1_copy
+VGI bgg eo dc 0 ac 1
+XH vdda pd vcm vct hc ho cm1_copy
+VHI hc ho dc 0 ac 0
+IHI 0 hc dc 0 ac 1
+.ends cm1_loop
+
+.subckt cm2_loop vdda pd vcm params: vc=0.3
+VCT vct 0 {vc}
+XG vdda pd vcm vct bgg eo cm2_copy
+VGI bgg eo dc 0 ac 1
+XH vdda pd vcm vct hc ho cm2_copy
+VHI hc ho dc 0 ac 0
+IHI 0 hc dc 0 ac 1
+.ends cm2_loop
+
+Xcm1lo vdda pd vcm cm1_loop vc=0.3
+Xcm1hi vdda pd vcm cm1_loop vc=0.9
+Xcm2lo vdda pd vcm cm2_loop vc=0.3
+Xcm2hi vdda pd vcm cm2_loop vc=0.9
 
 .control
 set num_threads=1
@@ -190,6 +238,26 @@ foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n troug
   echo "fc_{$loop}_mhz = $&fcm"
   echo "pm_deg = $&pm"
   unlet pm fcm
+end
+
+* VGA common-mode loops, from the current-injection run
+foreach cml cm1lo cm1hi cm2lo cm2hi
+  let tv = -v(x{$cml}.eo)/v(x{$cml}.bgg)
+  let ifw = -i(v.x{$cml}.vhi)
+  let ti = -ifw/(ifw + 1)
+  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(tl)
+  let tph = 180/pi*cph(tl)
+  meas ac fcv{$cml} when tdb=0 fall=1
+  meas ac phv{$cml} find tph when tdb=0 fall=1
+  let pm = 180 + phv{$cml}
+  let fcm = fcv{$cml}/1e6
+  let t0 = tdb[0]
+  echo "pm_{$cml}_deg = $&pm"
+  echo "fc_{$cml}_mhz = $&fcm"
+  echo "dc_{$cml}_db = $&t0"
+  echo "pm_deg = $&pm"
+  unlet pm fcm t0
 end
 
 .endc

@@ -6,12 +6,13 @@ VPD pd 0 0
 IB vdda nb 10u
 VDDA vdda 0 {vdd}
 
-* auxiliary input holds crest and trough about 0.80 V
-VAP ainp 0 0.8
-VAN ainn 0 0.8
+* auxiliary input holds crest and trough about the input common mode
+VAP ainp 0 {vcm}
+VAN ainn 0 {vcm}
 
 * main input, 2 MHz tone through 500 ohm per side
-VCM cm 0 0.8
+.param vcm=0.8
+VCM cm 0 {vcm}
 EIP sp cm vs 0 0.5
 EIN sn cm vs 0 -0.5
 VS vs 0 sin(0 0.1 2meg)
@@ -19,13 +20,14 @@ RSP sp inp 500
 RSN sn inn 500
 
 VCTRL vctrl 0 0.6
-XVGA vdda 0 inp inn outp outn ainp ainn aoutp aoutn vctrl nb harlev_vga
+XVGA vdda 0 inp inn outp outn ainp ainn aoutp aoutn vctrl cm pd nb harlev_vga
 CLP outp 0 250f
 CLN outn 0 250f
 CAP aoutp 0 30f
 CAN aoutn 0 30f
 
 .csparam vtop={vdd-0.1}
+.csparam vcm={vcm}
 .include ../cells/harlev_vga.spice
 .options interp
 .save v(outp) v(outn) v(aoutp) v(aoutn) v(vctrl)
@@ -44,8 +46,8 @@ foreach vpp 630 400 250 040
   let amp = vn / 2000
 
   * find the control voltage that puts 200 mV on the auxiliary output
-  alter vap dc = 0.8 + amp / 2
-  alter van dc = 0.8 - amp / 2
+  alter vap dc = vcm + amp / 2
+  alter van dc = vcm - amp / 2
   dc vctrl 0.1 $&vtop 0.002
   let aout = v(aoutp) - v(aoutn)
   meas dc vreg{$vpp} when aout=0.2 cross=1

@@ -19,7 +19,7 @@ XCMP VDDA VSS PK0 TR0 PK1 TR1 SEL IBIAS NC PB PC harlev_comp
 XMUX VDDA VSS PK0 TR0 PK1 TR1 SEL RST0 RST1 PK TR IBIAS NC PB PC harlev_mux
 
 * main and auxiliary VGA, error amplifier
-XVGA VDDA VSS INP INN OUTP OUTN PK TR AUXP AUXN VCTRL IBIAS harlev_vga
+XVGA VDDA VSS INP INN OUTP OUTN PK TR AUXP AUXN VCTRL VCM0 PD IBIAS harlev_vga
 XEA VDDA VSS AUXP AUXN VREFP VREFN PD VCTRL IBIAS NC PB PC harlev_erramp
 
 * wire loads between blocks

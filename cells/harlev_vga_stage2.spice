@@ -1,155 +1,192 @@
 * HARLEV VGA stage 2
 
-.subckt harlev_vga_stage2 VDDA VSS INP INN OUTP OUTN AINP AINN AOUTP AOUTN VCTRL NB
+.subckt harlev_vga_stage2_core VDDA VSS INP INN OUTP OUTN AINP AINN AOUTP AOUTN VCTRL VCM PD NB CMO BG
 
-* Each unit is a resistively loaded pair whose sources are joined by a floor resistor
-* and five rppd branches, each split around an NMOS triode switch so that the switch
-* sits at the source common mode. Switch gates come from the ladder below.
+* power-down inverter
+XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * main unit 0
-XM0P OUTN INP S0P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ gm/ID 22 at 6.25 uA; small, about 55 fF of gate on stage 1
+XM0P OUTN INP S0P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ gm/ID 22; small, it loads stage 1
 XM0N OUTP INN S0N VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XRL0P VDDA OUTN VSS rppd w=0.5u l=111.3u $ 56 kohm, I*RL 0.35 V
-XRL0N VDDA OUTP VSS rppd w=0.5u l=111.3u
-XMS0P S0P NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ 6.25 uA, 1.25 mirror units
-XMS0N S0N NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRF0 S0P S0N VSS rppd w=0.5u l=366.29u $ 184 kohm, the lowest gain
-XRD00A S0P D00A VSS rppd w=0.5u l=3.53u $ 3.8 kohm branch, the top gain
-XMD00 D00A VCTRL D00B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u $ W/L 48: top gain at slow
-XRD00B D00B S0N VSS rppd w=0.5u l=3.53u
-XRD01A S0P D01A VSS rppd w=0.5u l=29.03u $ 29.4 kohm branch
-XMD01 D01A G1 D01B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ W/L 2.5
-XRD01B D01B S0N VSS rppd w=0.5u l=29.03u
-XRD02A S0P D02A VSS rppd w=0.5u l=79.43u $ 80 kohm branch
-XMD02 D02A G2 D02B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 0.2: turns on in strong inversion
-XRD02B D02B S0N VSS rppd w=0.5u l=79.43u
-XRD03A S0P D03A VSS rppd w=0.5u l=167.08u $ 168 kohm branch
-XMD03 D03A G3 D03B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ W/L 0.09: turns on in strong inversion
-XRD03B D03B S0N VSS rppd w=0.5u l=167.08u
-XRD04A S0P D04A VSS rppd w=0.5u l=254.73u $ 256 kohm branch: with the floor, the 630 mVpp gain
-XMD04 D04A G4 D04B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 0.42: fully on at the 630 mVpp gain
-XRD04B D04B S0N VSS rppd w=0.5u l=254.73u
-C0SP S0P VSS 5f
-C0SN S0N VSS 5f
+XRL0P VDDA OUTN VSS rppd w=0.5u l=83.50u $ 42.5 kohm, Is*RL 0.58 V
+XRL0N VDDA OUTP VSS rppd w=0.5u l=83.50u
+XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ weak inversion, saturated at 0.13 V VSD
+XMB0N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XRC0P OUTN CMS VSS rhigh w=0.5u l=305.34u $ 800 kohm rhigh
+XRC0N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XMS0P S0P SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ 13.75 uA, weak inversion
+XMS0N S0N SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMF0 F0 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ power-down footer
+XRF0 S0P S0N VSS rppd w=0.5u l=314.34u $ the lowest gain, -5 dB
+XRD00A S0P D00A VSS rppd w=0.5u l=243.61u $ first branch on
+XMD00 D00A G4 D00B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 0.42
+XRD00B D00B S0N VSS rppd w=0.5u l=243.61u
+XRD01A S0P D01A VSS rppd w=0.5u l=155.21u
+XMD01 D01A G3 D01B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ W/L 0.094
+XRD01B D01B S0N VSS rppd w=0.5u l=155.21u
+XRD02A S0P D02A VSS rppd w=0.5u l=91.85u
+XMD02 D02A G2 D02B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 0.2
+XRD02B D02B S0N VSS rppd w=0.5u l=91.85u
+XRD03A S0P D03A VSS rppd w=0.5u l=50.39u
+XMD03 D03A G1 D03B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ W/L 2.5
+XRD03B D03B S0N VSS rppd w=0.5u l=50.39u
+XRD04A S0P D04A VSS rppd w=0.5u l=5.89u $ last branch, the top gain
+XMD04 D04A G0 D04B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u $ W/L 48
+XRD04B D04B S0N VSS rppd w=0.5u l=5.89u
+C0SP S0P VSS 8f
+C0SN S0N VSS 8f
 
 * main unit 1
 XM1P OUTN INP S1P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 XM1N OUTP INN S1N VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XRL1P VDDA OUTN VSS rppd w=0.5u l=111.3u
-XRL1N VDDA OUTP VSS rppd w=0.5u l=111.3u
-XMS1P S1P NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMS1N S1N NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRF1 S1P S1N VSS rppd w=0.5u l=366.29u
-XRD10A S1P D10A VSS rppd w=0.5u l=3.53u
-XMD10 D10A VCTRL D10B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD10B D10B S1N VSS rppd w=0.5u l=3.53u
-XRD11A S1P D11A VSS rppd w=0.5u l=29.03u
-XMD11 D11A G1 D11B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRD11B D11B S1N VSS rppd w=0.5u l=29.03u
-XRD12A S1P D12A VSS rppd w=0.5u l=79.43u
+XRL1P VDDA OUTN VSS rppd w=0.5u l=83.50u
+XRL1N VDDA OUTP VSS rppd w=0.5u l=83.50u
+XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMB1N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XRC1P OUTN CMS VSS rhigh w=0.5u l=305.34u
+XRC1N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XMS1P S1P SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMS1N S1N SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMF1 F1 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XRF1 S1P S1N VSS rppd w=0.5u l=314.34u
+XRD10A S1P D10A VSS rppd w=0.5u l=243.61u
+XMD10 D10A G4 D10B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRD10B D10B S1N VSS rppd w=0.5u l=243.61u
+XRD11A S1P D11A VSS rppd w=0.5u l=155.21u
+XMD11 D11A G3 D11B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRD11B D11B S1N VSS rppd w=0.5u l=155.21u
+XRD12A S1P D12A VSS rppd w=0.5u l=91.85u
 XMD12 D12A G2 D12B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD12B D12B S1N VSS rppd w=0.5u l=79.43u
-XRD13A S1P D13A VSS rppd w=0.5u l=167.08u
-XMD13 D13A G3 D13B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRD13B D13B S1N VSS rppd w=0.5u l=167.08u
-XRD14A S1P D14A VSS rppd w=0.5u l=254.73u
-XMD14 D14A G4 D14B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD14B D14B S1N VSS rppd w=0.5u l=254.73u
-C1SP S1P VSS 5f
-C1SN S1N VSS 5f
+XRD12B D12B S1N VSS rppd w=0.5u l=91.85u
+XRD13A S1P D13A VSS rppd w=0.5u l=50.39u
+XMD13 D13A G1 D13B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XRD13B D13B S1N VSS rppd w=0.5u l=50.39u
+XRD14A S1P D14A VSS rppd w=0.5u l=5.89u
+XMD14 D14A G0 D14B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XRD14B D14B S1N VSS rppd w=0.5u l=5.89u
+C1SP S1P VSS 8f
+C1SN S1N VSS 8f
 
 * main unit 2
 XM2P OUTN INP S2P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 XM2N OUTP INN S2N VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XRL2P VDDA OUTN VSS rppd w=0.5u l=111.3u
-XRL2N VDDA OUTP VSS rppd w=0.5u l=111.3u
-XMS2P S2P NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMS2N S2N NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRF2 S2P S2N VSS rppd w=0.5u l=366.29u
-XRD20A S2P D20A VSS rppd w=0.5u l=3.53u
-XMD20 D20A VCTRL D20B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD20B D20B S2N VSS rppd w=0.5u l=3.53u
-XRD21A S2P D21A VSS rppd w=0.5u l=29.03u
-XMD21 D21A G1 D21B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRD21B D21B S2N VSS rppd w=0.5u l=29.03u
-XRD22A S2P D22A VSS rppd w=0.5u l=79.43u
+XRL2P VDDA OUTN VSS rppd w=0.5u l=83.50u
+XRL2N VDDA OUTP VSS rppd w=0.5u l=83.50u
+XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMB2N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XRC2P OUTN CMS VSS rhigh w=0.5u l=305.34u
+XRC2N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XMS2P S2P SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMS2N S2N SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMF2 F2 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XRF2 S2P S2N VSS rppd w=0.5u l=314.34u
+XRD20A S2P D20A VSS rppd w=0.5u l=243.61u
+XMD20 D20A G4 D20B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRD20B D20B S2N VSS rppd w=0.5u l=243.61u
+XRD21A S2P D21A VSS rppd w=0.5u l=155.21u
+XMD21 D21A G3 D21B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRD21B D21B S2N VSS rppd w=0.5u l=155.21u
+XRD22A S2P D22A VSS rppd w=0.5u l=91.85u
 XMD22 D22A G2 D22B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD22B D22B S2N VSS rppd w=0.5u l=79.43u
-XRD23A S2P D23A VSS rppd w=0.5u l=167.08u
-XMD23 D23A G3 D23B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRD23B D23B S2N VSS rppd w=0.5u l=167.08u
-XRD24A S2P D24A VSS rppd w=0.5u l=254.73u
-XMD24 D24A G4 D24B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD24B D24B S2N VSS rppd w=0.5u l=254.73u
-C2SP S2P VSS 5f
-C2SN S2N VSS 5f
+XRD22B D22B S2N VSS rppd w=0.5u l=91.85u
+XRD23A S2P D23A VSS rppd w=0.5u l=50.39u
+XMD23 D23A G1 D23B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XRD23B D23B S2N VSS rppd w=0.5u l=50.39u
+XRD24A S2P D24A VSS rppd w=0.5u l=5.89u
+XMD24 D24A G0 D24B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XRD24B D24B S2N VSS rppd w=0.5u l=5.89u
+C2SP S2P VSS 8f
+C2SN S2N VSS 8f
 
 * main unit 3
 XM3P OUTN INP S3P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 XM3N OUTP INN S3N VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XRL3P VDDA OUTN VSS rppd w=0.5u l=111.3u
-XRL3N VDDA OUTP VSS rppd w=0.5u l=111.3u
-XMS3P S3P NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMS3N S3N NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRF3 S3P S3N VSS rppd w=0.5u l=366.29u
-XRD30A S3P D30A VSS rppd w=0.5u l=3.53u
-XMD30 D30A VCTRL D30B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD30B D30B S3N VSS rppd w=0.5u l=3.53u
-XRD31A S3P D31A VSS rppd w=0.5u l=29.03u
-XMD31 D31A G1 D31B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRD31B D31B S3N VSS rppd w=0.5u l=29.03u
-XRD32A S3P D32A VSS rppd w=0.5u l=79.43u
+XRL3P VDDA OUTN VSS rppd w=0.5u l=83.50u
+XRL3N VDDA OUTP VSS rppd w=0.5u l=83.50u
+XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMB3N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XRC3P OUTN CMS VSS rhigh w=0.5u l=305.34u
+XRC3N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XMS3P S3P SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMS3N S3N SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMF3 F3 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XRF3 S3P S3N VSS rppd w=0.5u l=314.34u
+XRD30A S3P D30A VSS rppd w=0.5u l=243.61u
+XMD30 D30A G4 D30B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRD30B D30B S3N VSS rppd w=0.5u l=243.61u
+XRD31A S3P D31A VSS rppd w=0.5u l=155.21u
+XMD31 D31A G3 D31B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRD31B D31B S3N VSS rppd w=0.5u l=155.21u
+XRD32A S3P D32A VSS rppd w=0.5u l=91.85u
 XMD32 D32A G2 D32B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD32B D32B S3N VSS rppd w=0.5u l=79.43u
-XRD33A S3P D33A VSS rppd w=0.5u l=167.08u
-XMD33 D33A G3 D33B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRD33B D33B S3N VSS rppd w=0.5u l=167.08u
-XRD34A S3P D34A VSS rppd w=0.5u l=254.73u
-XMD34 D34A G4 D34B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD34B D34B S3N VSS rppd w=0.5u l=254.73u
-C3SP S3P VSS 5f
-C3SN S3N VSS 5f
+XRD32B D32B S3N VSS rppd w=0.5u l=91.85u
+XRD33A S3P D33A VSS rppd w=0.5u l=50.39u
+XMD33 D33A G1 D33B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XRD33B D33B S3N VSS rppd w=0.5u l=50.39u
+XRD34A S3P D34A VSS rppd w=0.5u l=5.89u
+XMD34 D34A G0 D34B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XRD34B D34B S3N VSS rppd w=0.5u l=5.89u
+C3SP S3P VSS 8f
+C3SN S3N VSS 8f
 
 * auxiliary unit, a replica of one main unit
 XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
 XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XRLAP VDDA AOUTN VSS rppd w=0.5u l=111.3u
-XRLAN VDDA AOUTP VSS rppd w=0.5u l=111.3u
-XMSAP SAP NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMSAN SAN NB VSS VSS sg13_lv_nmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRFA SAP SAN VSS rppd w=0.5u l=366.29u
-XRDA0A SAP DA0A VSS rppd w=0.5u l=3.53u
-XMDA0 DA0A VCTRL DA0B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRDA0B DA0B SAN VSS rppd w=0.5u l=3.53u
-XRDA1A SAP DA1A VSS rppd w=0.5u l=29.03u
-XMDA1 DA1A G1 DA1B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRDA1B DA1B SAN VSS rppd w=0.5u l=29.03u
-XRDA2A SAP DA2A VSS rppd w=0.5u l=79.43u
+XRLAP VDDA AOUTN VSS rppd w=0.5u l=83.50u
+XRLAN VDDA AOUTP VSS rppd w=0.5u l=83.50u
+XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMBAN AOUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XRCAP AOUTN CA VSS rhigh w=0.5u l=305.34u
+XRCAN AOUTP CA VSS rhigh w=0.5u l=305.34u
+XMSAP SAP SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMSAN SAN SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMFA FA PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XRFA SAP SAN VSS rppd w=0.5u l=314.34u
+XRDA0A SAP DA0A VSS rppd w=0.5u l=243.61u
+XMDA0 DA0A G4 DA0B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRDA0B DA0B SAN VSS rppd w=0.5u l=243.61u
+XRDA1A SAP DA1A VSS rppd w=0.5u l=155.21u
+XMDA1 DA1A G3 DA1B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRDA1B DA1B SAN VSS rppd w=0.5u l=155.21u
+XRDA2A SAP DA2A VSS rppd w=0.5u l=91.85u
 XMDA2 DA2A G2 DA2B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRDA2B DA2B SAN VSS rppd w=0.5u l=79.43u
-XRDA3A SAP DA3A VSS rppd w=0.5u l=167.08u
-XMDA3 DA3A G3 DA3B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRDA3B DA3B SAN VSS rppd w=0.5u l=167.08u
-XRDA4A SAP DA4A VSS rppd w=0.5u l=254.73u
-XMDA4 DA4A G4 DA4B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRDA4B DA4B SAN VSS rppd w=0.5u l=254.73u
-CASP SAP VSS 5f
-CASN SAN VSS 5f
+XRDA2B DA2B SAN VSS rppd w=0.5u l=91.85u
+XRDA3A SAP DA3A VSS rppd w=0.5u l=50.39u
+XMDA3 DA3A G1 DA3B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XRDA3B DA3B SAN VSS rppd w=0.5u l=50.39u
+XRDA4A SAP DA4A VSS rppd w=0.5u l=5.89u
+XMDA4 DA4A G0 DA4B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XRDA4B DA4B SAN VSS rppd w=0.5u l=5.89u
+CASP SAP VSS 8f
+CASN SAN VSS 8f
+
+* sink bias, one sink finger as diode
+XMSB SB LPB VDDA VDDA sg13_lv_pmos w=2.75u l=2u as=0.935p ad=0.935p ps=6.18u pd=6.18u $ 3.44 uA from the ladder's PMOS line
+XMSD SB SB VSS VSS sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one sink finger
+CWSB SB VSS 20f
+
+* common-mode amplifier
+XMCS CD CMS SA VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sense side, gate on the averaged outputs
+XMCR CMO VCM SB2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reference side, VCM0
+XRC0 SA SB2 VSS rppd w=0.5u l=62.87u $ equal tails: outputs at VCM0
+XMTS SA NB VSS VSS sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 3.75 uA
+XMTR SB2 NB VSS VSS sg13_lv_nmos w=0.75u l=2u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ 3.75 uA
+XMCD CD CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ low VSG keeps the sense drain saturated at 1.08 V
+XMCM CMO CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPU BG PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bleeds off in power-down
 
 * gate ladder
-* Place the taps above VCTRL. PMOS sources push the ladder current into VCTRL, so the
-* lowest gate is VCTRL itself and the upper taps crowd against VDDA at the top of the
-* range, where a ladder below VCTRL would need gates above VDDA. G4 has its own string
-* 0.56 V above VCTRL: the first branch is fully on before G3 wakes, which keeps every
-* subthreshold switch out of the 630 mVpp gain.
+XRLADB VCTRL G0 VSS rppd w=0.5u l=149.31u $ 380 mV: this stage turns on first
+CWG0 G0 VSS 5f
 XMLN LPB NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 uA into the local PMOS diode
 XMLD LPB LPB VDDA VDDA sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLS G3 LPB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA, 80 mV per 16 kohm step
+XMLS G3 LPB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA down the tap string
 XMLT G4 LPB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA, G4 string
-XRLAD0 VCTRL G1 VSS rppd w=0.5u l=31.62u
-XRLAD1 G1 G2 VSS rppd w=0.5u l=31.62u
-XRLAD2 G2 G3 VSS rppd w=0.5u l=31.62u
-XRLADT VCTRL G4 VSS rppd w=0.5u l=222.86u $ 0.56 V at 5 uA
+XRLAD0 G0 G1 VSS rppd w=0.5u l=31.43u $ 80 mV at 5 uA
+XRLAD1 G1 G2 VSS rppd w=0.5u l=31.43u
+XRLAD2 G2 G3 VSS rppd w=0.5u l=31.43u
+XRLADT VCTRL G4 VSS rppd w=0.5u l=306.48u $ 780 mV at 5 uA
 CWG1 G1 VSS 5f
 CWG2 G2 VSS 5f
 CWG3 G3 VSS 5f
@@ -158,11 +195,18 @@ CWG4 G4 VSS 5f
 * wire loads
 CWIP INP VSS 10f
 CWIN INN VSS 10f
-CWOP OUTP VSS 10f
-CWON OUTN VSS 10f
+CWOP OUTP VSS 20f
+CWON OUTN VSS 20f
 CWAIP AINP VSS 5f
 CWAIN AINN VSS 5f
 CWAOP AOUTP VSS 5f
 CWAON AOUTN VSS 5f
 CWCT VCTRL VSS 10f
+CWBG BG VSS 20f
+CWCM CMS VSS 5f
+CWVC VCM VSS 5f
+.ends harlev_vga_stage2_core
+
+.subckt harlev_vga_stage2 VDDA VSS INP INN OUTP OUTN AINP AINN AOUTP AOUTN VCTRL VCM PD NB
+XC VDDA VSS INP INN OUTP OUTN AINP AINN AOUTP AOUTN VCTRL VCM PD NB BG BG harlev_vga_stage2_core
 .ends harlev_vga_stage2
