@@ -169,7 +169,7 @@ CWSB SB VSS 20f
 * common-mode amplifier
 XMCS CD CMS SA VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sense side, gate on the averaged outputs
 XMCR CMO VCM SB2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reference side, VCM0
-XRC0 SA SB2 VSS rppd w=0.5u l=62.87u $ 1.25 uA across 32 kohm: outputs 40 mV above VCM0
+XRC0 SA SB2 VSS rppd w=0.5u l=39.29u $ 1.25 uA across 20 kohm: outputs 25 mV above VCM0, about 40 mV with the amplifier's own offset
 XMTS SA NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 uA
 XMTR SB2 NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 uA
 XMCD CD CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ low VSG keeps the sense drain saturated at 1.08 V
