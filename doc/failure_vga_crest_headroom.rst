@@ -1,25 +1,40 @@
-VGA stage-1 pair in triode at the crest (open)
-==============================================
+VGA crest and trough headroom
+=============================
 
-At the crest of a 630 mVpp input, one stage-1 input device carries the larger current. Its
-source follows the gate up while its drain, the stage output, swings down.
+Each VGA stage holds its output common mode with a loop that sets the PMOS bleed sources
+beside the ``rppd`` loads. Stage 1 sits a fixed step above VCM0 and stage 2 at VCM0, so the
+headroom cases below depend on the input common mode and the supply, not on the load
+current. You work them by hand before sizing, with the kit's threshold of about 0.27 V at
+``slow`` and 0.36 V at ``slow_cold`` (pair source bias included). An NMOS pair device
+stays saturated while its drain is no more than about 0.22 V below its gate.
 
-Failure
--------
+Hand figures
+------------
 
-At ``slow`` (1.08 V), the drain-source voltage of that device falls to 21 mV at the crest, so
-the device leaves saturation and stage 1 compresses. The main VGA gives -17.7 dBc at the
-630 mVpp gain, against -34 dBc in the specification. At ``fast`` the same figure is
--41.3 dBc and at typ -42.0 dBc.
+630 mVpp (157.5 mV peak a side), stage 1 at its lowest gain (about -8 dB, 63 mV peak a side
+at its output) and stage 2 at about +5 dB (100 mV peak a side at its output).
 
-The drain-source voltage at the crest is about VDDA - I*RL - Vcm + VGS - (vin + vout)/2. With
-VDDA = 1.08 V, Vcm = 0.80 V, VGS = 0.28 V and 0.26 V of combined swing, this leaves
-0.2 V - I*RL, which is negative for the 0.32 V that the top gain needs. The plan's headroom
-checks (the source nodes at the trough and the output common mode) do not cover this case.
+======================================  ======================  ==========================
+Case                                    Hand figure             Margin
+======================================  ======================  ==========================
+stage-1 crest, ``slow``, 0.85 V         gate 1.0075 V, drain    0.18 V below the gate
+                                        0.89 - 0.063 = 0.827 V  (0.22 V allowed)
+stage-1 bleed at the top, same case     1.08 - 0.953 = 0.127 V  weak inversion, about 4 UT
+stage-2 crest, ``slow``, 0.85 V         gate 0.953 V, drain     0.20 V below the gate
+                                        0.85 - 0.10 = 0.75 V
+stage-2 bleed at the top, same case     1.08 - 0.95 = 0.13 V    about 4 UT
+stage-1 trough, ``slow_cold``, 0.75 V   gate 0.5925 V, source   sink VDS 0.20 V less
+                                        about 0.20 V            2 mV of footer
+stage-2 trough, ``slow_cold``, 0.75 V   gate 0.727 V, source    sink VDS about 0.33 V
+                                        about 0.33 V
+======================================  ======================  ==========================
 
-Fix
----
+Every case holds on paper, but the two bleed cases keep only about four thermal voltages at
+85 C. A weak-inversion bleed then loses about 2% of its current at the top of the swing,
+which is several percent of the signal current, so the bleeds set the distortion at the
+0.85 V crossing.
 
-Not fixed. Options that need a change of plan are a tail current that falls with the gain
-(the low-gain end sets its gain by resistor ratio alone), or a lower input common mode for
-the stage. Runs: the ``thd`` deck at ``slow``, schematic, ngspice ``fourier``.
+Schematic check
+---------------
+
+SIMTABLE

@@ -1,21 +1,22 @@
-VGA gain split between stages at fast (open)
-============================================
+VGA gain split between stages (fixed)
+=====================================
 
-Both stages take their switch gates from VCTRL, but the switches sit at their own pair's
-source common mode. For stage 1 that is the input common mode (0.80 V) less VGS. For stage 2
-it is the stage-1 output common mode (VDDA - 0.32 V) less VGS, so it follows the supply.
+Both stages take their switch gates from VCTRL, and the switches sit at their own pair's
+source common mode. In the first cut stage 2's sources followed the stage-1 output common
+mode, VDDA - I*RL, so its gain law moved with the supply.
 
 Failure
 -------
 
-At ``fast`` (1.32 V) the stage-2 sources sit 0.17 V above those of stage 1, and the stage-2
-gain law moves right by that much. At the 40 mVpp gain, stage 1 is at +14.9 dB and stage 2 at
-+4.9 dB, where its middle switches are turning on with 112 mV peak at its input. The main
-VGA gives -37.2 dBc against -40 dBc. At ``slow`` the shift reverses (-0.07 V).
+At ``fast`` (1.32 V) the stage-2 sources sat 0.17 V above those of stage 1 and the stage-2
+gain law moved right by that much. At the 40 mVpp gain stage 1 was at +14.9 dB and stage 2
+at +4.9 dB, with its middle switches turning on, and the main VGA gave -37.2 dBc against
+-40 dBc.
 
 Fix
 ---
 
-Not fixed. A stage-2 ladder referred to its own source common mode, or a stage-1 output
-common mode that does not follow VDDA, would remove the shift. Runs: the ``thd`` deck at
-``fast``, schematic, ngspice ``fourier``.
+Each stage now has a common-mode loop that sets its bleed sources, so stage 1's output sits
+a fixed step above VCM0 at every supply and stage 2's sources follow VCM0. Stage 2's taps
+sit 0.38 V above stage 1's, so stage 2 reaches about +5 dB before stage 1 leaves its floor.
+``thd`` at ``fast`` (schematic) is given in the results of the VGA cells.
