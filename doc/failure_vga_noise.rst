@@ -1,0 +1,17 @@
+VGA input noise at the 40 mVpp gain (open)
+==========================================
+
+Failure
+-------
+
+``signoff sim signoff/harlev.toml noise --corner typ`` (schematic, a ``.noise`` estimate)
+gives 28.1 nV/rtHz at 2 MHz, 27.8 nV/rtHz of it from the VGA and 4.1 nV/rtHz from the two
+500 ohm sources, against 20 nV/rtHz (stretch) and 15 nV/rtHz wanted. The stage-1 loads carry
+8.1% of the output noise power.
+
+Cause and fix
+-------------
+
+Not analysed further. The weak-inversion bleeds and sinks of stage 1 have a gm close to
+the pair's, and each sink's noise current enters the degeneration at the 40 mVpp gain. The
+next step is a noise breakdown by device from the same run.
