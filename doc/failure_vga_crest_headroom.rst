@@ -37,4 +37,19 @@ which is several percent of the signal current, so the bleeds set the distortion
 Schematic check
 ---------------
 
-SIMTABLE
+The same cases in a transient of the main VGA at the regulating VCTRL for 630 mVpp (a
+scratch deck on the ``thd`` bench's circuit, schematic), worst values over one period:
+
+======================================  ==================================================
+Case                                    Simulated
+======================================  ==================================================
+``slow``, 0.85 V, VCTRL 0.508 V         stage-1 output common mode 0.891 V, stage 2 0.845 V
+stage-1 crest device                    VDS 0.132 V, drain 0.172 V below the gate
+stage-2 crest device                    VDS 0.175 V, drain 0.199 V below the gate
+stage-1 and stage-2 bleeds              VSD 0.143 V and 0.147 V at the top
+``slow_cold``, 0.75 V, VCTRL 0.340 V    stage-1 sink VDS 0.281 V, stage-2 sink 0.341 V,
+                                        footer drop 1.5 mV
+======================================  ==================================================
+
+Every device stays saturated at the crest and every sink keeps more than 100 mV at the
+trough. The distortion that remains at 0.85 V is in ``failure_vga_low_gain_thd.rst``.
