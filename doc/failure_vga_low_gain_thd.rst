@@ -27,6 +27,8 @@ same ladder                                       slow,     -22.2 / -28.6 / -34.
                                                   0.85 V
 stage-1 step 20 kohm (about 32 mV at typ)         slow,     -26.2 / -33.7 / -44.8 / -39.8
                                                   0.85 V
+same (final)                                      typ       -35.1 / -45.1 / -42.4 / -67.3
+same (final)                                      fast      -33.0 / -42.6 / -46.9 / -87.6
 same (final)                                      slow      -31.1 / -37.6 / -46.1 / -45.8
 same (final)                                      slow_cold -30.9 / -36.5 / -39.2 / -64.7
 ===============================================  ========  ======================================
