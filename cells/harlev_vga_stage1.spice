@@ -7,12 +7,12 @@ XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * main unit 0
-XM0P OUTN INP S0P VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u $ weak inversion, gm/ID 25; 150 um2 for the auxiliary offset
-XM0N OUTP INN S0N VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XM0P OUTN INP S0P VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ weak inversion, gm/ID 25; 80 um2, short of 150 for the offset: its drains load the 40 MHz pole
+XM0N OUTP INN S0N VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XRL0P VDDA OUTN VSS rppd w=0.5u l=94.30u $ 48 kohm, Is*RL 0.54 V: the bleed still sources at fast, 1.32 V
 XRL0N VDDA OUTP VSS rppd w=0.5u l=94.30u
-XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ weak inversion, saturated at 0.13 V VSD; 128 um2 for offset
-XMB0N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ weak inversion, saturated at 0.13 V VSD; 32 um2 keeps the drain load down
+XMB0N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XRC0P OUTN CMS VSS rhigh w=0.5u l=305.34u $ 800 kohm rhigh; the auxiliary's pair loads its outputs like the main's
 XRC0N OUTP CMS VSS rhigh w=0.5u l=305.34u
 XMS0P S0P SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ 11.25 uA, weak inversion for 0.1 V at the trough; 160 um2
@@ -38,12 +38,12 @@ C0SP S0P VSS 8f
 C0SN S0N VSS 8f
 
 * main unit 1
-XM1P OUTN INP S1P VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XM1N OUTP INN S1N VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XM1P OUTN INP S1P VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XM1N OUTP INN S1N VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XRL1P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL1N VDDA OUTP VSS rppd w=0.5u l=94.30u
-XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XMB1N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMB1N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XRC1P OUTN CMS VSS rhigh w=0.5u l=305.34u
 XRC1N OUTP CMS VSS rhigh w=0.5u l=305.34u
 XMS1P S1P SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
@@ -69,12 +69,12 @@ C1SP S1P VSS 8f
 C1SN S1N VSS 8f
 
 * main unit 2
-XM2P OUTN INP S2P VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XM2N OUTP INN S2N VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XM2P OUTN INP S2P VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XM2N OUTP INN S2N VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XRL2P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL2N VDDA OUTP VSS rppd w=0.5u l=94.30u
-XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XMB2N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMB2N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XRC2P OUTN CMS VSS rhigh w=0.5u l=305.34u
 XRC2N OUTP CMS VSS rhigh w=0.5u l=305.34u
 XMS2P S2P SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
@@ -100,12 +100,12 @@ C2SP S2P VSS 8f
 C2SN S2N VSS 8f
 
 * main unit 3
-XM3P OUTN INP S3P VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XM3N OUTP INN S3N VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XM3P OUTN INP S3P VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XM3N OUTP INN S3N VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XRL3P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL3N VDDA OUTP VSS rppd w=0.5u l=94.30u
-XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XMB3N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMB3N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XRC3P OUTN CMS VSS rhigh w=0.5u l=305.34u
 XRC3N OUTP CMS VSS rhigh w=0.5u l=305.34u
 XMS3P S3P SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
@@ -131,12 +131,12 @@ C3SP S3P VSS 8f
 C3SN S3N VSS 8f
 
 * auxiliary unit, a replica of one main unit
-XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
-XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=60u l=3u ng=6 as=13.6p ad=10.2p ps=82.72u pd=62.04u
+XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XRLAP VDDA AOUTN VSS rppd w=0.5u l=94.30u
 XRLAN VDDA AOUTP VSS rppd w=0.5u l=94.30u
-XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XMBAN AOUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+XMBAN AOUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XRCAP AOUTN CA VSS rhigh w=0.5u l=305.34u
 XRCAN AOUTP CA VSS rhigh w=0.5u l=305.34u
 XMSAP SAP SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u

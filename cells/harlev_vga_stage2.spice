@@ -7,8 +7,8 @@ XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * main unit 0
-XM0P OUTN INP S0P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u $ gm/ID 22; small, it loads stage 1
-XM0N OUTP INN S0N VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+XM0P OUTN INP S0P VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u $ gm/ID 22; W/L 14 at 3.5 um2: its gates set stage 1's pole
+XM0N OUTP INN S0N VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 XRL0P VDDA OUTN VSS rppd w=0.5u l=83.50u $ 42.5 kohm, Is*RL 0.58 V
 XRL0N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ weak inversion, saturated at 0.13 V VSD
@@ -31,15 +31,15 @@ XRD02B D02B S0N VSS rppd w=0.5u l=91.85u
 XRD03A S0P D03A VSS rppd w=0.5u l=50.39u
 XMD03 D03A G1 D03B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ W/L 2.5
 XRD03B D03B S0N VSS rppd w=0.5u l=50.39u
-XRD04A S0P D04A VSS rppd w=0.5u l=5.89u $ last branch, the top gain
+XRD04A S0P D04A VSS rppd w=0.5u l=4.00u $ last branch, the top gain
 XMD04 D04A G0 D04B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u $ W/L 48
-XRD04B D04B S0N VSS rppd w=0.5u l=5.89u
+XRD04B D04B S0N VSS rppd w=0.5u l=4.00u
 C0SP S0P VSS 8f
 C0SN S0N VSS 8f
 
 * main unit 1
-XM1P OUTN INP S1P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XM1N OUTP INN S1N VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+XM1P OUTN INP S1P VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XM1N OUTP INN S1N VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 XRL1P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL1N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
@@ -62,15 +62,15 @@ XRD12B D12B S1N VSS rppd w=0.5u l=91.85u
 XRD13A S1P D13A VSS rppd w=0.5u l=50.39u
 XMD13 D13A G1 D13B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XRD13B D13B S1N VSS rppd w=0.5u l=50.39u
-XRD14A S1P D14A VSS rppd w=0.5u l=5.89u
+XRD14A S1P D14A VSS rppd w=0.5u l=4.00u
 XMD14 D14A G0 D14B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD14B D14B S1N VSS rppd w=0.5u l=5.89u
+XRD14B D14B S1N VSS rppd w=0.5u l=4.00u
 C1SP S1P VSS 8f
 C1SN S1N VSS 8f
 
 * main unit 2
-XM2P OUTN INP S2P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XM2N OUTP INN S2N VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+XM2P OUTN INP S2P VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XM2N OUTP INN S2N VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 XRL2P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL2N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
@@ -93,15 +93,15 @@ XRD22B D22B S2N VSS rppd w=0.5u l=91.85u
 XRD23A S2P D23A VSS rppd w=0.5u l=50.39u
 XMD23 D23A G1 D23B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XRD23B D23B S2N VSS rppd w=0.5u l=50.39u
-XRD24A S2P D24A VSS rppd w=0.5u l=5.89u
+XRD24A S2P D24A VSS rppd w=0.5u l=4.00u
 XMD24 D24A G0 D24B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD24B D24B S2N VSS rppd w=0.5u l=5.89u
+XRD24B D24B S2N VSS rppd w=0.5u l=4.00u
 C2SP S2P VSS 8f
 C2SN S2N VSS 8f
 
 * main unit 3
-XM3P OUTN INP S3P VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XM3N OUTP INN S3N VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+XM3P OUTN INP S3P VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XM3N OUTP INN S3N VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 XRL3P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL3N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
@@ -124,15 +124,15 @@ XRD32B D32B S3N VSS rppd w=0.5u l=91.85u
 XRD33A S3P D33A VSS rppd w=0.5u l=50.39u
 XMD33 D33A G1 D33B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XRD33B D33B S3N VSS rppd w=0.5u l=50.39u
-XRD34A S3P D34A VSS rppd w=0.5u l=5.89u
+XRD34A S3P D34A VSS rppd w=0.5u l=4.00u
 XMD34 D34A G0 D34B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD34B D34B S3N VSS rppd w=0.5u l=5.89u
+XRD34B D34B S3N VSS rppd w=0.5u l=4.00u
 C3SP S3P VSS 8f
 C3SN S3N VSS 8f
 
 * auxiliary unit, a replica of one main unit
-XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
-XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.38p ps=29.36u pd=14.68u
+XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
 XRLAP VDDA AOUTN VSS rppd w=0.5u l=83.50u
 XRLAN VDDA AOUTP VSS rppd w=0.5u l=83.50u
 XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
@@ -155,9 +155,9 @@ XRDA2B DA2B SAN VSS rppd w=0.5u l=91.85u
 XRDA3A SAP DA3A VSS rppd w=0.5u l=50.39u
 XMDA3 DA3A G1 DA3B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XRDA3B DA3B SAN VSS rppd w=0.5u l=50.39u
-XRDA4A SAP DA4A VSS rppd w=0.5u l=5.89u
+XRDA4A SAP DA4A VSS rppd w=0.5u l=4.00u
 XMDA4 DA4A G0 DA4B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRDA4B DA4B SAN VSS rppd w=0.5u l=5.89u
+XRDA4B DA4B SAN VSS rppd w=0.5u l=4.00u
 CASP SAP VSS 8f
 CASN SAN VSS 8f
 
