@@ -7,8 +7,8 @@ XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * main unit 0
-XM0P OUTN INP S0P VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ weak inversion, gm/ID 25; 80 um2, short of 150 for the offset: its drains load the 40 MHz pole
-XM0N OUTP INN S0N VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XM0P OUTN INP S0P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ weak inversion, gm/ID 25; 45 um2, short of 150 for the offset: its drains load the output pole
+XM0N OUTP INN S0N VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRL0P VDDA OUTN VSS rppd w=0.5u l=94.30u $ 48 kohm, Is*RL 0.54 V: the bleed still sources at fast, 1.32 V
 XRL0N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ weak inversion, saturated at 0.13 V VSD; 32 um2 keeps the drain load down
@@ -38,8 +38,8 @@ C0SP S0P VSS 8f
 C0SN S0N VSS 8f
 
 * main unit 1
-XM1P OUTN INP S1P VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-XM1N OUTP INN S1N VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XM1P OUTN INP S1P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XM1N OUTP INN S1N VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRL1P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL1N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
@@ -69,8 +69,8 @@ C1SP S1P VSS 8f
 C1SN S1N VSS 8f
 
 * main unit 2
-XM2P OUTN INP S2P VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-XM2N OUTP INN S2N VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XM2P OUTN INP S2P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XM2N OUTP INN S2N VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRL2P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL2N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
@@ -100,8 +100,8 @@ C2SP S2P VSS 8f
 C2SN S2N VSS 8f
 
 * main unit 3
-XM3P OUTN INP S3P VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-XM3N OUTP INN S3N VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XM3P OUTN INP S3P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XM3N OUTP INN S3N VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRL3P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL3N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
@@ -131,8 +131,8 @@ C3SP S3P VSS 8f
 C3SN S3N VSS 8f
 
 * auxiliary unit, a replica of one main unit
-XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XRLAP VDDA AOUTN VSS rppd w=0.5u l=94.30u
 XRLAN VDDA AOUTP VSS rppd w=0.5u l=94.30u
 XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u

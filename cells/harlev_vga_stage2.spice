@@ -7,8 +7,8 @@ XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * main unit 0
-XM0P OUTN INP S0P VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u $ gm/ID 22; W/L 14 at 3.5 um2: its gates set stage 1's pole
-XM0N OUTP INN S0N VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XM0P OUTN INP S0P VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ gm/ID 22; W/L 24 at 6 um2, short: its gate overlap, times its gain, sets stage 1's pole
+XM0N OUTP INN S0N VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XRL0P VDDA OUTN VSS rppd w=0.5u l=83.50u $ 42.5 kohm, Is*RL 0.58 V
 XRL0N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ weak inversion, saturated at 0.13 V VSD
@@ -18,7 +18,7 @@ XRC0N OUTP CMS VSS rhigh w=0.5u l=305.34u
 XMS0P S0P SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ 13.75 uA, weak inversion
 XMS0N S0N SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF0 F0 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ power-down footer
-XRF0 S0P S0N VSS rppd w=0.5u l=314.34u $ the lowest gain, -5 dB
+XRF0 S0P S0N VSS rppd w=0.5u l=335.00u $ the lowest gain, -5 dB
 XRD00A S0P D00A VSS rppd w=0.5u l=243.61u $ first branch on
 XMD00 D00A G4 D00B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 0.42
 XRD00B D00B S0N VSS rppd w=0.5u l=243.61u
@@ -38,8 +38,8 @@ C0SP S0P VSS 8f
 C0SN S0N VSS 8f
 
 * main unit 1
-XM1P OUTN INP S1P VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-XM1N OUTP INN S1N VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XM1P OUTN INP S1P VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XM1N OUTP INN S1N VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XRL1P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL1N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
@@ -49,7 +49,7 @@ XRC1N OUTP CMS VSS rhigh w=0.5u l=305.34u
 XMS1P S1P SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS1N S1N SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF1 F1 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-XRF1 S1P S1N VSS rppd w=0.5u l=314.34u
+XRF1 S1P S1N VSS rppd w=0.5u l=335.00u
 XRD10A S1P D10A VSS rppd w=0.5u l=243.61u
 XMD10 D10A G4 D10B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRD10B D10B S1N VSS rppd w=0.5u l=243.61u
@@ -69,8 +69,8 @@ C1SP S1P VSS 8f
 C1SN S1N VSS 8f
 
 * main unit 2
-XM2P OUTN INP S2P VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-XM2N OUTP INN S2N VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XM2P OUTN INP S2P VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XM2N OUTP INN S2N VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XRL2P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL2N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
@@ -80,7 +80,7 @@ XRC2N OUTP CMS VSS rhigh w=0.5u l=305.34u
 XMS2P S2P SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS2N S2N SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF2 F2 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-XRF2 S2P S2N VSS rppd w=0.5u l=314.34u
+XRF2 S2P S2N VSS rppd w=0.5u l=335.00u
 XRD20A S2P D20A VSS rppd w=0.5u l=243.61u
 XMD20 D20A G4 D20B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRD20B D20B S2N VSS rppd w=0.5u l=243.61u
@@ -100,8 +100,8 @@ C2SP S2P VSS 8f
 C2SN S2N VSS 8f
 
 * main unit 3
-XM3P OUTN INP S3P VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-XM3N OUTP INN S3N VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XM3P OUTN INP S3P VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XM3N OUTP INN S3N VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XRL3P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL3N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
@@ -111,7 +111,7 @@ XRC3N OUTP CMS VSS rhigh w=0.5u l=305.34u
 XMS3P S3P SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS3N S3N SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF3 F3 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-XRF3 S3P S3N VSS rppd w=0.5u l=314.34u
+XRF3 S3P S3N VSS rppd w=0.5u l=335.00u
 XRD30A S3P D30A VSS rppd w=0.5u l=243.61u
 XMD30 D30A G4 D30B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRD30B D30B S3N VSS rppd w=0.5u l=243.61u
@@ -131,8 +131,8 @@ C3SP S3P VSS 8f
 C3SN S3N VSS 8f
 
 * auxiliary unit, a replica of one main unit
-XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
-XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XRLAP VDDA AOUTN VSS rppd w=0.5u l=83.50u
 XRLAN VDDA AOUTP VSS rppd w=0.5u l=83.50u
 XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
@@ -142,7 +142,7 @@ XRCAN AOUTP CA VSS rhigh w=0.5u l=305.34u
 XMSAP SAP SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMSAN SAN SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMFA FA PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-XRFA SAP SAN VSS rppd w=0.5u l=314.34u
+XRFA SAP SAN VSS rppd w=0.5u l=335.00u
 XRDA0A SAP DA0A VSS rppd w=0.5u l=243.61u
 XMDA0 DA0A G4 DA0B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRDA0B DA0B SAN VSS rppd w=0.5u l=243.61u
