@@ -1,5 +1,5 @@
-VGA bandwidth at the 40 mVpp gain (open)
-========================================
+VGA bandwidth at the 40 mVpp gain
+=================================
 
 The main VGA has one pole at each stage output: the four main loads in parallel against
 the drains of the pairs and bleeds, the ``rhigh`` sense resistors, the next stage's gates and
@@ -23,6 +23,58 @@ bleeds 16/2 um                         15.8
 Fix
 ---
 
-Not fixed. The smaller bleeds gained only 1.1 MHz and cost offset and headroom, so they
-were not kept. The next step is more current in both stages at lower RL (each stage's
-output pole must reach 40 MHz at ``slow``), or shorter and narrower devices on the outputs.
+Not fCause
+-----
+
+A scratch AC deck on the ``bw`` bench's circuit at ``slow_cold`` (schematic) splits the
+response at the interstage nodes: stage 1's output pole sat at 17.2 MHz and stage 2's at
+39 MHz. Halving one device at a time on stage 1's output gave 22.6 MHz for the stage-2 pair
+width, 19.7 MHz for the stage-1 pair and 19.3 MHz for the stage-1 bleeds. The stage-2 pair
+loads stage 1 mostly through its gate overlap times its own gain, so its width counts, not
+its area.
+
+Fix
+---
+
+Shorten the stage-2 pair and the stage-1 pair, and shrink the stage-1 bleeds. Stage 2's top
+branch drops from 5.89 to 4.00 um (about 2.9 kohm) and its floor resistor rises from 314 to
+335 um, so the span rows hold with the short pair's gm. Stage-2 bleeds stay 32/4 um for the
+crest headroom at ``slow``. Figures are from ``signoff sim signoff/harlev.toml bw --corner
+CORNER`` (schematic) unless marked scratch; the ratio is the highest over the lowest
+d(ln G)/dVCTRL of the auxiliary chain at typ over the regulating range (G 0.635 to 10), from a
+scratch DC sweep, 2.50 on the previous cells.
+
+========================================  =========  =========  ===========  ======
+Change (stage-1 pair, stage-1 bleeds,     slow_cold  stage-1    stage-2      slope
+stage-2 pair)                             bw_mhz     pole, MHz  pole, MHz    ratio
+========================================  =========  =========  ===========  ======
+60/3, 32/4, 14/1 (previous)               14.7       17.2       39.0         2.50
+40/2, 16/2, 7/0.5, top branch 4 um        23.6       36.0 *     42.0 *       3.95
+same, stage-2 pair 10/0.5 (scratch)       21.6       --         --           3.03
+same, stage-2 pair 14/0.5 (scratch)       19.1       24.8       --           2.06
+30/1.5, 16/2, 12/0.5 (final)              see below  30.0       42.9         2.17
+========================================  =========  =========  ===========  ======
+
+The 7/0.5 um stage-2 pair met the bandwidth with margin, but its low gm flattened the gain
+law near VCTRL 0.45 V (lowest slope 2.7 /V) and raised the slope ratio, so the final pair is
+12/0.5 um and the stage-1 pair gives up area instead. The pole columns come from the same
+scratch deck at ``slow_cold``; those marked * predate the top-branch change.
+
+The cost is offset: the stage-1 pair falls from 180 to 45 um2, the stage-1 bleeds from 128 to
+32 um2 and the stage-2 pair from 14 to 6 um2 (``failure_vga_offset.rst``).
+
+Final figures, ``signoff sim signoff/harlev.toml bw --corner CORNER`` (schematic):
+
+=========  =======  ===========
+Corner     bw_mhz   gain_40_db
+=========  =======  ===========
+typ        23.2     20.00
+slow       22.1     20.14
+slow_cold  21.2     20.01
+fast       24.7     19.99
+=========  =======  ===========
+
+The row holds at every corner. Stage 1's pole (30 MHz at ``slow_cold``, scratch) still
+falls short of the 40 MHz per stage in the architecture, and the chain of 21.2 MHz short of
+the 24 MHz wanted on the schematic; the next step is more current at lower RL in stage 1.
+

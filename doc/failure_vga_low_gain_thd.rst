@@ -27,10 +27,15 @@ same ladder                                       slow,     -22.2 / -28.6 / -34.
                                                   0.85 V
 stage-1 step 20 kohm (about 32 mV at typ)         slow,     -26.2 / -33.7 / -44.8 / -39.8
                                                   0.85 V
-same (final)                                      typ       -35.1 / -45.1 / -42.4 / -67.3
-same (final)                                      fast      -33.0 / -42.6 / -46.9 / -87.6
-same (final)                                      slow      -31.1 / -37.6 / -46.1 / -45.8
-same (final)                                      slow_cold -30.9 / -36.5 / -39.2 / -64.7
+same                                              typ       -35.1 / -45.1 / -42.4 / -67.3
+same                                              fast      -33.0 / -42.6 / -46.9 / -87.6
+same                                              slow      -31.1 / -37.6 / -46.1 / -45.8
+same                                              slow_cold -30.9 / -36.5 / -39.2 / -64.7
+stage-1 pair 30/1.5, bleeds 16/2, stage-2 pair    slow_cold -30.1 / -36.7 / -40.0 / -65.5
+12/0.5, top branch 4 um, floor 335 um (final)
+same (final)                                      slow      -33.2 / -37.4 / -45.6 / -47.1
+same (final)                                      typ       -33.5 / -42.3 / -42.4 / -77.0
+same (final)                                      fast      -31.6 / -40.2 / -46.7 / -73.0
 ===============================================  ========  ======================================
 
 The first three rows moved stage 2's gain law to lower VCTRL, so that stage 1 stays on its
@@ -44,3 +49,7 @@ Not fixed. Stage 2 needs a flat part of its law at about +5 dB, where its first 
 are fully on and the next is still well below threshold, as the first cut had for stage 1,
 or more and finer segments so that no switch in transition carries more than a few percent
 of the degeneration current at that gain.
+
+The bandwidth resize (``failure_vga_bandwidth.rst``) moved the 630 mVpp figure by +1.6 dB at
+typ and fast and by -2.1 dB at ``slow``: the short stage-2 pair and the 335 um floor resistor
+shift where stage 2 sits in its switch transitions at that gain. It was not retuned.

@@ -34,3 +34,23 @@ the stage-1 loads through the whole I*RL, which the bleed range at ``fast`` keep
 The stage-2 pair is small to keep its gate load off stage 1. The next steps are larger
 sinks and pair in the auxiliary unit's row, and a lower undegenerated gain, which trades
 against the bleed range.
+
+Bandwidth resize
+----------------
+
+The bandwidth fix (``failure_vga_bandwidth.rst``) shrank three of these rows, and the
+auxiliary unit follows the main one. Scaled by the square root of the area, not
+re-simulated:
+
+=====  ======  ==========  ========  ================
+Stage  Device  W/L, um     Sigma     Sigma of A, mV
+=====  ======  ==========  ========  ================
+1      pair    30/1.5      0.581 mV  0.52, 0.64
+1      bleeds  16/2        0.389 mV  0.48, 0.46
+2      pair    12/0.5      1.59 mV   0.72, 0.73
+=====  ======  ==========  ========  ================
+
+The root-sum-square estimate rises from 1.34 to about 1.8 mV. The auxiliary unit's pairs
+and bleeds do not load the main chain, so the next step is larger devices in the auxiliary
+unit alone at the same gm/ID and W/L; its gain law must then be checked against the main
+unit's, since the pair's length moved the law by itself in the bandwidth attempts.
