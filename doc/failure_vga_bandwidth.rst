@@ -74,7 +74,8 @@ slow_cold  21.2     20.01
 fast       24.7     19.99
 =========  =======  ===========
 
-The row holds at every corner. Stage 1's pole (30 MHz at ``slow_cold``, scratch) still
+The row holds at every corner. Stage 1's pole (30.0 MHz at ``slow_cold``, 30.6 MHz at ``slow``,
+scratch; stage 2 at 42.9 and 43.9 MHz) still
 falls short of the 40 MHz per stage in the architecture, and the chain of 21.2 MHz short of
 the 24 MHz wanted on the schematic; the next step is more current at lower RL in stage 1.
 

@@ -15,3 +15,7 @@ Cause and fix
 Not analysed further. The weak-inversion bleeds and sinks of stage 1 have a gm close to
 the pair's, and each sink's noise current enters the degeneration at the 40 mVpp gain. The
 next step is a noise breakdown by device from the same run.
+
+After the bandwidth resize (``failure_vga_bandwidth.rst``), the same run gives 29.8 nV/rtHz,
+29.5 of it from the VGA, with the stage-1 loads at 8.2% of the output noise power. The
+smaller stage-1 pair and bleeds add flicker noise; the noise was not worked further.
