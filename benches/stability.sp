@@ -118,6 +118,10 @@ XV vdda 0 gin gin op on ap an xp xn vc nb harlev_vga
 XE vdda 0 xp xn rpi rni pd eo nb nc pb pc harlev_erramp
 COP op 0 250f
 CON on 0 250f
+* wire loads of the macro between the auxiliary VGA, the error amplifier and the VGAs
+CWX xp 0 10f
+CWY xn 0 10f
+CWC vc 0 60f
 .ends gain_copy
 
 * both copies at A = 2*amp mV differential about 0.8 V

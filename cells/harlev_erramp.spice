@@ -1,82 +1,81 @@
 * HARLEV error amplifier
 
-* Two-stage Miller amplifier: a folded-cascode differential-difference input stage
-* and an NMOS common-source output.
-* VCTRL falls when AUXP - AUXN exceeds VREFP - VREFN. Sizes from build/tables (typ).
+* Two-stage Miller amplifier. The input stage is a differential-difference pair of
+* degenerated NMOS pairs folded into resistively degenerated PMOS sources; a degenerated
+* NMOS mirror turns it single-ended, and an NMOS common-source stage drives VCTRL.
+* VCTRL falls when AUXP - AUXN exceeds VREFP - VREFN. Sizes from build/tables.
 .subckt harlev_erramp VDDA VSS AUXP AUXN VREFP VREFN PD VCTRL NB NC PB PC
 
 * power-down inverter
-XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
-XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1e-12 ad=0.1e-12 ps=1.28u pd=1.28u
+XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* tail sinks, one mirror unit (5 uA) for each source, cascoded so that the 50 mV
-* between the signal and reference common modes moves no current
-XMT1 T1 NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMT2 T2 NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMT3 T3 NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMT4 T4 NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMK1 S1 NC T1 VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMK2 S2 NC T2 VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMK3 S3 NC T3 VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMK4 S4 NC T4 VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+* pair tails, 10 uA each
+* One sink per pair: a sink's mismatch only scales its pair's Gm by a fifth of it, where
+* split sinks would enter as their current mismatch times half the degeneration.
+XMTA TA NB VSS VSS sg13_lv_nmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u $ 51 um2: tails within 1.5%, Gm ratio within 0.3%; L=8u passes 1.25x the L=2u unit current
+XMTB TB NB VSS VSS sg13_lv_nmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u
 
-* signal pair: 20 um2 a device for 0.9 mV sigma; weak inversion, gm/ID about 24
-XMA1 F1 AUXP S1 VSS sg13_lv_nmos w=20u l=1u ng=4 as=3.4e-12 ad=3.4e-12 ps=25u pd=25u
-XMA2 F2 AUXN S2 VSS sg13_lv_nmos w=20u l=1u ng=4 as=3.4e-12 ad=3.4e-12 ps=25u pd=25u
-* reference pair, crossed so that the output follows (AUXP - AUXN) - (VREFP - VREFN)
-XMB1 F1 VREFN S3 VSS sg13_lv_nmos w=20u l=1u ng=4 as=3.4e-12 ad=3.4e-12 ps=25u pd=25u
-XMB2 F2 VREFP S4 VSS sg13_lv_nmos w=20u l=1u ng=4 as=3.4e-12 ad=3.4e-12 ps=25u pd=25u
+* auxiliary pair and reference pair, one unit device, interleaved A B B A in layout
+* The reference pair is crossed, so the output follows (AUXP - AUXN) - (VREFP - VREFN).
+XMA1 F1 AUXP SA1 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 16 um2: 1.4 mV a pair; each 100 fF on AUX costs 4 degrees of loop phase
+XMA2 F2 AUXN SA2 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMB1 F1 VREFN SB1 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMB2 F2 VREFP SB2 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
-* degeneration: 40 kohm rhigh sets Gm near 35 uS; the loop crosses over at 0.3 to 2.7 MHz
-XRA S1 S2 VSS rhigh w=0.5e-6 l=14e-6
-XRB S3 S4 VSS rhigh w=0.5e-6 l=14e-6
+* degeneration, 30 kohm a leg: 5 uA times 60 kohm, 0.3 V, keeps 90% of Gm at 250 mV
+XRA1 SA1 TA VSS rppd w=1.5u l=174u
+XRA2 SA2 TA VSS rppd w=1.5u l=174u
+XRB1 SB1 TB VSS rppd w=1.5u l=174u
+XRB2 SB2 TB VSS rppd w=1.5u l=174u
 
-* folding sources, 15 uA each (3 units): 10 uA of the two pairs plus 5 uA down the cascodes
-XMF1A F1 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMF1B F1 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMF1C F1 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMF2A F2 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMF2B F2 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMF2C F2 PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+* folding sources, 12.5 uA each, 0.17 V across the source resistor
+* The resistor sets the current to 0.1%, since a fold mismatch enters through the low
+* Gm of the degenerated pairs (0.4 V for each unit of relative mismatch).
+XMFR FR FR FRS VDDA sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ reference, 5 uA from one NB unit
+XRFR VDDA FRS VSS rppd w=1.2u l=154u $ 33 kohm
+XMFN FR NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMF1 F1 FR FS1 VDDA sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 2.5 reference widths
+XRF1 VDDA FS1 VSS rppd w=3u l=154u $ 13.3 kohm
+XMF2 F2 FR FS2 VDDA sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XRF2 VDDA FS2 VSS rppd w=3u l=154u
 
-* PMOS cascodes hold the pair drains near VDDA - 0.25 V, clear of the 0.97 V input at fast
-XMC1 G1 PC F1 VDDA sg13_lv_pmos w=4u l=0.5u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XMC2 O1 PC F2 VDDA sg13_lv_pmos w=4u l=0.5u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+* PMOS cascodes, 2.5 uA each
+XMC1 G1 PC F1 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2 O1 PC F2 VDDA sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* cascoded NMOS mirror, one unit a side
-XMN1 B1 G1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMN2 B2 G1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMNC1 G1 NC B1 VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMNC2 O1 NC B2 VSS sg13_lv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+* degenerated NMOS mirror, 0.16 V across each source resistor, cascoded from NC
+* The cascode lifts the first stage's gain above 60 dB, so the output stage's VGS step
+* between 10 and 30 uA of ladder current moves the input by under 0.1 mV.
+XMN1 B1 G1 N1 VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRN1 N1 VSS VSS rppd w=0.5u l=124u $ 64 kohm
+XMK1 G1 NC B1 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ VGS 0.43 V puts B1 near 0.25 V
+XMN2 B2 G1 N2 VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRN2 N2 VSS VSS rppd w=0.5u l=124u
+XMK2 O1 NC B2 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* second stage: NMOS replica of the mirror (8 units, 40 uA at O1 = G1) so that it adds
-* no systematic offset while sinking its own 20 uA load and the VGA ladders' 20 uA
-XMS1 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS2 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS3 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS4 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS5 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS6 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS7 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMS8 VCTRL O1 VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XML1 VCTRL PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XML2 VCTRL PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XML3 VCTRL PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
-XML4 VCTRL PB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+* output stage: 40 uA sinks its 20 uA load and the VGA ladders' 20 uA (10 to 30 uA)
+XMS VCTRL O1 VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ VGS near 0.45 V at 40 uA keeps the mirror cascode saturated
+XML VCTRL PB VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ four PB units, 20 uA, for gm2
 
-* Miller compensation, 2 pF with a 10 kohm nulling resistor (about 1/gm2)
-XRZ O1 Z VSS rppd w=1e-6 l=38e-6
-XCC Z VCTRL cap_cmim w=36u l=36u
+* Miller compensation with a nulling resistor
+XRZ O1 Z VSS rppd w=1u l=135.4u $ 35 kohm: the zero near 8 MHz offsets the auxiliary VGA's poles
+XCC Z VCTRL cap_cmim w=19.4u l=19.4u $ 0.56 pF: lowest-slope crossover near 1 MHz
 
-* power-down: VCTRL to VSS (lowest gain)
-XMPD VCTRL PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
-XMPU O1 PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+* power-down: VCTRL to VSS (lowest gain), fold reference off
+XMPD VCTRL PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPU O1 PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPF FR PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 CW1 F1 VSS 10f
 CW2 F2 VSS 10f
-CW6 O1 VSS 10f
-CW3 VCTRL VSS 30f
-CW4 AUXP VSS 10f
-CW5 AUXN VSS 10f
+CW3 O1 VSS 10f
+CW4 G1 VSS 5f
+CW5 VCTRL VSS 30f
+CW6 AUXP VSS 10f
+CW7 AUXN VSS 10f
+CW8 TA VSS 5f
+CW9 TB VSS 5f
+CW10 FR VSS 10f
 .ends harlev_erramp
