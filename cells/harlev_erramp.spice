@@ -10,11 +10,16 @@
 XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* pair tails, 10 uA each
+* pair tails, 10 uA each, mirrored from a local L=8u diode
+* The tails take their own diode at their own length from half a PB unit, so that they
+* stay at 80% of the fold current at every corner; mirrored straight from the L=2u NB
+* line, an L=8u tail passed 1.16 units at slow_cold and starved the cascodes.
 * One sink per pair: a sink's mismatch only scales its pair's Gm by a fifth of it, where
 * split sinks would enter as their current mismatch times half the degeneration.
-XMTA TA NB VSS VSS sg13_lv_nmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u $ 51 um2: tails within 1.5%, Gm ratio within 0.3%; L=8u passes 1.25x the L=2u unit current
-XMTB TB NB VSS VSS sg13_lv_nmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u
+XMTP TD PB VDDA VDDA sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half a PB unit, 2.5 uA
+XMTD TD TD VSS VSS sg13_lv_nmos w=1.6u l=8u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ a quarter of one tail
+XMTA TA TD VSS VSS sg13_lv_nmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u $ 51 um2: tails within 1.5%, Gm ratio within 0.3%
+XMTB TB TD VSS VSS sg13_lv_nmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u
 
 * auxiliary pair and reference pair, one unit device, interleaved A B B A in layout
 * The reference pair is crossed, so the output follows (AUXP - AUXN) - (VREFP - VREFN).
@@ -32,10 +37,10 @@ XRB2 SB2 TB VSS rppd w=1.5u l=174u
 * folding sources, 12.5 uA each, 0.17 V across the source resistor
 * The resistor sets the current to 0.1%, since a fold mismatch enters through the low
 * Gm of the degenerated pairs (0.4 V for each unit of relative mismatch).
-XMFR FR FR FRS VDDA sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ reference, 5 uA from one NB unit
-XRFR VDDA FRS VSS rppd w=1.2u l=154u $ 33 kohm
-XMFN FR NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMF1 F1 FR FS1 VDDA sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 2.5 reference widths
+XMFR FR FR FRS VDDA sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ reference, 2.5 uA from half an NB unit
+XRFR VDDA FRS VSS rppd w=0.6u l=154u $ 66 kohm
+XMFN FR NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMF1 F1 FR FS1 VDDA sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 5 reference widths
 XRF1 VDDA FS1 VSS rppd w=3u l=154u $ 13.3 kohm
 XMF2 F2 FR FS2 VDDA sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XRF2 VDDA FS2 VSS rppd w=3u l=154u
@@ -62,10 +67,11 @@ XML VCTRL PB VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u 
 XRZ O1 Z VSS rppd w=1u l=135.4u $ 35 kohm: the zero near 8 MHz offsets the auxiliary VGA's poles
 XCC Z VCTRL cap_cmim w=19.4u l=19.4u $ 0.56 pF: lowest-slope crossover near 1 MHz
 
-* power-down: VCTRL to VSS (lowest gain), fold reference off
+* power-down: VCTRL to VSS (lowest gain), fold and tail references off
 XMPD VCTRL PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPU O1 PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPF FR PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPT TD PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 CW1 F1 VSS 10f
@@ -78,4 +84,5 @@ CW7 AUXN VSS 10f
 CW8 TA VSS 5f
 CW9 TB VSS 5f
 CW10 FR VSS 10f
+CW11 TD VSS 5f
 .ends harlev_erramp
