@@ -46,3 +46,8 @@ Result
 The ``erramp`` bench at typ now gives an input-referred offset under
 0.4 mV and 62 to 66 dB of gain over the VCTRL range; see the results table
 in ``README.md`` for the run.
+
+The cell has since been rebuilt with degenerated pairs, each on one tail,
+for the 200 mV that each pair holds in regulation. See
+``failure_erramp_offset.rst`` and ``failure_erramp_gain_loop.rst`` for its
+figures.
