@@ -64,8 +64,8 @@ XMS VCTRL O1 VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XML VCTRL PB VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ four PB units, 20 uA, for gm2
 
 * Miller compensation with a nulling resistor
-XRZ O1 Z VSS rppd w=1u l=135.4u $ 35 kohm: the zero near 8 MHz offsets the auxiliary VGA's poles
-XCC Z VCTRL cap_cmim w=19.4u l=19.4u $ 0.56 pF: lowest-slope crossover near 1 MHz
+XRZ O1 Z VSS rppd w=1u l=135.4u $ 35 kohm: the zero near 3.6 MHz offsets the auxiliary VGA's poles
+XCC Z VCTRL cap_cmim w=29.2u l=29.2u $ 1.27 pF: crossovers 2 to 6.5 MHz over the gain law at typ
 
 * power-down: VCTRL to VSS (lowest gain), fold and tail references off
 XMPD VCTRL PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
