@@ -43,7 +43,19 @@ a two-level copy of the gain-loop section.
 Fix
 ---
 
-None kept: the pair and mirror changes cost offset (see
-``failure_erramp_offset.rst``). A gain law whose slope varies by less than
-13 between 630 and 100 mVpp, or a VGA path with less lag at 14 MHz, closes
-the row at typ.
+The rebuilt VGA stages (bleed loads, a common-mode loop per cell) flatten
+the gain law: with the 0.56 pF cut, the crossovers of the seven levels span
+4.0 to 9.1 MHz at typ and 5.4 to 11.5 MHz at fast, a ratio under 3. Their
+path lags more at those levels, though, so the margin fell to 42.9 degrees
+at typ (630 mVpp) and 29.4 degrees at fast (400 mVpp), from a copy of the
+bench's gain-loop section alone (``build/ea2/mk.sh``, schematic).
+
+With the flat law the crossover can come down. The Miller capacitor is now
+1.27 pF (the 35 kohm zero moves to 3.6 MHz):
+
+#. 1.0 pF at typ: 68.2 degrees worst, lowest crossover 2.52 MHz.
+#. 1.27 pF at typ: 78.6 degrees worst, lowest crossover 2.02 MHz; kept.
+
+The kept cut, with the 36 um2 pairs of ``failure_erramp_offset.rst``, is
+reported per corner in the datasheet figures of the ``stability`` bench.
+The offset fix no longer costs the loop its margin.

@@ -44,6 +44,13 @@ The present cut, with the tails on their own diode, gives -4.09 to +4.24 mV,
 Fix
 ---
 
-None within the loop's phase budget with the present VGA. A lower auxiliary
+With the rebuilt VGA stages the gain law is flat enough for a 1.27 pF Miller
+capacitor (see ``failure_erramp_gain_loop.rst``), and the loop keeps its
+margin with the 36 um2 pairs (12/3 um, four fingers). The 10-sample run
+(``signoff sim signoff/harlev.toml erramp --corner typ --samples 10``,
+schematic) gives -3.32 to +3.85 mV, 2.03 mV sigma; the 2 mV target still
+misses by 0.03 mV.
+
+Earlier note: no fix within the loop's phase budget with the old VGA. A lower auxiliary
 output resistance in the VGA would allow pairs of 36 um2 or more, and a
 larger mirror with its pole kept above 30 MHz needs more cascode current.
