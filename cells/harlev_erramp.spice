@@ -23,10 +23,10 @@ XMTB TB TD VSS VSS sg13_lv_nmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u p
 
 * auxiliary pair and reference pair, one unit device, interleaved A B B A in layout
 * The reference pair is crossed, so the output follows (AUXP - AUXN) - (VREFP - VREFN).
-XMA1 F1 AUXP SA1 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ 36 um2: 2.0 mV sigma over 10 samples; the 1.27 pF Miller capacitor keeps the loop phase
-XMA2 F2 AUXN SA2 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XMB1 F1 VREFN SB1 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XMB2 F2 VREFP SB2 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+XMA1 F1 AUXP SA1 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 16 um2: 1.4 mV a pair; each 100 fF on AUX costs 4 degrees of loop phase
+XMA2 F2 AUXN SA2 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMB1 F1 VREFN SB1 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMB2 F2 VREFP SB2 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * degeneration, 30 kohm a leg: 5 uA times 60 kohm, 0.3 V, keeps 90% of Gm at 250 mV
 XRA1 SA1 TA VSS rppd w=1.5u l=174u

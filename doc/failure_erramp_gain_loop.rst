@@ -56,6 +56,19 @@ With the flat law the crossover can come down. The Miller capacitor is now
 #. 1.0 pF at typ: 68.2 degrees worst, lowest crossover 2.52 MHz.
 #. 1.27 pF at typ: 78.6 degrees worst, lowest crossover 2.02 MHz; kept.
 
-The kept cut, with the 36 um2 pairs of ``failure_erramp_offset.rst``, is
-reported per corner in the datasheet figures of the ``stability`` bench.
-The offset fix no longer costs the loop its margin.
+Cut with 1.27 pF and the 36 um2 pairs of ``failure_erramp_offset.rst``, from
+the same gain-loop copy (schematic); slow is with the 16 um2 pairs:
+
+=========  ==================  =====================
+Corner     Worst margin        Lowest crossover
+=========  ==================  =====================
+typ        74.0 deg (630)      2.04 MHz (250)
+fast       58.6 deg (400)      2.79 MHz (100)
+slow_cold  69.6 deg (40)       0.956 MHz (100), misses
+slow       92.1 deg (63)       1.91 MHz (250), 16 um2 pairs
+=========  ==================  =====================
+
+The 36 um2 pairs halve the slow_cold crossover (1.88 MHz at 100 mVpp with
+16 um2 pairs, 73.97 degrees worst), so the kept cut is 1.27 pF with the
+16 um2 pairs: typ 78.6 degrees, 2.02 MHz; fast 63.7 degrees, 2.77 MHz;
+slow_cold 74.0 degrees, 1.88 MHz; slow 92.1 degrees, 1.91 MHz.

@@ -49,7 +49,9 @@ capacitor (see ``failure_erramp_gain_loop.rst``), and the loop keeps its
 margin with the 36 um2 pairs (12/3 um, four fingers). The 10-sample run
 (``signoff sim signoff/harlev.toml erramp --corner typ --samples 10``,
 schematic) gives -3.32 to +3.85 mV, 2.03 mV sigma; the 2 mV target still
-misses by 0.03 mV.
+misses by 0.03 mV. That cut drops the slow_cold crossover to 0.956 MHz
+(see ``failure_erramp_gain_loop.rst``), so it is not kept: the kept cut has
+the 16 um2 pairs and the 2.44 mV sigma of the earlier run.
 
 Earlier note: no fix within the loop's phase budget with the old VGA. A lower auxiliary
 output resistance in the VGA would allow pairs of 36 um2 or more, and a
