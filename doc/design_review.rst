@@ -154,3 +154,147 @@ Second review
        leaves its OTA no output range at that current. The trough loop also
        reads 26.4 and 34.5 degrees at 1 and 10 nA at slow_cold, and 40.2
        degrees at 10 nA at fast; listed.
+
+Review of the first whole-macro cut
+-----------------------------------
+
+Findings 9 to 21 came from reading the first cut's netlists and figures,
+and the revised plan that answers them was read once more by a reviewer
+with no part in it. The fixes below were built block by block and run
+with ``signoff sim`` (schematic). Where a rebuilt block was not taken into
+the macro, the row says so and names the note that records the attempt.
+The macro figures come from the whole run named in ``README.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, result
+   * - 9
+     - The detector loops have no defined off state; hot, the stored
+       amplitude grows 3.43 mV in a hold.
+     - fatal
+     - Built as planned in a rebuilt detector (voltage-output OTAs on the
+       charger gates, buffers inside the loop, trough discharger to VSS),
+       but not taken into the macro: its charger's gm spans three decades
+       over 1 nA to 4 uA, and with 45 degrees at every current its loop
+       crosses near 1.4 MHz and slews 0.5 V/us, so it captures -3.8 mV
+       (40 mVpp) to -137 mV (630 mVpp) off after one period, and ``agc``
+       read 606.78 mVpp with it. The macro keeps the first detector.
+     - ``peakdet`` on the rebuilt cut at every corner
+       (``failure_det_loop_speed.rst``, ``failure_det_hold_trough.rst``).
+       Open, listed; the plan goes back to review (finding 22).
+   * - 10
+     - The amplitude path's offsets are five times the budget (4.0 mV
+       sigma on A at 40 mVpp).
+     - fatal
+     - Per-device budgets were taken for every rebuilt block
+       (``offset_budget.rst``): the rebuilt detector 1.74 mV, the
+       auxiliary unit about 1.8 mV, the error amplifier 0.24 mV on A.
+       The whole path misses 0.8 mV sigma.
+     - ``mismatch``, 10 samples, and ``offset_budget.rst``; listed.
+   * - 11, 21
+     - The VGA stages cannot stay saturated at the crest; a fixed DC drop
+       leaves stage 1 no window at 0.85 V common mode.
+     - fatal
+     - PMOS bleeds beside every load, a common-mode loop per cell
+       (stage 1 about 40 mV above VCM0, stage 2 at VCM0), stage 1
+       reaching -9 dB first, weak-inversion sinks, each cell split into a
+       core and a wrapper so that the loop can be broken.
+     - Hand and transient figures in ``failure_vga_crest_headroom.rst``:
+       crest VDS 0.132 V at ``slow`` with 0.85 V, sinks keep 0.28 V at
+       ``slow_cold`` with 0.75 V. ``thd`` at 630 mVpp still misses at every
+       corner (-33.5 dBc typ, -30.1 slow_cold), listed
+       (``failure_vga_low_gain_thd.rst``); 400 and 250 mVpp are held to
+       -34 dBc as the project rows ``thd_400`` and ``thd_250``.
+   * - 12
+     - The detector's cascode bias starves the folded pair at the crest.
+     - serious
+     - Built in the rebuilt detector (cascode gates from diodes at the
+       cascodes' own density), which is not in the macro.
+     - Open with finding 9.
+   * - 13, 17
+     - The error amplifier's offset alone is 0.29 dB sigma; undegenerated
+       pairs would be fully switched at regulation.
+     - serious, fatal
+     - Each pair degenerated on one tail (30 kohm legs), interleaved unit
+       devices, a degenerated fold and cascoded mirror, tails on their own
+       diode.
+     - ``erramp``: Gm at 250 mV is 0.955 to 1.09 of its 0 mV value over
+       the corners (row ``erramp_linear``); pair Gm ratio 0.9975 to 1.0025
+       over 10 samples (row ``erramp_pair_match``); offset 2.44 mV sigma
+       against 2 mV, listed (``failure_erramp_offset.rst``).
+   * - 14
+     - The gain loop copies detector motion into the main gain.
+     - serious
+     - The envelope bench takes each level's worst period over its last
+       1 us and the closed-loop THD at 40 and 630 mVpp (project rows
+       ``envelope_thd_high_gain``, ``envelope_thd_low_gain``). The cause,
+       growth in hold, stays with finding 9.
+     - ``envelope`` at every corner.
+   * - 15
+     - Benches measured less than their rows.
+     - serious
+     - ``steps`` times each step on its own and prints an unsettled step as
+       its whole window, a lower bound; ``peakdet`` of the rebuilt cut
+       covers the whole hold; the crossings were run once.
+     - ``tests/test_post.py``; ``failure_det_crossings.rst``.
+   * - 16
+     - The plan's simulation budget was five times too small.
+     - serious
+     - ``envelope``, ``steps``, ``mismatch`` and ``wake`` run the sequencer's
+       RTL through ``d_cosim`` with kit-cell drivers and ngspice's default
+       ``chgtol``; ``agc``, ``pd``, ``active`` and ``seqcheck`` keep the
+       kit-cell netlist.
+     - ``agc`` 432.50 and ``agc_rtl`` 431.86 mVpp at typ, 0.64 mV apart
+       (``failure_macro_timestep.rst``); CI time in ``README.md``.
+   * - 18
+     - Wide weak-inversion VGA sinks leak in power-down.
+     - fatal
+     - A 10/0.13 um footer under each unit.
+     - ``pd`` at ``fast``, 85 C, with 630 mVpp at the inputs: 0.456 uA.
+   * - 19
+     - A hold clamp at a replica point grows the stored amplitude.
+     - serious
+     - No clamp or standing current in the rebuilt detector, which is not
+       in the macro; its trough OTA still rests at 0.16 V hot and grows A
+       by 12.3 mV.
+     - Open with finding 9 (``failure_det_hold_trough.rst``).
+   * - 20
+     - A 0.5 MHz lowest crossover misses the step budgets.
+     - serious
+     - With the rebuilt VGA the gain law's crossovers span a ratio under
+       3, and a 1.27 pF Miller capacitor gives every level 45 degrees.
+     - Gain-loop section of ``stability``, from a copy of that section at
+       each corner: worst 78.6 (typ), 92.1 (slow), 74.0 (slow_cold) and
+       63.7 degrees (fast), lowest crossover 1.88 MHz or more.
+   * - 22
+     - A charger driven straight by the OTA's voltage output cannot both
+       hold 45 degrees from 1 nA to 4 uA and capture a 630 mVpp crest
+       within 0.5 mV in one period (found in building finding 9's fix).
+     - fatal
+     - None built. A charger whose gm is held in a narrow range, such as a
+       current-mirror charger set by the OTA's output current, changes the
+       plan, so it goes to a fresh review before it is built.
+     - Listed.
+   * - 23
+     - Error-amplifier tails mirrored at L = 8 um from the L = 2 um bias
+       line passed 16% too much at ``slow_cold``, starved the fold and gave
+       27 mV of offset (found in building).
+     - serious
+     - The tails take a local diode at their own length.
+     - ``erramp`` at ``slow_cold``: 0.43 mV offset, 95.4 dB.
+   * - 24
+     - Stage 1's output pole was set by the stage-2 pair's gate overlap
+       times stage 2's gain: 17.2 MHz at ``slow_cold``, 14.7 MHz for the
+       VGA (found in building).
+     - serious
+     - Stage-2 pairs 12/0.5 um, stage-1 pairs 30/1.5 um, stage-1 bleeds
+       16/2 um.
+     - ``bw``: 23.2, 22.1, 21.2 and 24.7 MHz at typ, slow, slow_cold and
+       fast (``failure_vga_bandwidth.rst``). Stage 1's pole, about 30 MHz at
+       ``slow``, stays short of the plan's 40 MHz.

@@ -1,0 +1,46 @@
+Offset budget of the stored amplitude
+=====================================
+
+The loop regulates G*A to the reference, so every offset in the amplitude
+path shifts the output by its share of A. At 40 mVpp A is 20 mV, and the
+path must stay within 0.8 mV sigma for the 10-sample ``mismatch`` row to
+hold at ±2 dB. Each block's share below was found one device at a time: a
+1 mV source in series with the device's gate (or a 1% change of a
+resistor) moves A by some amount, and that shift times the device's sigma
+from its area (the kit's 3.9 mV um for ``sg13_lv_nmos`` and 2.2 mV um for
+``sg13_lv_pmos``) is its share. Shares add as a root-sum-square. Every
+figure is from the schematic at typ; the per-device tables are in the
+notes named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Sigma on A at 40 mVpp
+     - Largest shares
+     - Source
+   * - detector, rebuilt cut (not in the macro)
+     - 1.74 mV (crest 1.24, trough 1.22)
+     - mirror 0.71 to 0.73 mV a device, fold sources 0.29 to 0.31 mV, pairs
+       0.36 mV; buffers about 0
+     - ``failure_det_offset.rst``
+   * - detector, first cut (in the macro)
+     - not swept device by device
+     - the mux followers carried about 70% of a 4.0 mV sigma in the first
+       whole-macro review
+     - finding 10 in ``design_review.rst``
+   * - auxiliary VGA unit, both stages
+     - about 1.8 mV (1.34 mV simulated before the bandwidth resize, then
+       scaled by area)
+     - stage-2 pair 0.72 mV, stage-1 pair 0.64 mV, stage-1 sinks 0.60 mV
+     - ``failure_vga_offset.rst``
+   * - error amplifier
+     - 2.47 mV on the auxiliary output, about 0.25 mV on A through the
+       auxiliary gain of about 10
+     - pairs 0.97 mV each, mirror 0.88 to 0.91 mV
+     - ``failure_erramp_offset.rst``
+
+Without the detector the path already comes to about 1.8 mV sigma, more
+than twice the 0.8 mV budget, so the budget is not met and stays listed in
+``signoff/pending``. The 10-sample ``mismatch`` figure of the macro as
+built is in ``README.md``.
