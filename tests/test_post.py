@@ -122,13 +122,18 @@ def test_envelope_reports_each_level(tmp_path, monkeypatch, capsys):
     assert len(found["err_db"]) == 14
 
 
+def envelope_with_pair(tmp_path, monkeypatch, capsys, first, pair):
+    """Figures of a 400 mVpp envelope whose periods from ``first`` on take ``pair``."""
+    periods = [0.4] * 33
+    periods[first:first + 2] = pair
+    write_envelope(tmp_path, periods)
+    return run(monkeypatch, capsys, tmp_path, "envelope")[1]
+
+
 @pytest.mark.parametrize("pair", [(0.45, 0.38), (0.38, 0.45)])
 def test_envelope_takes_the_worse_of_the_last_two_periods(tmp_path, monkeypatch, capsys, pair):
     # the 40 mVpp level ends at 4.5 us: periods 7 and 8
-    periods = [0.4] * 33
-    periods[7:9] = pair
-    write_envelope(tmp_path, periods)
-    _, found, _ = run(monkeypatch, capsys, tmp_path, "envelope")
+    found = envelope_with_pair(tmp_path, monkeypatch, capsys, 7, pair)
     assert found["err_40mvpp_db"] == pytest.approx([1.023], abs=0.02)
     assert found["out_40mvpp_mvpp"] == pytest.approx([450], abs=1)
     assert sorted(found["err_db"][:2]) == pytest.approx([-0.446, 1.023], abs=0.02)
@@ -136,10 +141,7 @@ def test_envelope_takes_the_worse_of_the_last_two_periods(tmp_path, monkeypatch,
 
 @pytest.mark.parametrize("pair", [(0.42, 0.30), (0.30, 0.42)])
 def test_envelope_worst_period_keeps_its_sign(tmp_path, monkeypatch, capsys, pair):
-    periods = [0.4] * 33
-    periods[31:33] = pair
-    write_envelope(tmp_path, periods)
-    _, found, _ = run(monkeypatch, capsys, tmp_path, "envelope")
+    found = envelope_with_pair(tmp_path, monkeypatch, capsys, 31, pair)
     assert found["err_630mvpp_db"] == pytest.approx([-2.499], abs=0.02)
 
 

@@ -2,11 +2,11 @@
 
 HARLEV is a feed-forward automatic gain control macro for the 2 MHz low-IF receive chain of a wireless microcontroller, on IHP SG13G2 `sg13_lv` devices at 1.2 V. It holds a 400 mVpp differential output within 1 dB for inputs from 40 to 630 mVpp, settles after 20 dB steps, and powers down between packets.
 
-Two ping-pong detectors store the crest and the trough of the input. A comparator with hysteresis picks the detector with the larger stored amplitude, and a transmission-gate mux passes it through two followers to an auxiliary VGA, a quarter-current replica of the main VGA. A two-stage error amplifier servoes the auxiliary output to VREFP - VREFN, and its control voltage VCTRL sets the main VGA as well, so the detectors' hold time never enters the signal path. A sequencer on the 4 MHz clock refreshes each capacitor every 1 us, 500 ns apart, and raises READY 2.625 to 2.875 us after a release. The technique follows Yang and Wang, *Feed-forward Output Swing Prediction AGC design with Parallel-Detect Singular-Store Peak Detector* (2012), Section 2.1 (swing prediction loop) and Section 2.2 (peak detector).
+Two ping-pong detectors store the crest and the trough of the input. A comparator with hysteresis picks the detector with the larger stored amplitude, and a transmission-gate mux passes it through two followers to an auxiliary VGA, a quarter-current replica of the main VGA. Each VGA stage loads its pairs with `rppd` resistors and PMOS bleed sources, whose gate a common-mode loop sets so that the stage's output sits a fixed step from the input common mode VCM0, and a footer switch turns every unit off in power-down. A two-stage error amplifier servoes the auxiliary output to VREFP - VREFN, and its control voltage VCTRL sets the main VGA as well, so the detectors' hold time never enters the signal path. A sequencer on the 4 MHz clock refreshes each capacitor every 1 us, 500 ns apart, and raises READY 2.625 to 2.875 us after a release. The technique follows Yang and Wang, *Feed-forward Output Swing Prediction AGC design with Parallel-Detect Singular-Store Peak Detector* (2012), Section 2.1 (swing prediction loop) and Section 2.2 (peak detector).
 
 ```
  INP, INN ──┬────────────────────────────────────────────► main VGA (stage 1, stage 2) ──► OUTP, OUTN
-            │                                                          ▲ VCTRL
+            │                                                          ▲ VCTRL, VCM0
             ├──► detector 0 ── PK0, TR0 ──┬──► mux ──► followers ──► aux VGA ──► error amp ──┘
             ├──► detector 1 ── PK1, TR1 ──┤     ▲ SEL    PK, TR                   ▲ VREFP, VREFN
             │        ▲ RST0, RST1, VRST   └──► comparator
@@ -65,12 +65,12 @@ The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` 
 
 ## Using it
 
-You need ngspice, Yosys, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` is required: only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice, Yosys, Icarus Verilog, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` is required: only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make tables` | sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at the four corners into `build/tables/` (gm/ID, ID/W, gm*ro, fT, VGS) |
-| `make seq` | synthesises `rtl/harlev_seq.sv` onto `sg13g2_stdcell` and writes `build/seq/harlev_seq.spice` |
+| `make seq` | synthesises `rtl/harlev_seq.sv` onto `sg13g2_stdcell` and writes `build/seq/harlev_seq.spice`; compiles the RTL for the co-simulated benches into `build/seq/harlev_seq_bank.vvp` |
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
 | `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml -j 8` |
 
@@ -81,7 +81,7 @@ On a fresh machine, `make typ` and `make test` each install the Python package a
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, leaf cells and the parents `harlev_vga` and `harlev_agc` |
-| `benches/` | one ngspice deck a bench; `fixture.inc` holds the whole-macro test fixture |
+| `benches/` | one ngspice deck a bench; `fixture.inc` holds the whole-macro fixture with the kit-cell sequencer, `fixture_rtl.inc` the one with its RTL in co-simulation (`seq_rtl.inc`, `harlev_seq_bank.sv`) |
 | `harlev/` | envelope, THD and settling extractors and the benches' post scripts |
 | `rtl/`, `synth/` | the sequencer and its Yosys script |
 | `scripts/` | gm/ID tables, the sequencer netlist writer, the typical-corner table |
