@@ -30,32 +30,37 @@ Two ping-pong detectors store the crest and the trough of the input. A comparato
 
 ## Results at the typical corner
 
-Every figure below is from the schematic (kit models, junction areas and estimated wire loads, the sequencer as kit-cell transistors) at the `typ` corner (tt, 1.2 V, 27 C), from one whole sign-off run in `.ci/run`, `signoff run signoff/harlev.toml -j 8` (the `make signoff` step of `make test`). That run ended in SIGNOFF OPEN, with every failed item listed in `signoff/pending`. The worst corner is given where a row misses at another corner.
+Every figure below is from the schematic (kit models, junction areas and estimated wire loads) from one whole `.ci/run` on a clean clone of commit 3a18613, whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. That run's signoff ended before its pending list was brought up to date; every row it missed is now in `signoff/pending`. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
 
 | Row | Bench | Limit | Typical | Worst corner, where missed |
 |---|---|---|---|---|
-| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 432.5 mVpp | met at all four (419.7 mVpp at slow) |
-| envelope | envelope | ±1 dB, 40 to 630 mVpp | +0.34 to +0.85 dB | +1.34 dB at fast, 40 mVpp |
-| envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.67 to +1.85 dB | 3 of 20 values outside |
-| settle_down | steps | at most 2.5 us | 1.0 us | not settled at fast, slow_cold |
-| settle_up | steps | at most 600 ns | 500 ns | not measured at fast, slow_cold |
-| thd_high_gain | thd | at most -40 dBc | -52.9 dBc | -37.2 dBc at fast |
-| thd_low_gain | thd | at most -34 dBc | -41.9 dBc | -17.7 dBc at slow |
-| bandwidth | bw | at least 20 MHz | 24.7 MHz | met (20.5 MHz at slow_cold) |
-| ready_envelope | wake | ±1 dB | +0.34 to +0.76 dB | +1.33 dB at fast, 40 mVpp |
-| ready_time | wake | at most 3.0 us | 2.78 to 2.88 us | met |
-| pd_current | pd, fast corner and 85 C | at most 2 uA | 0.57 uA (fast, 85 C) | met |
-| active_current | active | at most 1.3 mA | 0.395 mA | met |
-| stage_span_low | stage, both cells | at most -4 dB | -5.26 dB | met (-4.66 dB at slow_cold) |
-| stage_span_high | stage, both cells | at least 12 dB | 13.65 dB | met (12.72 dB at slow) |
-| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 11.4 nV/rtHz | met (18.3 at slow_cold) |
-| stability | stability, 22 loops | at least 45 degrees | 54.6 degrees, worst | trough loop: no crossover at 4 uA at slow and slow_cold, 26.4 degrees at 1 nA at slow_cold |
+| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 430.4 mVpp | met at all four (436.6 mVpp at slow_cold) |
+| envelope | envelope | ±1 dB, 40 to 630 mVpp | +0.61 to +0.84 dB | +1.32 dB at fast, 40 mVpp; +1.11 dB at slow, 630 mVpp |
+| envelope_mismatch | mismatch, 10 samples | ±2 dB | -3.17 to +4.93 dB at 40 mVpp | 4 of 20 values outside |
+| settle_down | steps | at most 2.5 us | 1.0 us | not settled in 3 us at fast and slow_cold |
+| settle_up | steps | at most 600 ns | 500 ns | 1000 ns at slow and slow_cold |
+| thd_high_gain | thd | at most -40 dBc | -77.0 dBc | met (-47.1 dBc at slow) |
+| thd_low_gain | thd | at most -34 dBc | -33.5 dBc | -30.1 dBc at slow_cold |
+| bandwidth | bw | at least 20 MHz | 23.2 MHz | met (21.2 MHz at slow_cold) |
+| ready_envelope | wake | ±1 dB | +0.64 to +0.82 dB | +1.13 dB at slow, 630 mVpp |
+| ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | see `signoff/pending` |
+| pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.42 uA (fast, 85 C) | met |
+| active_current | active | at most 1.3 mA | 0.517 mA | met |
+| stage_span_low | stage, both cells | at most -4 dB | -9.09 and -5.00 dB | met (-4.96 dB at fast) |
+| stage_span_high | stage, both cells | at least 12 dB | 13.91 and 14.05 dB | met (12.62 dB at slow) |
+| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 29.8 nV/rtHz | 35.2 at slow_cold |
+| stability | stability | at least 45 degrees | 44.9 degrees, stage-1 common-mode loop | trough detector loop at 4 uA: no crossover at slow |
+| thd_400, thd_250 (project) | thd | at most -34 dBc | -42.3 and -42.4 dBc | met (-36.7 and -40.0 dBc at slow_cold) |
+| envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -32.0 dBc | -24.5 dBc at fast |
+| envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -30.3 dBc | -26.0 dBc at slow_cold |
+| erramp_pair_match (project) | erramp, 10 samples | 0.99 to 1.01 | 0.9975 to 1.0025 | met |
+| erramp_linear (project) | erramp | at least 0.8 | 0.970 | met at all four |
 | det_capture_40 (project) | peakdet | ±0.2 dB | -0.33 dB | typ only |
 | det_hold_40 (project) | peakdet | ±0.2 dB | -0.01 dB | typ only |
 | det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.43 mV (fast, 85 C) | missed |
 | det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
-Other figures: THD at the 400 and 250 mVpp gains is -31.6 and -30.9 dBc at typ (no row). Run alone by `signoff sim signoff/harlev.toml BENCH --corner typ`, the error amplifier's offset is -0.07 mV with 65.6 dB of gain (`erramp`), the mux followers' offsets are about 0.5 mV (`detsel`), and the sequencer's READY comes 2.63 to 2.88 us after a release over four release phases (`seqcheck`). The `erramp` and `seqcheck` benches carry no row, so `signoff run` does not run them.
+Run alone by `signoff sim signoff/harlev.toml BENCH --corner typ` (schematic), `agc_rtl`, the regulation bench with the sequencer's RTL, reads 431.86 mVpp against 432.50 mVpp for `agc` with the kit cells, both before the VGA and error amplifier were rebuilt (`doc/failure_macro_timestep.rst`); with them, `agc_rtl` reads 430.0 mVpp against the 430.4 mVpp of `agc` in the table. The error amplifier's offset is 2.44 mV sigma over 10 mismatch samples (`erramp --samples 10`), so the figure includes mismatch. The detectors are still the first cut: a rebuilt detector was tried and not taken into the macro (`doc/failure_det_loop_speed.rst`), and the offset budget of the amplitude path misses its 0.8 mV (`doc/offset_budget.rst`).
 
 The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet, and the VGA stage cells are not drawn. They are listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings and the runs that cover them, and `doc/` holds a note for each design failure.
 
@@ -74,7 +79,7 @@ You need ngspice, Yosys, Icarus Verilog, Python 3.11 with NumPy, the IHP SG13G2 
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
 | `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml -j 8` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The last two runs of `.ci/run` took 46 and 41 minutes on 8 cores, well over the 30 minutes that CI aims at: the whole-macro transients need a tight charge tolerance, and a run of `wake`, `envelope` or `steps` takes 17 to 21 minutes a corner (`doc/failure_macro_timestep.rst`).
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The run of `.ci/run` that gave the table above took ELAPSED on 8 cores; the 30 minutes that CI aims at are still missed, because `wake` runs its four wake-ups as four macros in one transient (`doc/failure_macro_timestep.rst`).
 
 ## Layout of the repository
 
