@@ -42,14 +42,14 @@ Every figure below is from the schematic (kit models, junction areas and estimat
 | thd_high_gain | thd | at most -40 dBc | -77.0 dBc | met (-47.1 dBc at slow) |
 | thd_low_gain | thd | at most -34 dBc | -33.5 dBc | -30.1 dBc at slow_cold |
 | bandwidth | bw | at least 20 MHz | 23.2 MHz | met (21.2 MHz at slow_cold) |
-| ready_envelope | wake | ±1 dB | +0.64 to +0.82 dB | +1.13 dB at slow, 630 mVpp |
-| ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | see `signoff/pending` |
+| ready_envelope | wake | ±1 dB | +0.64 to +0.82 dB | +1.13 dB at slow, 630 mVpp; +1.16 dB at slow_cold, 40 mVpp |
+| ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at typ, slow and slow_cold (2.78 us) |
 | pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.42 uA (fast, 85 C) | met |
 | active_current | active | at most 1.3 mA | 0.517 mA | met |
 | stage_span_low | stage, both cells | at most -4 dB | -9.09 and -5.00 dB | met (-4.96 dB at fast) |
 | stage_span_high | stage, both cells | at least 12 dB | 13.91 and 14.05 dB | met (12.62 dB at slow) |
 | noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 29.8 nV/rtHz | 35.2 at slow_cold |
-| stability | stability | at least 45 degrees | 44.9 degrees, stage-1 common-mode loop | trough detector loop at 4 uA: no crossover at slow |
+| stability | stability | at least 45 degrees | 44.9 degrees, stage-1 common-mode loop | trough detector loop at 4 uA: no crossover at slow and slow_cold; 26.4 degrees at 1 nA and stage-1 common-mode loop 30.5 degrees at slow_cold |
 | thd_400, thd_250 (project) | thd | at most -34 dBc | -42.3 and -42.4 dBc | met (-36.7 and -40.0 dBc at slow_cold) |
 | envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -32.0 dBc | -24.5 dBc at fast |
 | envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -30.3 dBc | -26.0 dBc at slow_cold |
