@@ -30,7 +30,7 @@ Two ping-pong detectors store the crest and the trough of the input. A comparato
 
 ## Results at the typical corner
 
-Every figure below is from the schematic (kit models, junction areas and estimated wire loads) from one whole `.ci/run` on a clean clone of commit 3a18613, whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. That run's signoff ended before its pending list was brought up to date; every row it missed is now in `signoff/pending`. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
+Every figure below is from the schematic (kit models, junction areas and estimated wire loads) from one whole `.ci/run` on a clean clone of commit 3a18613, whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. That run ended in SIGNOFF FAIL, because the closed-loop THD rows were new and not yet listed and `thd_high_gain`, now met, still was; `signoff/pending` now lists exactly the rows it missed. In `wake` the operating point with PD high converged only through ngspice's transient fallback (a signoff note). The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
 
 | Row | Bench | Limit | Typical | Worst corner, where missed |
 |---|---|---|---|---|
@@ -42,8 +42,8 @@ Every figure below is from the schematic (kit models, junction areas and estimat
 | thd_high_gain | thd | at most -40 dBc | -77.0 dBc | met (-47.1 dBc at slow) |
 | thd_low_gain | thd | at most -34 dBc | -33.5 dBc | -30.1 dBc at slow_cold |
 | bandwidth | bw | at least 20 MHz | 23.2 MHz | met (21.2 MHz at slow_cold) |
-| ready_envelope | wake | ±1 dB | +0.64 to +0.82 dB | +1.13 dB at slow, 630 mVpp; +1.16 dB at slow_cold, 40 mVpp |
-| ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at typ, slow and slow_cold (2.78 us) |
+| ready_envelope | wake | ±1 dB | +0.64 to +0.82 dB | +1.31 dB at fast and +1.16 dB at slow_cold, 40 mVpp; +1.13 dB at slow, 630 mVpp |
+| ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at all four (2.78 us) |
 | pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.42 uA (fast, 85 C) | met |
 | active_current | active | at most 1.3 mA | 0.517 mA | met |
 | stage_span_low | stage, both cells | at most -4 dB | -9.09 and -5.00 dB | met (-4.96 dB at fast) |
@@ -79,7 +79,7 @@ You need ngspice, Yosys, Icarus Verilog, Python 3.11 with NumPy, the IHP SG13G2 
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
 | `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml -j 8` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The run of `.ci/run` that gave the table above took ELAPSED on 8 cores; the 30 minutes that CI aims at are still missed, because `wake` runs its four wake-ups as four macros in one transient (`doc/failure_macro_timestep.rst`).
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The run of `.ci/run` that gave the table above took 2754 s (46 minutes) on 8 cores; the 30 minutes that CI aims at are still missed, because `wake` runs its four wake-ups as four macros in one transient (`doc/failure_macro_timestep.rst`).
 
 ## Layout of the repository
 
