@@ -24,38 +24,21 @@ AOUT [DR00 DR10 DY0 DR01 DR11 DY1 DR02 DR12 DY2 DR03 DR13 DY3]
 + [AR00 AR10 AY0 AR01 AR11 AY1 AR02 AR12 AY2 AR03 AR13 AY3] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddd} t_rise=0.1n t_fall=0.1n
 
+* channel drivers
+XC0 PD0 AR00 AR10 AY0 RST00 RST10 READY0 VDD VSS harlev_seq_drive
+XC1 PD1 AR01 AR11 AY1 RST01 RST11 READY1 VDD VSS harlev_seq_drive
+XC2 PD2 AR02 AR12 AY2 RST02 RST12 READY2 VDD VSS harlev_seq_drive
+XC3 PD3 AR03 AR13 AY3 RST03 RST13 READY3 VDD VSS harlev_seq_drive
+.ends harlev_seq_bank
+
 * Drive each reset as the kit-cell netlist does, from an o21ai_1 whose A1 and
 * A2 stack pulls it up, and OR it with PD there. A d_cosim output is 0 at the
 * operating point, so without PD both resets would be low in power-down.
-* channel 0
-XP0 PDB0 PD0 VDD VSS sg13g2_inv_1
-XI00 NR00 AR00 VDD VSS sg13g2_inv_1
-XR00 RST00 NR00 VSS PDB0 VDD VSS sg13g2_o21ai_1
-XI10 NR10 AR10 VDD VSS sg13g2_inv_1
-XR10 RST10 NR10 VSS PDB0 VDD VSS sg13g2_o21ai_1
-XY0 READY0 AY0 VDD VSS sg13g2_buf_1
-
-* channel 1
-XP1 PDB1 PD1 VDD VSS sg13g2_inv_1
-XI01 NR01 AR01 VDD VSS sg13g2_inv_1
-XR01 RST01 NR01 VSS PDB1 VDD VSS sg13g2_o21ai_1
-XI11 NR11 AR11 VDD VSS sg13g2_inv_1
-XR11 RST11 NR11 VSS PDB1 VDD VSS sg13g2_o21ai_1
-XY1 READY1 AY1 VDD VSS sg13g2_buf_1
-
-* channel 2
-XP2 PDB2 PD2 VDD VSS sg13g2_inv_1
-XI02 NR02 AR02 VDD VSS sg13g2_inv_1
-XR02 RST02 NR02 VSS PDB2 VDD VSS sg13g2_o21ai_1
-XI12 NR12 AR12 VDD VSS sg13g2_inv_1
-XR12 RST12 NR12 VSS PDB2 VDD VSS sg13g2_o21ai_1
-XY2 READY2 AY2 VDD VSS sg13g2_buf_1
-
-* channel 3
-XP3 PDB3 PD3 VDD VSS sg13g2_inv_1
-XI03 NR03 AR03 VDD VSS sg13g2_inv_1
-XR03 RST03 NR03 VSS PDB3 VDD VSS sg13g2_o21ai_1
-XI13 NR13 AR13 VDD VSS sg13g2_inv_1
-XR13 RST13 NR13 VSS PDB3 VDD VSS sg13g2_o21ai_1
-XY3 READY3 AY3 VDD VSS sg13g2_buf_1
-.ends harlev_seq_bank
+.subckt harlev_seq_drive PD R0 R1 Y RST0 RST1 READY VDD VSS
+XP PDB PD VDD VSS sg13g2_inv_1
+XI0 NR0 R0 VDD VSS sg13g2_inv_1
+XR0 RST0 NR0 VSS PDB VDD VSS sg13g2_o21ai_1
+XI1 NR1 R1 VDD VSS sg13g2_inv_1
+XR1 RST1 NR1 VSS PDB VDD VSS sg13g2_o21ai_1
+XY READY Y VDD VSS sg13g2_buf_1
+.ends harlev_seq_drive
