@@ -6,9 +6,11 @@
 * is measured
 VAMP AMP 0 PWL(0 40 4u 40 4.001u 630)
 
-* Take ngspice's default charge tolerance: only the kit-cell flip-flops need
-* 1e-16 (doc/failure_macro_timestep.rst), and here the sequencer is RTL.
-.option chgtol=1e-14
+* Take ngspice's default charge and relative tolerances: only the kit-cell
+* flip-flops need a charge tolerance of 1e-16 (doc/failure_macro_timestep.rst),
+* and here the sequencer is RTL. The relative tolerance of the sign-off options,
+* 1e-4, doubles the run time for under 0.3 mV of output.
+.option chgtol=1e-14 reltol=1e-3
 
 .save v(outp) v(outn)
 .control

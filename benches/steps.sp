@@ -9,9 +9,11 @@
 VAMP AMP 0 PWL(0 400 5.4u 400 5.401u 40 8.4u 40 8.401u 400 9.4u 400 9.401u 630
 + 11.4u 630 11.401u 63 14.4u 63 14.401u 630)
 
-* Take ngspice's default charge tolerance: only the kit-cell flip-flops need
-* 1e-16 (doc/failure_macro_timestep.rst), and here the sequencer is RTL.
-.option chgtol=1e-14
+* Take ngspice's default charge and relative tolerances: only the kit-cell
+* flip-flops need a charge tolerance of 1e-16 (doc/failure_macro_timestep.rst),
+* and here the sequencer is RTL. The relative tolerance of the sign-off options,
+* 1e-4, doubles the run time for under 0.3 mV of output.
+.option chgtol=1e-14 reltol=1e-3
 
 .save v(outp) v(outn) v(rst0) v(rst1)
 .control

@@ -30,9 +30,11 @@ XW3 VDDA VDDD CLK RFP RFN PD3 RST03 RST13 READY3 OP3 ON3 wake_copy trel=0.6u amp
 XSEQ CLK PD0 PD1 PD2 PD3 RST00 RST10 READY0 RST01 RST11 READY1 RST02 RST12 READY2
 + RST03 RST13 READY3 VDDD 0 harlev_seq_bank
 
-* Take ngspice's default charge tolerance: only the kit-cell flip-flops need
-* 1e-16 (doc/failure_macro_timestep.rst), and here the sequencer is RTL.
-.option chgtol=1e-14
+* Take ngspice's default charge and relative tolerances: only the kit-cell
+* flip-flops need a charge tolerance of 1e-16 (doc/failure_macro_timestep.rst),
+* and here the sequencer is RTL. The relative tolerance of the sign-off options,
+* 1e-4, doubles the run time for under 0.3 mV of output.
+.option chgtol=1e-14 reltol=1e-3
 
 .save v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3)
 + v(ready0) v(ready1) v(ready2) v(ready3)

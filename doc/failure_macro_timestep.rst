@@ -201,3 +201,71 @@ the output 1.1 mV lower. The bridges now take 10 ps, and the two views
 agree within 0.64 mV. At typ, alone with default ``chgtol``, ``steps``
 took 405 s and ``wake`` (four macros) 795 s, against 17 to 21 minutes a
 bench and a corner before.
+
+Relative tolerance in the long benches
+--------------------------------------
+
+The sign-off options set ``reltol=1e-4``, with which the kit-cell
+sequencer was first made to run clean. With ``chgtol=1e-16`` kept, the
+macro with the kit-cell sequencer also steps cleanly at ngspice's default
+``reltol=1e-3`` at all four corners (``agc`` below), so every whole-macro
+bench now takes the default in its own ``.option`` line. It halves the run time and moves no
+figure by more than 0.3 mV or 0.01 dB. Each run below was made alone or
+beside a few others at typ with a throw-away configuration that includes
+``signoff/harlev.toml`` and lists copies of the benches with the options
+shown (``signoff sim build/scratch.toml BENCH --corner typ``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Options
+     - Figure
+     - Run time
+   * - ``agc_rtl``
+     - ``chgtol=1e-16``, ``reltol=1e-4``
+     - 429.95 mVpp
+     - 144 s
+   * - ``agc_rtl``
+     - ``chgtol=1e-14``, ``reltol=1e-4``
+     - 430.14 mVpp
+     - 67 s
+   * - ``agc_rtl``
+     - ``chgtol=1e-14``, ``reltol=1e-3``
+     - 430.34 mVpp
+     - 40 s
+   * - ``agc_rtl``
+     - the same with ``klu``
+     - 430.22 mVpp
+     - 38 s
+   * - ``agc``
+     - ``chgtol=1e-16``, ``reltol=1e-4``
+     - 430.40 mVpp
+     - 236 s
+   * - ``agc``
+     - ``chgtol=1e-16``, ``reltol=1e-3``
+     - 430.67 mVpp (428.27 at ``slow``, 436.38 at ``slow_cold``, 430.86 at
+       ``fast``)
+     - 134 s (116 to 122 s at the other corners)
+   * - ``agc``
+     - ``chgtol=1e-15``, ``reltol=1e-3``
+     - timestep too small at 2.0 us on ``clk``
+     - none
+   * - ``wake``
+     - ``chgtol=1e-14``, ``reltol=1e-4``
+     - ``err_db`` +0.635 to +0.821, READY 2.627 and 2.777 us
+     - 553 s
+   * - ``wake``
+     - ``chgtol=1e-14``, ``reltol=1e-3``
+     - ``err_db`` +0.627 to +0.818, READY 2.627 and 2.777 us
+     - 284 s
+   * - ``envelope``
+     - ``chgtol=1e-14``, ``reltol=1e-3``
+     - ``err_db`` +0.605 to +0.849, THD -31.93 and -30.33 dBc
+     - 120 s
+
+The whole run that the README names had ``envelope`` at +0.61 to +0.84 dB
+and -32.0 and -30.3 dBc at typ with ``reltol=1e-4``. ``signoff run`` runs a
+bench only where a row uses it, so ``agc_rtl`` and ``seqcheck``, which hold
+no row, are not part of CI; run them with ``signoff sim`` when the sequencer
+or its drivers change.
