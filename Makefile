@@ -8,9 +8,12 @@ SEQ_NET := build/seq/harlev_seq.spice
 SEQ_VVP := build/seq/harlev_seq_bank.vvp
 IVLNG_VPI := $(dir $(shell command -v ngspice))../lib/ngspice/ivlng.vpi
 
+LAYOUT_CELLS := harlev_vga_stage1 harlev_vga_stage2
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 export TMPDIR ?= /tmp
 
-.PHONY: all tables seq typ test pytest signoff layout model flow datasheet clean
+.PHONY: all tables seq typ test pytest signoff layout layout_png model flow datasheet clean
 
 all: tables seq
 
@@ -56,7 +59,19 @@ signoff: $(SETUP) seq
 
 test: pytest signoff
 
-layout model flow datasheet:
+# VGA stage cells: KLayout and the kit's PCells, sizes read from the cells' SPICE
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/vga_stage.py cells/%.spice
+	$(KLAYOUT) -rd cell=$* -r layout/vga_stage.py
+
+# pictures of the drawn cells for doc/
+layout_png: doc/vga_stage1_layout.png doc/vga_stage2_layout.png
+
+doc/vga_stage%_layout.png: layout/vga_stage.py cells/harlev_vga_stage%.spice
+	$(KLAYOUT) -rd cell=harlev_vga_stage$* -rd png=$@ -r layout/vga_stage.py
+
+model flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -34,8 +34,6 @@ XRD03B D03B S0N VSS rppd w=0.5u l=57.76u
 XRD04A S0P D04A VSS rppd w=0.5u l=6.88u $ last branch, the top gain
 XMD04 D04A VCTRL D04B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u $ W/L 48
 XRD04B D04B S0N VSS rppd w=0.5u l=6.88u
-C0SP S0P VSS 8f
-C0SN S0N VSS 8f
 
 * main unit 1
 XM1P OUTN INP S1P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
@@ -65,8 +63,6 @@ XRD13B D13B S1N VSS rppd w=0.5u l=57.76u
 XRD14A S1P D14A VSS rppd w=0.5u l=6.88u
 XMD14 D14A VCTRL D14B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
 XRD14B D14B S1N VSS rppd w=0.5u l=6.88u
-C1SP S1P VSS 8f
-C1SN S1N VSS 8f
 
 * main unit 2
 XM2P OUTN INP S2P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
@@ -96,8 +92,6 @@ XRD23B D23B S2N VSS rppd w=0.5u l=57.76u
 XRD24A S2P D24A VSS rppd w=0.5u l=6.88u
 XMD24 D24A VCTRL D24B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
 XRD24B D24B S2N VSS rppd w=0.5u l=6.88u
-C2SP S2P VSS 8f
-C2SN S2N VSS 8f
 
 * main unit 3
 XM3P OUTN INP S3P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
@@ -127,8 +121,6 @@ XRD33B D33B S3N VSS rppd w=0.5u l=57.76u
 XRD34A S3P D34A VSS rppd w=0.5u l=6.88u
 XMD34 D34A VCTRL D34B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
 XRD34B D34B S3N VSS rppd w=0.5u l=6.88u
-C3SP S3P VSS 8f
-C3SN S3N VSS 8f
 
 * auxiliary unit, a replica of one main unit
 XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
@@ -158,13 +150,10 @@ XRDA3B DA3B SAN VSS rppd w=0.5u l=57.76u
 XRDA4A SAP DA4A VSS rppd w=0.5u l=6.88u
 XMDA4 DA4A VCTRL DA4B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
 XRDA4B DA4B SAN VSS rppd w=0.5u l=6.88u
-CASP SAP VSS 8f
-CASN SAN VSS 8f
 
 * sink bias, one sink finger as diode
 XMSB SB LPB VDDA VDDA sg13_lv_pmos w=2.25u l=2u as=0.765p ad=0.765p ps=5.18u pd=5.18u $ 2.81 uA from the ladder's PMOS line
 XMSD SB SB VSS VSS sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one sink finger
-CWSB SB VSS 20f
 
 * common-mode amplifier
 XMCS CD CMS SA VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sense side, gate on the averaged outputs
@@ -185,24 +174,8 @@ XRLAD0 VCTRL G1 VSS rppd w=0.5u l=31.43u $ 80 mV at 5 uA
 XRLAD1 G1 G2 VSS rppd w=0.5u l=31.43u
 XRLAD2 G2 G3 VSS rppd w=0.5u l=31.43u
 XRLADT VCTRL G4 VSS rppd w=0.5u l=110.02u $ 280 mV at 5 uA
-CWG1 G1 VSS 5f
-CWG2 G2 VSS 5f
-CWG3 G3 VSS 5f
-CWG4 G4 VSS 5f
 
-* wire loads
-CWIP INP VSS 10f
-CWIN INN VSS 10f
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
-CWAIP AINP VSS 5f
-CWAIN AINN VSS 5f
-CWAOP AOUTP VSS 5f
-CWAON AOUTN VSS 5f
-CWCT VCTRL VSS 10f
-CWBG BG VSS 20f
-CWCM CMS VSS 5f
-CWVC VCM VSS 5f
+* wire loads: none here, the drawn cell's wiring comes from extraction (layout/vga_stage.py)
 .ends harlev_vga_stage1_core
 
 .subckt harlev_vga_stage1 VDDA VSS INP INN OUTP OUTN AINP AINN AOUTP AOUTN VCTRL VCM PD NB
