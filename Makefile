@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/harlev.toml
+STAGE_CONFIGS := signoff/vga_stage1.toml signoff/vga_stage2.toml
 BENCHES := agc agc_rtl envelope mismatch steps thd bw wake pd active stage noise stability peakdet detsel erramp seqcheck
 SETUP := build/setup.stamp
 SEQ_NET := build/seq/harlev_seq.spice
@@ -48,14 +49,20 @@ $(SETUP): pyproject.toml
 	touch $@
 
 # whole macro at the typical corner, one bench a job
-typ: $(SETUP) seq
+typ: $(SETUP) seq layout
 	JOBS=8 $(PYTHON) scripts/typ_table.py $(CONFIG) $(BENCHES)
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(SETUP) seq
-	signoff run $(CONFIG) -j 8
+# every configuration, the drawn cells' too; one that fails does not stop the others
+signoff: $(SETUP) seq layout
+	status=0; \
+	for config in $(CONFIG) $(STAGE_CONFIGS); do \
+		echo "signoff: $$config"; \
+		signoff run $$config -j 8 || status=1; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 
