@@ -13,8 +13,8 @@ XRL0P VDDA OUTN VSS rppd w=0.5u l=94.30u $ 48 kohm, Is*RL 0.54 V: the bleed stil
 XRL0N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ weak inversion, saturated at 0.13 V VSD; 32 um2 keeps the drain load down
 XMB0N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-XRC0P OUTN CMS VSS rhigh w=0.5u l=305.34u $ 800 kohm rhigh; the auxiliary's pair loads its outputs like the main's
-XRC0N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XRC0P OUTN CMS VSS rhigh w=0.5u l=152.67u $ 400 kohm rhigh: at 800 kohm the sense node's pole near 9 MHz cost the loop 45 degrees; the auxiliary's pair loads its outputs like the main's
+XRC0N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS0P S0P SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ 11.25 uA, weak inversion for 0.1 V at the trough; 160 um2
 XMS0N S0N SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF0 F0 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ power-down footer, 2 mV at 22.5 uA
@@ -31,9 +31,9 @@ XRD02B D02B S0N VSS rppd w=0.5u l=109.04u
 XRD03A S0P D03A VSS rppd w=0.5u l=57.76u
 XMD03 D03A G1 D03B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 4
 XRD03B D03B S0N VSS rppd w=0.5u l=57.76u
-XRD04A S0P D04A VSS rppd w=0.5u l=6.88u $ last branch, the top gain
+XRD04A S0P D04A VSS rppd w=0.5u l=5.50u $ last branch, the top gain; short for +12 dB at slow with the 400 kohm sense load
 XMD04 D04A VCTRL D04B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u $ W/L 48
-XRD04B D04B S0N VSS rppd w=0.5u l=6.88u
+XRD04B D04B S0N VSS rppd w=0.5u l=5.50u
 C0SP S0P VSS 8f
 C0SN S0N VSS 8f
 
@@ -44,8 +44,8 @@ XRL1P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL1N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XMB1N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-XRC1P OUTN CMS VSS rhigh w=0.5u l=305.34u
-XRC1N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XRC1P OUTN CMS VSS rhigh w=0.5u l=152.67u
+XRC1N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS1P S1P SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS1N S1N SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF1 F1 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -62,9 +62,9 @@ XRD12B D12B S1N VSS rppd w=0.5u l=109.04u
 XRD13A S1P D13A VSS rppd w=0.5u l=57.76u
 XMD13 D13A G1 D13B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRD13B D13B S1N VSS rppd w=0.5u l=57.76u
-XRD14A S1P D14A VSS rppd w=0.5u l=6.88u
+XRD14A S1P D14A VSS rppd w=0.5u l=5.50u
 XMD14 D14A VCTRL D14B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD14B D14B S1N VSS rppd w=0.5u l=6.88u
+XRD14B D14B S1N VSS rppd w=0.5u l=5.50u
 C1SP S1P VSS 8f
 C1SN S1N VSS 8f
 
@@ -75,8 +75,8 @@ XRL2P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL2N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XMB2N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-XRC2P OUTN CMS VSS rhigh w=0.5u l=305.34u
-XRC2N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XRC2P OUTN CMS VSS rhigh w=0.5u l=152.67u
+XRC2N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS2P S2P SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS2N S2N SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF2 F2 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -93,9 +93,9 @@ XRD22B D22B S2N VSS rppd w=0.5u l=109.04u
 XRD23A S2P D23A VSS rppd w=0.5u l=57.76u
 XMD23 D23A G1 D23B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRD23B D23B S2N VSS rppd w=0.5u l=57.76u
-XRD24A S2P D24A VSS rppd w=0.5u l=6.88u
+XRD24A S2P D24A VSS rppd w=0.5u l=5.50u
 XMD24 D24A VCTRL D24B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD24B D24B S2N VSS rppd w=0.5u l=6.88u
+XRD24B D24B S2N VSS rppd w=0.5u l=5.50u
 C2SP S2P VSS 8f
 C2SN S2N VSS 8f
 
@@ -106,8 +106,8 @@ XRL3P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL3N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XMB3N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-XRC3P OUTN CMS VSS rhigh w=0.5u l=305.34u
-XRC3N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XRC3P OUTN CMS VSS rhigh w=0.5u l=152.67u
+XRC3N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS3P S3P SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS3N S3N SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF3 F3 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -124,9 +124,9 @@ XRD32B D32B S3N VSS rppd w=0.5u l=109.04u
 XRD33A S3P D33A VSS rppd w=0.5u l=57.76u
 XMD33 D33A G1 D33B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRD33B D33B S3N VSS rppd w=0.5u l=57.76u
-XRD34A S3P D34A VSS rppd w=0.5u l=6.88u
+XRD34A S3P D34A VSS rppd w=0.5u l=5.50u
 XMD34 D34A VCTRL D34B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD34B D34B S3N VSS rppd w=0.5u l=6.88u
+XRD34B D34B S3N VSS rppd w=0.5u l=5.50u
 C3SP S3P VSS 8f
 C3SN S3N VSS 8f
 
@@ -137,8 +137,8 @@ XRLAP VDDA AOUTN VSS rppd w=0.5u l=94.30u
 XRLAN VDDA AOUTP VSS rppd w=0.5u l=94.30u
 XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 XMBAN AOUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-XRCAP AOUTN CA VSS rhigh w=0.5u l=305.34u
-XRCAN AOUTP CA VSS rhigh w=0.5u l=305.34u
+XRCAP AOUTN CA VSS rhigh w=0.5u l=152.67u
+XRCAN AOUTP CA VSS rhigh w=0.5u l=152.67u
 XMSAP SAP SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMSAN SAN SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMFA FA PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
@@ -155,9 +155,9 @@ XRDA2B DA2B SAN VSS rppd w=0.5u l=109.04u
 XRDA3A SAP DA3A VSS rppd w=0.5u l=57.76u
 XMDA3 DA3A G1 DA3B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRDA3B DA3B SAN VSS rppd w=0.5u l=57.76u
-XRDA4A SAP DA4A VSS rppd w=0.5u l=6.88u
+XRDA4A SAP DA4A VSS rppd w=0.5u l=5.50u
 XMDA4 DA4A VCTRL DA4B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRDA4B DA4B SAN VSS rppd w=0.5u l=6.88u
+XRDA4B DA4B SAN VSS rppd w=0.5u l=5.50u
 CASP SAP VSS 8f
 CASN SAN VSS 8f
 
@@ -169,9 +169,9 @@ CWSB SB VSS 20f
 * common-mode amplifier
 XMCS CD CMS SA VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sense side, gate on the averaged outputs
 XMCR CMO VCM SB2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reference side, VCM0
-XRC0 SA SB2 VSS rppd w=0.5u l=39.29u $ 1.25 uA across 20 kohm: outputs 25 mV above VCM0, about 40 mV with the amplifier's own offset
-XMTS SA NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 uA
-XMTR SB2 NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 uA
+XRC0 SA SB2 VSS rppd w=0.5u l=117.9u $ 60 kohm lowers the loop's crossover to 2.8 to 4.3 MHz; 0.42 uA across it puts the outputs 25 mV above VCM0, 30 mV with the amplifier's own offset
+XMTS SA NB VSS VSS sg13_lv_nmos w=0.667u l=2u as=0.2268p ad=0.2268p ps=2.014u pd=2.014u $ 3.33 uA
+XMTR SB2 NB VSS VSS sg13_lv_nmos w=0.833u l=2u as=0.2832p ad=0.2832p ps=2.346u pd=2.346u $ 4.17 uA
 XMCD CD CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ low VSG keeps the sense drain saturated at 1.08 V
 XMCM CMO CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPU BG PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bleeds off in power-down

@@ -13,27 +13,27 @@ XRL0P VDDA OUTN VSS rppd w=0.5u l=83.50u $ 42.5 kohm, Is*RL 0.58 V
 XRL0N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ weak inversion, saturated at 0.13 V VSD
 XMB0N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XRC0P OUTN CMS VSS rhigh w=0.5u l=305.34u $ 800 kohm rhigh
-XRC0N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XRC0P OUTN CMS VSS rhigh w=0.5u l=152.67u $ 400 kohm rhigh: half the length quarters the sense node's RC
+XRC0N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS0P S0P SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ 13.75 uA, weak inversion
 XMS0N S0N SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF0 F0 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ power-down footer
 XRF0 S0P S0N VSS rppd w=0.5u l=335.00u $ the lowest gain, -5 dB
-XRD00A S0P D00A VSS rppd w=0.5u l=243.61u $ first branch on
-XMD00 D00A G4 D00B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 0.42
-XRD00B D00B S0N VSS rppd w=0.5u l=243.61u
-XRD01A S0P D01A VSS rppd w=0.5u l=155.21u
-XMD01 D01A G3 D01B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ W/L 0.094
-XRD01B D01B S0N VSS rppd w=0.5u l=155.21u
-XRD02A S0P D02A VSS rppd w=0.5u l=91.85u
-XMD02 D02A G2 D02B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 0.2
-XRD02B D02B S0N VSS rppd w=0.5u l=91.85u
-XRD03A S0P D03A VSS rppd w=0.5u l=50.39u
-XMD03 D03A G1 D03B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u $ W/L 2.5
-XRD03B D03B S0N VSS rppd w=0.5u l=50.39u
-XRD04A S0P D04A VSS rppd w=0.5u l=4.00u $ last branch, the top gain
-XMD04 D04A G0 D04B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u $ W/L 48
-XRD04B D04B S0N VSS rppd w=0.5u l=4.00u
+XRD00A S0P D00A VSS rppd w=0.5u l=144.50u $ first branch on; branches step 2.2x in conductance from the floor up
+XMD00 D00A G4 D00B VSS sg13_lv_nmos w=0.67u l=0.5u as=0.2278p ad=0.2278p ps=2.02u pd=2.02u $ W/L 1.34: W/L times branch length is the same for every switch, so each turns on alike
+XRD00B D00B S0N VSS rppd w=0.5u l=144.50u
+XRD01A S0P D01A VSS rppd w=0.5u l=67.00u
+XMD01 D01A G3 D01B VSS sg13_lv_nmos w=1.44u l=0.5u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u $ W/L 2.9
+XRD01B D01B S0N VSS rppd w=0.5u l=67.00u
+XRD02A S0P D02A VSS rppd w=0.5u l=31.00u
+XMD02 D02A G2 D02B VSS sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u $ W/L 6.2
+XRD02B D02B S0N VSS rppd w=0.5u l=31.00u
+XRD03A S0P D03A VSS rppd w=0.5u l=14.30u
+XMD03 D03A G1 D03B VSS sg13_lv_nmos w=6.7u l=0.5u as=2.278p ad=2.278p ps=14.08u pd=14.08u $ W/L 13.4
+XRD03B D03B S0N VSS rppd w=0.5u l=14.30u
+XRD04A S0P D04A VSS rppd w=0.5u l=6.70u $ last branch, the top gain
+XMD04 D04A G0 D04B VSS sg13_lv_nmos w=14.4u l=0.5u as=4.896p ad=4.896p ps=29.48u pd=29.48u $ W/L 28.8
+XRD04B D04B S0N VSS rppd w=0.5u l=6.70u
 C0SP S0P VSS 8f
 C0SN S0N VSS 8f
 
@@ -44,27 +44,27 @@ XRL1P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL1N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 XMB1N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XRC1P OUTN CMS VSS rhigh w=0.5u l=305.34u
-XRC1N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XRC1P OUTN CMS VSS rhigh w=0.5u l=152.67u
+XRC1N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS1P S1P SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS1N S1N SB F1 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF1 F1 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 XRF1 S1P S1N VSS rppd w=0.5u l=335.00u
-XRD10A S1P D10A VSS rppd w=0.5u l=243.61u
-XMD10 D10A G4 D10B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD10B D10B S1N VSS rppd w=0.5u l=243.61u
-XRD11A S1P D11A VSS rppd w=0.5u l=155.21u
-XMD11 D11A G3 D11B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRD11B D11B S1N VSS rppd w=0.5u l=155.21u
-XRD12A S1P D12A VSS rppd w=0.5u l=91.85u
-XMD12 D12A G2 D12B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD12B D12B S1N VSS rppd w=0.5u l=91.85u
-XRD13A S1P D13A VSS rppd w=0.5u l=50.39u
-XMD13 D13A G1 D13B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRD13B D13B S1N VSS rppd w=0.5u l=50.39u
-XRD14A S1P D14A VSS rppd w=0.5u l=4.00u
-XMD14 D14A G0 D14B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD14B D14B S1N VSS rppd w=0.5u l=4.00u
+XRD10A S1P D10A VSS rppd w=0.5u l=144.50u
+XMD10 D10A G4 D10B VSS sg13_lv_nmos w=0.67u l=0.5u as=0.2278p ad=0.2278p ps=2.02u pd=2.02u
+XRD10B D10B S1N VSS rppd w=0.5u l=144.50u
+XRD11A S1P D11A VSS rppd w=0.5u l=67.00u
+XMD11 D11A G3 D11B VSS sg13_lv_nmos w=1.44u l=0.5u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XRD11B D11B S1N VSS rppd w=0.5u l=67.00u
+XRD12A S1P D12A VSS rppd w=0.5u l=31.00u
+XMD12 D12A G2 D12B VSS sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u
+XRD12B D12B S1N VSS rppd w=0.5u l=31.00u
+XRD13A S1P D13A VSS rppd w=0.5u l=14.30u
+XMD13 D13A G1 D13B VSS sg13_lv_nmos w=6.7u l=0.5u as=2.278p ad=2.278p ps=14.08u pd=14.08u
+XRD13B D13B S1N VSS rppd w=0.5u l=14.30u
+XRD14A S1P D14A VSS rppd w=0.5u l=6.70u
+XMD14 D14A G0 D14B VSS sg13_lv_nmos w=14.4u l=0.5u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XRD14B D14B S1N VSS rppd w=0.5u l=6.70u
 C1SP S1P VSS 8f
 C1SN S1N VSS 8f
 
@@ -75,27 +75,27 @@ XRL2P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL2N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 XMB2N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XRC2P OUTN CMS VSS rhigh w=0.5u l=305.34u
-XRC2N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XRC2P OUTN CMS VSS rhigh w=0.5u l=152.67u
+XRC2N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS2P S2P SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS2N S2N SB F2 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF2 F2 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 XRF2 S2P S2N VSS rppd w=0.5u l=335.00u
-XRD20A S2P D20A VSS rppd w=0.5u l=243.61u
-XMD20 D20A G4 D20B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD20B D20B S2N VSS rppd w=0.5u l=243.61u
-XRD21A S2P D21A VSS rppd w=0.5u l=155.21u
-XMD21 D21A G3 D21B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRD21B D21B S2N VSS rppd w=0.5u l=155.21u
-XRD22A S2P D22A VSS rppd w=0.5u l=91.85u
-XMD22 D22A G2 D22B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD22B D22B S2N VSS rppd w=0.5u l=91.85u
-XRD23A S2P D23A VSS rppd w=0.5u l=50.39u
-XMD23 D23A G1 D23B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRD23B D23B S2N VSS rppd w=0.5u l=50.39u
-XRD24A S2P D24A VSS rppd w=0.5u l=4.00u
-XMD24 D24A G0 D24B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD24B D24B S2N VSS rppd w=0.5u l=4.00u
+XRD20A S2P D20A VSS rppd w=0.5u l=144.50u
+XMD20 D20A G4 D20B VSS sg13_lv_nmos w=0.67u l=0.5u as=0.2278p ad=0.2278p ps=2.02u pd=2.02u
+XRD20B D20B S2N VSS rppd w=0.5u l=144.50u
+XRD21A S2P D21A VSS rppd w=0.5u l=67.00u
+XMD21 D21A G3 D21B VSS sg13_lv_nmos w=1.44u l=0.5u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XRD21B D21B S2N VSS rppd w=0.5u l=67.00u
+XRD22A S2P D22A VSS rppd w=0.5u l=31.00u
+XMD22 D22A G2 D22B VSS sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u
+XRD22B D22B S2N VSS rppd w=0.5u l=31.00u
+XRD23A S2P D23A VSS rppd w=0.5u l=14.30u
+XMD23 D23A G1 D23B VSS sg13_lv_nmos w=6.7u l=0.5u as=2.278p ad=2.278p ps=14.08u pd=14.08u
+XRD23B D23B S2N VSS rppd w=0.5u l=14.30u
+XRD24A S2P D24A VSS rppd w=0.5u l=6.70u
+XMD24 D24A G0 D24B VSS sg13_lv_nmos w=14.4u l=0.5u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XRD24B D24B S2N VSS rppd w=0.5u l=6.70u
 C2SP S2P VSS 8f
 C2SN S2N VSS 8f
 
@@ -106,27 +106,27 @@ XRL3P VDDA OUTN VSS rppd w=0.5u l=83.50u
 XRL3N VDDA OUTP VSS rppd w=0.5u l=83.50u
 XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 XMB3N OUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XRC3P OUTN CMS VSS rhigh w=0.5u l=305.34u
-XRC3N OUTP CMS VSS rhigh w=0.5u l=305.34u
+XRC3P OUTN CMS VSS rhigh w=0.5u l=152.67u
+XRC3N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS3P S3P SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMS3N S3N SB F3 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMF3 F3 PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 XRF3 S3P S3N VSS rppd w=0.5u l=335.00u
-XRD30A S3P D30A VSS rppd w=0.5u l=243.61u
-XMD30 D30A G4 D30B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD30B D30B S3N VSS rppd w=0.5u l=243.61u
-XRD31A S3P D31A VSS rppd w=0.5u l=155.21u
-XMD31 D31A G3 D31B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRD31B D31B S3N VSS rppd w=0.5u l=155.21u
-XRD32A S3P D32A VSS rppd w=0.5u l=91.85u
-XMD32 D32A G2 D32B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRD32B D32B S3N VSS rppd w=0.5u l=91.85u
-XRD33A S3P D33A VSS rppd w=0.5u l=50.39u
-XMD33 D33A G1 D33B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRD33B D33B S3N VSS rppd w=0.5u l=50.39u
-XRD34A S3P D34A VSS rppd w=0.5u l=4.00u
-XMD34 D34A G0 D34B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD34B D34B S3N VSS rppd w=0.5u l=4.00u
+XRD30A S3P D30A VSS rppd w=0.5u l=144.50u
+XMD30 D30A G4 D30B VSS sg13_lv_nmos w=0.67u l=0.5u as=0.2278p ad=0.2278p ps=2.02u pd=2.02u
+XRD30B D30B S3N VSS rppd w=0.5u l=144.50u
+XRD31A S3P D31A VSS rppd w=0.5u l=67.00u
+XMD31 D31A G3 D31B VSS sg13_lv_nmos w=1.44u l=0.5u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XRD31B D31B S3N VSS rppd w=0.5u l=67.00u
+XRD32A S3P D32A VSS rppd w=0.5u l=31.00u
+XMD32 D32A G2 D32B VSS sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u
+XRD32B D32B S3N VSS rppd w=0.5u l=31.00u
+XRD33A S3P D33A VSS rppd w=0.5u l=14.30u
+XMD33 D33A G1 D33B VSS sg13_lv_nmos w=6.7u l=0.5u as=2.278p ad=2.278p ps=14.08u pd=14.08u
+XRD33B D33B S3N VSS rppd w=0.5u l=14.30u
+XRD34A S3P D34A VSS rppd w=0.5u l=6.70u
+XMD34 D34A G0 D34B VSS sg13_lv_nmos w=14.4u l=0.5u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XRD34B D34B S3N VSS rppd w=0.5u l=6.70u
 C3SP S3P VSS 8f
 C3SN S3N VSS 8f
 
@@ -137,27 +137,27 @@ XRLAP VDDA AOUTN VSS rppd w=0.5u l=83.50u
 XRLAN VDDA AOUTP VSS rppd w=0.5u l=83.50u
 XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 XMBAN AOUTP BG VDDA VDDA sg13_lv_pmos w=32u l=4u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-XRCAP AOUTN CA VSS rhigh w=0.5u l=305.34u
-XRCAN AOUTP CA VSS rhigh w=0.5u l=305.34u
+XRCAP AOUTN CA VSS rhigh w=0.5u l=152.67u
+XRCAN AOUTP CA VSS rhigh w=0.5u l=152.67u
 XMSAP SAP SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMSAN SAN SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMFA FA PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 XRFA SAP SAN VSS rppd w=0.5u l=335.00u
-XRDA0A SAP DA0A VSS rppd w=0.5u l=243.61u
-XMDA0 DA0A G4 DA0B VSS sg13_lv_nmos w=0.5u l=1.2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRDA0B DA0B SAN VSS rppd w=0.5u l=243.61u
-XRDA1A SAP DA1A VSS rppd w=0.5u l=155.21u
-XMDA1 DA1A G3 DA1B VSS sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRDA1B DA1B SAN VSS rppd w=0.5u l=155.21u
-XRDA2A SAP DA2A VSS rppd w=0.5u l=91.85u
-XMDA2 DA2A G2 DA2B VSS sg13_lv_nmos w=0.5u l=2.56u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRDA2B DA2B SAN VSS rppd w=0.5u l=91.85u
-XRDA3A SAP DA3A VSS rppd w=0.5u l=50.39u
-XMDA3 DA3A G1 DA3B VSS sg13_lv_nmos w=1.25u l=0.5u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRDA3B DA3B SAN VSS rppd w=0.5u l=50.39u
-XRDA4A SAP DA4A VSS rppd w=0.5u l=4.00u
-XMDA4 DA4A G0 DA4B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRDA4B DA4B SAN VSS rppd w=0.5u l=4.00u
+XRDA0A SAP DA0A VSS rppd w=0.5u l=144.50u
+XMDA0 DA0A G4 DA0B VSS sg13_lv_nmos w=0.67u l=0.5u as=0.2278p ad=0.2278p ps=2.02u pd=2.02u
+XRDA0B DA0B SAN VSS rppd w=0.5u l=144.50u
+XRDA1A SAP DA1A VSS rppd w=0.5u l=67.00u
+XMDA1 DA1A G3 DA1B VSS sg13_lv_nmos w=1.44u l=0.5u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
+XRDA1B DA1B SAN VSS rppd w=0.5u l=67.00u
+XRDA2A SAP DA2A VSS rppd w=0.5u l=31.00u
+XMDA2 DA2A G2 DA2B VSS sg13_lv_nmos w=3.1u l=0.5u as=1.054p ad=1.054p ps=6.88u pd=6.88u
+XRDA2B DA2B SAN VSS rppd w=0.5u l=31.00u
+XRDA3A SAP DA3A VSS rppd w=0.5u l=14.30u
+XMDA3 DA3A G1 DA3B VSS sg13_lv_nmos w=6.7u l=0.5u as=2.278p ad=2.278p ps=14.08u pd=14.08u
+XRDA3B DA3B SAN VSS rppd w=0.5u l=14.30u
+XRDA4A SAP DA4A VSS rppd w=0.5u l=6.70u
+XMDA4 DA4A G0 DA4B VSS sg13_lv_nmos w=14.4u l=0.5u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+XRDA4B DA4B SAN VSS rppd w=0.5u l=6.70u
 CASP SAP VSS 8f
 CASN SAN VSS 8f
 
@@ -177,16 +177,16 @@ XMCM CMO CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.6
 XMPU BG PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bleeds off in power-down
 
 * gate ladder
-XRLADB VCTRL G0 VSS rppd w=0.5u l=149.31u $ 380 mV: this stage turns on first
+XRLADB VCTRL G0 VSS rppd w=0.5u l=115.00u $ 300 mV: this stage turns on first
 CWG0 G0 VSS 5f
 XMLN LPB NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 uA into the local PMOS diode
 XMLD LPB LPB VDDA VDDA sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLS G3 LPB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA down the tap string
 XMLT G4 LPB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA, G4 string
-XRLAD0 G0 G1 VSS rppd w=0.5u l=31.43u $ 80 mV at 5 uA
-XRLAD1 G1 G2 VSS rppd w=0.5u l=31.43u
-XRLAD2 G2 G3 VSS rppd w=0.5u l=31.43u
-XRLADT VCTRL G4 VSS rppd w=0.5u l=306.48u $ 780 mV at 5 uA
+XRLAD0 G0 G1 VSS rppd w=0.5u l=41.10u $ 107 mV at 5 uA: 80 mV steps let the switch two taps ahead conduct at the 630 mVpp gain
+XRLAD1 G1 G2 VSS rppd w=0.5u l=41.10u
+XRLAD2 G2 G3 VSS rppd w=0.5u l=41.10u
+XRLADT VCTRL G4 VSS rppd w=0.5u l=301.00u $ 780 mV at 5 uA, about 100 mV above G3 once the strings compress
 CWG1 G1 VSS 5f
 CWG2 G2 VSS 5f
 CWG3 G3 VSS 5f

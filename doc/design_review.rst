@@ -207,10 +207,12 @@ The macro figures come from the whole run named in ``README.md``.
        core and a wrapper so that the loop can be broken.
      - Hand and transient figures in ``failure_vga_crest_headroom.rst``:
        crest VDS 0.132 V at ``slow`` with 0.85 V, sinks keep 0.28 V at
-       ``slow_cold`` with 0.75 V. ``thd`` at 630 mVpp still misses at every
-       corner (-33.5 dBc typ, -30.1 slow_cold), listed
-       (``failure_vga_low_gain_thd.rst``); 400 and 250 mVpp are held to
-       -34 dBc as the project rows ``thd_400`` and ``thd_250``.
+       ``slow_cold`` with 0.75 V (cells before finding 25). ``thd`` at
+       630 mVpp, from ``signoff sim``: -44.3, -43.1, -40.8 and -41.9 dBc at
+       typ, slow, slow_cold and fast; 400 and 250 mVpp are held to -34 dBc
+       as the project rows ``thd_400`` and ``thd_250`` (-39.1 dBc or better).
+       At ``slow`` with 0.85 V, 630 and 40 mVpp read -33.4 and -39.4 dBc,
+       listed (``failure_vga_low_gain_thd.rst``).
    * - 12
      - The detector's cascode bias starves the folded pair at the crest.
      - serious
@@ -269,9 +271,11 @@ The macro figures come from the whole run named in ``README.md``.
      - serious
      - With the rebuilt VGA the gain law's crossovers span a ratio under
        3, and a 1.27 pF Miller capacitor gives every level 45 degrees.
-     - Gain-loop section of ``stability``, from a copy of that section at
-       each corner: worst 78.6 (typ), 92.1 (slow), 74.0 (slow_cold) and
-       63.7 degrees (fast), lowest crossover 1.88 MHz or more.
+     - Gain-loop section of ``stability`` (``signoff sim`` at each corner,
+       cells of findings 25 and 26): worst 86.0 (typ), 94.1 (slow), 84.1
+       (slow_cold) and 78.7 degrees (fast), lowest crossover 1.28 MHz
+       (630 mVpp, ``slow``). Before those findings: worst 63.7 degrees
+       (fast), lowest crossover 1.88 MHz.
    * - 22
      - A charger driven straight by the OTA's voltage output cannot both
        hold 45 degrees from 1 nA to 4 uA and capture a 630 mVpp crest
@@ -295,6 +299,24 @@ The macro figures come from the whole run named in ``README.md``.
      - serious
      - Stage-2 pairs 12/0.5 um, stage-1 pairs 30/1.5 um, stage-1 bleeds
        16/2 um.
-     - ``bw``: 23.2, 22.1, 21.2 and 24.7 MHz at typ, slow, slow_cold and
-       fast (``failure_vga_bandwidth.rst``). Stage 1's pole, about 30 MHz at
-       ``slow``, stays short of the plan's 40 MHz.
+     - ``bw``: 25.8, 24.5, 23.3 and 27.4 MHz at typ, slow, slow_cold and
+       fast with the sense resistors of finding 26
+       (``failure_vga_bandwidth.rst``), from ``signoff sim``.
+   * - 25
+     - Stage 2's top branch, 42 times the floor's conductance behind a W/L
+       48 switch, carried 22 to 38% of the degeneration current at the
+       630 mVpp gain while its switch was 3 to 5% on in weak inversion, so
+       ``thd`` read -30.1 to -33.5 dBc (found in building).
+     - fatal
+     - Stage-2 branches that step 2.2 times in conductance, switches of
+       equal W/L times branch length, taps 100 mV apart. Same devices.
+     - ``thd`` at every corner (``failure_vga_low_gain_thd.rst``).
+   * - 26
+     - Stage 1's common-mode loop had 30.5 degrees at ``slow_cold``: the
+       800 kohm ``rhigh`` sense resistors put a pole near 9 MHz on the sense
+       node (found in building).
+     - serious
+     - 400 kohm sense resistors in both stages, 60 kohm amplifier
+       degeneration in stage 1, stage-1 top branch 5.5 um a side.
+     - ``stability`` sections ``cm1lo`` to ``cm2hi`` at every corner
+       (``failure_vga_cm_loop.rst``).

@@ -79,3 +79,48 @@ scratch; stage 2 at 42.9 and 43.9 MHz) still
 falls short of the 40 MHz per stage in the architecture, and the chain of 21.2 MHz short of
 the 24 MHz wanted on the schematic; the next step is more current at lower RL in stage 1.
 
+
+Sense resistors
+---------------
+
+The common-mode fix (``failure_vga_cm_loop.rst``) halves every ``rhigh``
+sense resistor of both stages to 400 kohm, which takes half of their end
+capacitance off each output, and stage 2's new degeneration
+(``failure_vga_low_gain_thd.rst``) leaves the 40 mVpp gain with every
+branch on. ``signoff sim signoff/harlev.toml bw --corner CORNER``
+(schematic):
+
+=========  =======  ===========
+Corner     bw_mhz   gain_40_db
+=========  =======  ===========
+typ        25.8     20.01
+slow       24.5     20.14
+slow_cold  23.3     20.01
+fast       27.4     19.99
+=========  =======  ===========
+
+``slow_cold`` stays 0.7 MHz short of the 24 MHz wanted on the schematic.
+
+Current against bandwidth
+-------------------------
+
+The main units draw 90 uA (stage 1, sinks of 11.25 uA) and 110 uA (stage 2,
+13.75 uA) against 80 and 90 uA in the architecture. The bleeds must still
+source at ``fast`` (1.32 V), so I*RL cannot fall, and a lower sink current
+needs a longer load in proportion. Each stage was tried at its budget in a
+scratch copy of ``bw`` at ``slow_cold`` (schematic), the other stage as built:
+
+=============================================  ========  =================
+Change                                         bw_mhz    stage floor, dB
+=============================================  ========  =================
+as built                                       23.3      -8.85 (stage 1)
+stage 1 at 80 uA: sink bias 2.0 um, loads      21.8      -8.16 (stage 1)
+106.09 um (54 kohm)
+stage 2 at 90 uA: sink bias 2.25 um, loads     21.5      --
+102.06 um (52 kohm)
+=============================================  ========  =================
+
+Either step costs about 1.5 MHz, and both together would leave little of
+the 20 MHz in the specification, so the cells keep 90 and 110 uA. The
+stage-1 step also lifts that stage's floor, which would need a longer floor
+resistor.

@@ -53,3 +53,8 @@ stage-1 and stage-2 bleeds              VSD 0.143 V and 0.147 V at the top
 
 Every device stays saturated at the crest and every sink keeps more than 100 mV at the
 trough. The distortion that remains at 0.85 V is in ``failure_vga_low_gain_thd.rst``.
+
+The transient figures above were taken before the stage-2 degeneration
+and sense-resistor changes (``failure_vga_low_gain_thd.rst``,
+``failure_vga_cm_loop.rst``) and were not run again; the ``thd`` crossings
+in ``failure_vga_low_gain_thd.rst`` are from the cells as built.

@@ -1,5 +1,5 @@
-VGA distortion at the 630 mVpp gain (open)
-==========================================
+VGA distortion at the 630 mVpp gain (fixed)
+===========================================
 
 At the gain that regulates a 630 mVpp input, stage 1 rests on its floor resistor with every
 switch off, and stage 2 supplies the rest, about +5 dB. Stage 2 then has 112 mV peak
@@ -42,14 +42,97 @@ The first three rows moved stage 2's gain law to lower VCTRL, so that stage 1 st
 floor at the 630 mVpp gain. The last rows lowered stage 1's output step to give the
 stage-1 bleeds and the stage-2 crest device more room at 1.08 V.
 
+Cause
+-----
+
+A DC sweep of the ``stage`` bench's circuit that reads the voltage across
+each switch against the voltage across its branch gives each branch's
+on-fraction, and with the branch lengths its share of the degeneration
+current (scratch deck, schematic). At the 630 mVpp gain at typ (VCTRL
+0.335 V) the top branch of stage 2 carried 38% of the current while its
+switch was only 5% on, deep in weak inversion with 69 mV across it. Its
+conductance (8 um of ``rppd``, W/L 48) was 42 times the floor's and five times
+the floor and the branches below it together, and its large W/L moved its turn-on
+below that of the G1 switch, so it conducted before the branch under it.
+A weak-inversion switch passes a sinh of its voltage, so the top branch
+set the distortion. The same sweep put it at 25% of the current (3% on) at
+``slow_cold`` and 22% at ``fast``, the two worst corners.
+
 Fix
 ---
 
-Not fixed. Stage 2 needs a flat part of its law at about +5 dB, where its first branches
-are fully on and the next is still well below threshold, as the first cut had for stage 1,
-or more and finer segments so that no switch in transition carries more than a few percent
-of the degeneration current at that gain.
+Stage 2's branches now step by about 2.2 times in conductance from the
+floor up (144.5, 67, 31, 14.3 and 6.7 um a side), every switch is 0.5 um
+long with W/L times branch length held at about 385, so that each one
+turns on alike, and the taps step 100 mV instead of 80 mV, so that the
+switch two taps ahead stays off. No device was added or removed. A switch
+in its foot then carries a few percent, not a third, of the current.
 
-The bandwidth resize (``failure_vga_bandwidth.rst``) moved the 630 mVpp figure by +1.6 dB at
-typ and fast and by -2.1 dB at ``slow``: the short stage-2 pair and the 335 um floor resistor
-shift where stage 2 sits in its switch transitions at that gain. It was not retuned.
+The attempts below ran a scratch copy of the ``thd`` bench with the kit
+models and options of ``signoff sim`` at each corner (schematic), in dBc at
+630, 400, 250 and 40 mVpp.
+
+===============================================  ==========  ======================================
+Change (stage 2 unless named)                    Corner      630 / 400 / 250 / 40
+===============================================  ==========  ======================================
+2.2x branches, equal switch product, 80 mV       typ         -40.5 / -54.5 / -51.5 / -77.4
+taps, taps as before                             slow        -50.4 / -49.1 / -45.2 / -47.1
+                                                 slow_cold   -36.2 / -48.7 / -60.2 / -65.6
+                                                 fast        -37.6 / -49.2 / -64.8 / -73.0
+same, taps 50 mV lower                           slow_cold   -36.0 / -47.6 / -52.1 / -65.6
+                                                 fast        -37.1 / -47.1 / -50.0 / -73.0
+taps 50 mV lower, switch widths doubled          slow_cold   -35.6 / -48.6 / -60.6 / -65.6
+                                                 fast        -36.7 / -48.6 / -62.3 / -73.0
+taps 50 mV lower, 100 mV steps                   typ         -42.8 / -48.5 / -42.1 / -77.2
+                                                 slow        -46.1 / -41.0 / -45.4 / -47.1
+                                                 slow_cold   -39.5 / -49.8 / -42.8 / -65.6
+                                                 fast        -40.2 / -49.4 / -45.2 / -73.0
+===============================================  ==========  ======================================
+
+The first row left a dip in the slope of the whole gain law, about 20 dB/V
+near the 250 mVpp gain where stage 2 tops out before stage 1 leaves its
+floor, against about 43 dB/V before; lower taps close it (34 dB/V or more).
+The 100 mV steps keep the lowest slope at 33 dB/V (``slow``) and the ratio of
+highest to lowest slope over the regulating range at 2.2 to 2.9. The cells
+as built also carry the stage-1 common-mode loop fix
+(``failure_vga_cm_loop.rst``), whose 400 kohm sense resistors lower stage 1's
+floor by about 0.4 dB. Their figures, ``signoff sim signoff/harlev.toml thd
+--corner CORNER`` (schematic):
+
+=========  ======  ======  ======  ======
+Corner     630     400     250     40
+=========  ======  ======  ======  ======
+typ        -44.3   -47.0   -41.1   -73.6
+slow       -43.1   -39.1   -45.4   -47.1
+slow_cold  -40.8   -50.0   -41.2   -65.4
+fast       -41.9   -49.3   -42.4   -75.4
+=========  ======  ======  ======  ======
+
+Crossings
+---------
+
+``signoff sim signoff/harlev.toml thd --corner slow --at vcm=0.85`` and
+``--corner slow_cold --at vcm=0.75`` (schematic) give the figures below; the
+cells before ran in a scratch copy of the same bench.
+
+======================================  ===============================
+Case                                    630 / 400 / 250 / 40
+======================================  ===============================
+``slow``, 0.85 V                        -33.4 / -37.4 / -51.7 / -39.4
+``slow_cold``, 0.75 V                   -40.1 / -51.2 / -46.2 / -79.3
+``slow``, 0.85 V, cells before          -26.8 / -34.4 / -46.9 / -40.0
+``slow_cold``, 0.75 V, cells before     -30.9 / -38.9 / -45.7 / -81.1
+======================================  ===============================
+
+At ``slow`` with 0.85 V, 630 and 40 mVpp miss by 0.6 dB. The first is
+6.6 dB better than with the cells before, the second 0.6 dB worse. Stage 1's
+output common mode sits 35 mV above 0.85 V at 1.08 V, and its gain is
+1.3 dB lower over the whole law, floor included, with a top of 11.6 dB
+(``stage --corner slow --at vcm=0.85``; 11.4 dB with the cells before,
+scratch). By hand the bleeds then carry about 1 uA a square with 0.19 V
+across them, near the edge of saturation, which would load the outputs;
+this was not simulated. The 630 mVpp gain moves to VCTRL 0.459 V, where
+stage 1's first switch starts to conduct with 300 mV across its
+degeneration, and stage 1's own output carries 1.9% of distortion. At
+40 mVpp the stage-2 bleeds keep about four thermal voltages at the top of
+the swing (``failure_vga_crest_headroom.rst``). The case is listed in ``signoff/pending``.

@@ -19,3 +19,9 @@ next step is a noise breakdown by device from the same run.
 After the bandwidth resize (``failure_vga_bandwidth.rst``), the same run gives 29.8 nV/rtHz,
 29.5 of it from the VGA, with the stage-1 loads at 8.2% of the output noise power. The
 smaller stage-1 pair and bleeds add flicker noise; the noise was not worked further.
+
+With the cells of ``failure_vga_cm_loop.rst`` and ``failure_vga_low_gain_thd.rst``
+the same run gives 27.8 nV/rtHz, 27.5 of it from the VGA and 4.1 from the
+sources, with the stage-1 loads at 8.1% of the output noise power. The
+halved sense resistors and the new stage-2 degeneration moved it; the noise
+was not worked further.

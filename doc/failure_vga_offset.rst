@@ -54,3 +54,21 @@ The root-sum-square estimate rises from 1.34 to about 1.8 mV. The auxiliary unit
 and bleeds do not load the main chain, so the next step is larger devices in the auxiliary
 unit alone at the same gm/ID and W/L; its gain law must then be checked against the main
 unit's, since the pair's length moved the law by itself in the bandwidth attempts.
+
+Degeneration and sense rebuild
+------------------------------
+
+The stage-2 degeneration and the halved sense resistors
+(``failure_vga_low_gain_thd.rst``, ``failure_vga_cm_loop.rst``) apply to the
+auxiliary unit as to the main ones, so the two chains keep one gain law.
+At the 40 mVpp gain every stage-2 branch is on in both the old and the new
+cells, so the table above is not expected to move much, but it was not
+simulated again. The stage-1 bleeds keep 16/2 um, because 16/4 um cost
+0.7 MHz of bandwidth at ``slow``.
+
+Larger auxiliary devices were not built. Four times the area at the same
+W/L halves every share, to about 0.9 mV, still more than the whole path's
+0.8 mV and twice the auxiliary's 0.4 mV. Reaching 0.4 mV takes about
+twenty times the area, and at the same W/L a longer pair moves the
+auxiliary law away from the main one, which the loop then copies into the
+output envelope.

@@ -17,6 +17,7 @@ Fix
 ---
 
 Each stage now has a common-mode loop that sets its bleed sources, so stage 1's output sits
-a fixed step above VCM0 at every supply and stage 2's sources follow VCM0. Stage 2's taps
-sit 0.38 V above stage 1's, so stage 2 reaches about +5 dB before stage 1 leaves its floor.
+a fixed step above VCM0 at every supply and stage 2's sources follow VCM0. Stage 2's lowest
+tap sits 0.30 V above VCTRL and its taps step 100 mV (``failure_vga_low_gain_thd.rst``), so
+stage 2 is near its top before stage 1 leaves its floor.
 ``thd`` at ``fast`` (schematic) is given in the results of the VGA cells.
