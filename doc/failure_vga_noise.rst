@@ -24,4 +24,14 @@ With the cells of ``failure_vga_cm_loop.rst`` and ``failure_vga_low_gain_thd.rst
 the same run gives 27.8 nV/rtHz, 27.5 of it from the VGA and 4.1 from the
 sources, with the stage-1 loads at 8.1% of the output noise power. The
 halved sense resistors and the new stage-2 degeneration moved it; the noise
-was not worked further.
+was not worked further. ``signoff sim signoff/harlev.toml noise --corner
+CORNER`` (schematic, a ``.noise`` estimate):
+
+=========  =============  ==================
+Corner     vn_nv          from the VGA
+=========  =============  ==================
+typ        27.8           27.5
+slow       27.0           26.6
+slow_cold  33.6           33.4
+fast       26.2           26.0
+=========  =============  ==================
