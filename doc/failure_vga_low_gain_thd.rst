@@ -129,10 +129,12 @@ At ``slow`` with 0.85 V, 630 and 40 mVpp miss by 0.6 dB. The first is
 output common mode sits 35 mV above 0.85 V at 1.08 V, and its gain is
 1.3 dB lower over the whole law, floor included, with a top of 11.6 dB
 (``stage --corner slow --at vcm=0.85``; 11.4 dB with the cells before,
-scratch). By hand the bleeds then carry about 1 uA a square with 0.19 V
-across them, near the edge of saturation, which would load the outputs;
-this was not simulated. The 630 mVpp gain moves to VCTRL 0.459 V, where
+scratch). The 630 mVpp gain moves to VCTRL 0.459 V, where
 stage 1's first switch starts to conduct with 300 mV across its
-degeneration, and stage 1's own output carries 1.9% of distortion. At
-40 mVpp the stage-2 bleeds keep about four thermal voltages at the top of
-the swing (``failure_vga_crest_headroom.rst``). The case is listed in ``signoff/pending``.
+degeneration, and stage 1's own output carries 1.9% of distortion.
+Stage-1 bleeds of 24/2 um, at two thirds of the density, were tried in a
+scratch copy: stage 1's top at 0.85 V rose only to 11.75 dB, the 630 and
+40 mVpp figures fell to -31.6 and -39.2 dBc, and ``bw`` at ``slow_cold``
+fell to 22.6 MHz, so bleed density is not the main cause, and the bleeds stay 16/2 um. At
+40 mVpp the stage-2 bleeds keep, by hand, about four thermal voltages at
+the top of the swing (``failure_vga_crest_headroom.rst``). The case is listed in ``signoff/pending``.
