@@ -13,7 +13,7 @@ XRL0P VDDA OUTN VSS rppd w=0.5u l=94.30u $ 48 kohm, Is*RL 0.54 V: the bleed stil
 XRL0N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ weak inversion, saturated at 0.13 V VSD; 32 um2 keeps the drain load down
 XMB0N OUTP BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-XRC0P OUTN CMS VSS rhigh w=0.5u l=152.67u $ 400 kohm rhigh: at 800 kohm the sense node's pole near 9 MHz cost the loop 45 degrees; the auxiliary's pair loads its outputs like the main's
+XRC0P OUTN CMS VSS rhigh w=0.5u l=152.67u $ 400 kohm rhigh: at 800 kohm the sense node's pole near 9 MHz left the loop 30 degrees at slow_cold; the auxiliary's pair loads its outputs like the main's
 XRC0N OUTP CMS VSS rhigh w=0.5u l=152.67u
 XMS0P S0P SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u $ 11.25 uA, weak inversion for 0.1 V at the trough; 160 um2
 XMS0N S0N SB F0 VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
