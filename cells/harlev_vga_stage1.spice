@@ -159,8 +159,8 @@ XMSD SB SB VSS VSS sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u $
 XMCS CD CMS SA VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sense side, gate on the averaged outputs
 XMCR CMO VCM SB2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reference side, VCM0
 XRC0 SA SB2 VSS rppd w=0.5u l=117.9u $ 60 kohm lowers the loop's crossover to 2.8 to 4.3 MHz; 0.42 uA across it puts the outputs 25 mV above VCM0, 30 mV with the amplifier's own offset
-XMTS SA NB VSS VSS sg13_lv_nmos w=0.667u l=2u as=0.2268p ad=0.2268p ps=2.014u pd=2.014u $ 3.33 uA
-XMTR SB2 NB VSS VSS sg13_lv_nmos w=0.833u l=2u as=0.2832p ad=0.2832p ps=2.346u pd=2.346u $ 4.17 uA
+XMTS SA NB VSS VSS sg13_lv_nmos w=0.67u l=2u as=0.2278p ad=0.2278p ps=2.02u pd=2.02u $ 3.33 uA
+XMTR SB2 NB VSS VSS sg13_lv_nmos w=0.83u l=2u as=0.2822p ad=0.2822p ps=2.34u pd=2.34u $ 4.17 uA
 XMCD CD CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ low VSG keeps the sense drain saturated at 1.08 V
 XMCM CMO CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPU BG PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bleeds off in power-down

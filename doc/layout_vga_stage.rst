@@ -133,3 +133,12 @@ and with those plus the couplings of the port nets 19.86 MHz, under the 20 MHz l
 couplings between a unit's source nodes and branch nets therefore add about 4.9 MHz. They
 bypass part of the degeneration at high frequency, and the response shows no peaking. Note that only ``bw`` at ``slow_cold`` and ``stage``
 at ``typ`` have been run on the extracted stages so far.
+
+Widths off the 10 nm grid
+-------------------------
+
+When the stage-1 common-mode amplifier's tails were resized to 0.667 and 0.833 um, the
+PCell drew the narrower one with a gate that fell short of its contact: KLayout's DRC
+reported one Gat.b space and LVS a gate left off NB (``signoff run
+signoff/vga_stage1.toml``). At 0.67 and 0.83 um, 0.5% from the sizes simulated, both
+checks pass again. Keep every width and length on the 10 nm grid.
