@@ -1,4 +1,4 @@
-HARLEV detector pair, comparator and mux: selection, reset override, hysteresis, follower offset
+HARLEV detector pair, comparator and mux: selection, reset override, hysteresis, mux error
 
 .param vcm=0.8
 
@@ -72,27 +72,31 @@ echo "sel_comp_is_det1 = $&sel_comp"
 echo "sel_during_rst0_is_det1 = $&sel_rst0"
 echo "sel_during_rst1_is_det1 = $&sel_rst1"
 
-* follower offsets against the selected pair
+* mux output against the detector that S selects, in a hold of each detector
+meas tran sa find v(xmux.s) at=2.95u
+meas tran sb find v(xmux.s) at=3.45u
 meas tran pa find v(pk) at=2.95u
-meas tran pb find v(pk0) at=2.95u
 meas tran ta find v(tr) at=2.95u
-meas tran tb find v(tr0) at=2.95u
+meas tran p0a find v(pk0) at=2.95u
+meas tran t0a find v(tr0) at=2.95u
+meas tran p1a find v(pk1) at=2.95u
+meas tran t1a find v(tr1) at=2.95u
 meas tran pc find v(pk) at=3.45u
-meas tran pd find v(pk1) at=3.45u
 meas tran tc find v(tr) at=3.45u
-meas tran td find v(tr1) at=3.45u
-let off_pk0 = (pa - pb) * 1e3
-let off_tr0 = (ta - tb) * 1e3
-let off_pk1 = (pc - pd) * 1e3
-let off_tr1 = (tc - td) * 1e3
-let off_a0 = off_pk0 - off_tr0
-let off_a1 = off_pk1 - off_tr1
-echo "fol_off_pk_mv = $&off_pk0"
-echo "fol_off_tr_mv = $&off_tr0"
-echo "fol_off_pk_mv = $&off_pk1"
-echo "fol_off_tr_mv = $&off_tr1"
-echo "fol_off_amp_mv = $&off_a0"
-echo "fol_off_amp_mv = $&off_a1"
+meas tran p0c find v(pk0) at=3.45u
+meas tran t0c find v(tr0) at=3.45u
+meas tran p1c find v(pk1) at=3.45u
+meas tran t1c find v(tr1) at=3.45u
+let ka = sa / vsup
+let kc = sb / vsup
+let off_pka = (pa - (ka * p1a + (1 - ka) * p0a)) * 1e3
+let off_tra = (ta - (ka * t1a + (1 - ka) * t0a)) * 1e3
+let off_pkc = (pc - (kc * p1c + (1 - kc) * p0c)) * 1e3
+let off_trc = (tc - (kc * t1c + (1 - kc) * t0c)) * 1e3
+echo "mux_off_pk_mv = $&off_pka"
+echo "mux_off_tr_mv = $&off_tra"
+echo "mux_off_pk_mv = $&off_pkc"
+echo "mux_off_tr_mv = $&off_trc"
 
 * hysteresis from the ramp: trip points in stored-amplitude difference
 let dhys = (v(hpk1) - v(htr1)) - 0.1

@@ -1,4 +1,4 @@
-HARLEV loop stability: detector loops, mux followers, VRST follower and gain loop
+HARLEV loop stability: detector loops with their buffers, VRST follower and gain loop
 
 * Middlebrook's method at each loop's feedback gate. Every loop is broken as
 *   source side -- VMY -- N -- VINJ -- X -- VMX -- feedback gate
@@ -8,7 +8,7 @@ HARLEV loop stability: detector loops, mux followers, VRST follower and gain loo
 
 * the channel and follower subcircuits live in the cell files
 .include ../cells/harlev_peakdet.spice
-.include ../cells/harlev_mux.spice
+.include ../cells/harlev_comp.spice
 .include ../cells/harlev_cmref.spice
 .include ../cells/harlev_vga.spice
 
@@ -17,21 +17,27 @@ VPD pd 0 0
 VIN inc 0 0.8
 VOFP inoffp 0 0.7
 VOFN inoffn 0 0.9
-VFP inpk 0 0.9
-VFT intr 0 0.7
 VCM vcm 0 0.8
 
 * Each loop has a bias tree of its own, so that no injection reaches another loop.
 
-* crest loop: one channel tracking IN, its twin off, 2 pF, DC load IL from PK
+* crest loop: one channel tracking IN, its twin off, 2 pF, DC load IL from the
+* hold node, the buffer inside the loop, and on PK the twin's pair, a comparator
+* input, and the mux and auxiliary VGA input (85 fF, 0.13 pF with wires)
 .subckt crest_loop vdda pd in inoff params: il=1n
 IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
-XC vdda 0 in fb pk vdda nb nc pb pc harlev_peakdet_crest
-XD vdda 0 inoff pk pk vdda nb nc pb pc harlev_peakdet_crest
-XH pk 0 cap_cmim w=36.5u l=36.5u
+XBI vdda 0 nb pbl pcl harlev_peakdet_bias
+XC vdda 0 in fb h vdda nb nc pb pc harlev_peakdet_crest
+XD vdda 0 inoff pk h vdda nb nc pb pc harlev_peakdet_crest
+XH h 0 cap_cmim w=36.5u l=36.5u
+CWH h 0 10f
+IL h 0 {il}
+XBF vdda 0 h pk nb pbl pcl harlev_peakdet_buffer_crest
+XCMP vdda 0 pk cref cref cref sel nb nc pb pc harlev_comp
+VCR cref 0 0.8
 CW pk 0 20f
-IL pk 0 {il}
+CA pk 0 0.13p
 VMY n pk 0
 VINJ x n 0 ac 1
 IINJ 0 n 0 ac 0
@@ -44,29 +50,21 @@ IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
 XPS sn pb vdda vdda sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
 XRS sn 0 0 rppd w=1e-6 l=154e-6
-XT vdda 0 in fb tr sn 0 nb nc pb pc harlev_peakdet_trough
-XU vdda 0 inoff tr tr sn 0 nb nc pb pc harlev_peakdet_trough
-XH tr 0 cap_cmim w=36.5u l=36.5u
+XT vdda 0 in fb h sn 0 nb nc pb pc harlev_peakdet_trough
+XU vdda 0 inoff tr h sn 0 nb nc pb pc harlev_peakdet_trough
+XH h 0 cap_cmim w=36.5u l=36.5u
+CWH h 0 10f
+IL vdda h {il}
+XBF vdda 0 h tr nb harlev_peakdet_buffer_trough
+XCMP vdda 0 cref tr cref cref sel nb nc pb pc harlev_comp
+VCR cref 0 0.8
 CW tr 0 20f
-IL vdda tr {il}
+CA tr 0 0.13p
 VMY n tr 0
 VINJ x n 0 ac 1
 IINJ 0 n 0 ac 0
 VMX x fb 0
 .ends trough_loop
-
-* mux follower into the auxiliary VGA input, 0.5 pF and wire
-.subckt mux_loop vdda pd in
-IB vdda nb 10u
-XB vdda 0 pd nb nc pb pc harlev_bias
-XF vdda 0 in fb out nb nc pb pc harlev_mux_follower
-CL out 0 0.5p
-CW out 0 20f
-VMY n out 0
-VINJ x n 0 ac 1
-IINJ 0 n 0 ac 0
-VMX x fb 0
-.ends mux_loop
 
 * VRST follower with CL of 0, 4 pF or 8 pF: no detector, one or both in reset
 .subckt vrst_loop vdda pd in params: cl=0
@@ -91,8 +89,6 @@ Xtrough10n vdda pd inc inoffn trough_loop il=10n
 Xtrough100n vdda pd inc inoffn trough_loop il=100n
 Xtrough1u vdda pd inc inoffn trough_loop il=1u
 Xtrough4u vdda pd inc inoffn trough_loop il=4u
-Xmuxpk vdda pd inpk mux_loop
-Xmuxtr vdda pd intr mux_loop
 Xvrst0p vdda pd vcm vrst_loop cl=0
 Xvrst4p vdda pd vcm vrst_loop cl=4p
 Xvrst8p vdda pd vcm vrst_loop cl=8p
@@ -194,6 +190,32 @@ Xcm2hi vdda pd vcm cm2_loop vc=0.9
 .control
 set num_threads=1
 
+* Check that every detector loop regulates: PK or TR within 5 mV of its input.
+* A railed loop has no margin to read, so the run fails after printing.
+op
+set railed = 0
+foreach loop crest1n crest10n crest100n crest1u crest4u
+  let err = (v(x{$loop}.pk) - v(inc)) * 1e3
+  let hold = v(x{$loop}.h)
+  echo "op_err_{$loop}_mv = $&err"
+  echo "op_hold_{$loop}_v = $&hold"
+  if abs(err) > 5
+    echo "error: loop $loop does not regulate"
+    set railed = 1
+  end
+end
+foreach loop trough1n trough10n trough100n trough1u trough4u
+  let err = (v(x{$loop}.tr) - v(inc)) * 1e3
+  let hold = v(x{$loop}.h)
+  echo "op_err_{$loop}_mv = $&err"
+  echo "op_hold_{$loop}_v = $&hold"
+  if abs(err) > 5
+    echo "error: loop $loop does not regulate"
+    set railed = 1
+  end
+end
+echo "progress: operating point checked"
+
 * voltage injection
 ac dec 20 1 10g
 echo "progress: voltage injection done"
@@ -218,7 +240,7 @@ foreach level 40 63 100 160 250 400 630
 end
 
 * keep each loop's Tv, then move its injection from voltage to current
-foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u muxpk muxtr vrst0p vrst4p vrst8p
+foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u vrst0p vrst4p vrst8p
   let tv{$loop} = -v(x{$loop}.n)/v(x{$loop}.x)
   alter @v.x{$loop}.vinj[acmag] = 0
   alter @i.x{$loop}.iinj[acmag] = 1
@@ -227,7 +249,7 @@ ac dec 20 1 10g
 echo "progress: current injection done"
 
 * combine and read each crossover
-foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u muxpk muxtr vrst0p vrst4p vrst8p
+foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u vrst0p vrst4p vrst8p
   let q = i(v.x{$loop}.vmy)/i(v.x{$loop}.vmx)
   let tv = ac1.tv{$loop}
   let r = (tv+1)/(q+1)
@@ -264,5 +286,9 @@ foreach cml cm1lo cm1hi cm2lo cm2hi
   unlet pm fcm t0
 end
 
+if $railed = 1
+  echo "error: a detector loop did not regulate at its operating point"
+  quit 1
+end
 .endc
 .end

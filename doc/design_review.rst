@@ -35,7 +35,8 @@ First review
        5.5 dB high.
      - fatal
      - Each detector stores crest and trough, and the auxiliary VGA gets
-       PK - TR about the input common mode through two followers. The error
+       PK - TR about the input common mode from the detectors' buffers through
+       the mux. The error
        amplifier compares it with VREFP - VREFN directly.
      - ``envelope`` at 400 and 630 mVpp: +0.52 dB and +0.34 dB at typ, within 0.53 dB at every corner (``signoff run``).
    * - 3
@@ -142,10 +143,14 @@ Second review
      - The stability bench measured idle detector loops and left out the
        mux and VRST followers.
      - serious
-     - Each detector loop is measured with a DC load on PK or TR of 1 nA,
-       10 nA, 100 nA, 1 uA and 4 uA, both mux followers are measured, the
-       VRST follower with 0, 4 and 8 pF, and the gain loop at seven input
-       levels. Every margin is printed as ``pm_deg``.
+     - Each detector loop, with its buffer and the buffer's loads, is
+       measured with a DC load on the hold node of 1 nA, 10 nA, 100 nA, 1 uA
+       and 4 uA, the VRST follower with 0, 4 and 8 pF, and the gain loop at
+       seven input levels. Every margin is printed as ``pm_deg``. The bench
+       fails when a detector loop's output sits more than 5 mV from its
+       input at the operating point. The figures to the right are from
+       before the buffers; ``failure_det_hold_coupling.rst`` has the present
+       ones.
      - ``stability`` at typ: 54.6 to 89.6 degrees over 22 loops. Lowest:
        trough loop at 100 nA (54.6 degrees), VRST follower with no
        capacitor (55.1 degrees). The gain loop reads 86.9 to 89.6 degrees

@@ -2,12 +2,12 @@
 
 HARLEV is a feed-forward automatic gain control macro for the 2 MHz low-IF receive chain of a wireless microcontroller, on IHP SG13G2 `sg13_lv` devices at 1.2 V. It holds a 400 mVpp differential output within 1 dB for inputs from 40 to 630 mVpp, settles after 20 dB steps, and powers down between packets.
 
-Two ping-pong detectors store the crest and the trough of the input. A comparator with hysteresis picks the detector with the larger stored amplitude, and a transmission-gate mux passes it through two followers to an auxiliary VGA, a quarter-current replica of the main VGA. Each VGA stage loads its pairs with `rppd` resistors and PMOS bleed sources, whose gate a common-mode loop sets so that the stage's output sits a fixed step from the input common mode VCM0, and a footer switch turns every unit off in power-down. A two-stage error amplifier servoes the auxiliary output to VREFP - VREFN, and its control voltage VCTRL sets the main VGA as well, so the detectors' hold time never enters the signal path. A sequencer on the 4 MHz clock refreshes each capacitor every 1 us, 500 ns apart, and raises READY 2.625 to 2.875 us after a release. The technique follows Yang and Wang, *Feed-forward Output Swing Prediction AGC design with Parallel-Detect Singular-Store Peak Detector* (2012), Section 2.1 (swing prediction loop) and Section 2.2 (peak detector).
+Two ping-pong detectors store the crest and the trough of the input, each on a hold capacitor with a unity buffer inside the detector loop. A comparator with hysteresis picks the detector with the larger stored amplitude, and a transmission-gate mux passes its buffered outputs to an auxiliary VGA, a quarter-current replica of the main VGA. Each VGA stage loads its pairs with `rppd` resistors and PMOS bleed sources, whose gate a common-mode loop sets so that the stage's output sits a fixed step from the input common mode VCM0, and a footer switch turns every unit off in power-down. A two-stage error amplifier servoes the auxiliary output to VREFP - VREFN, and its control voltage VCTRL sets the main VGA as well, so the detectors' hold time never enters the signal path. A sequencer on the 4 MHz clock refreshes each capacitor every 1 us, 500 ns apart, and raises READY 2.625 to 2.875 us after a release. The technique follows Yang and Wang, *Feed-forward Output Swing Prediction AGC design with Parallel-Detect Singular-Store Peak Detector* (2012), Section 2.1 (swing prediction loop) and Section 2.2 (peak detector).
 
 ```
  INP, INN ──┬────────────────────────────────────────────► main VGA (stage 1, stage 2) ──► OUTP, OUTN
             │                                                          ▲ VCTRL, VCM0
-            ├──► detector 0 ── PK0, TR0 ──┬──► mux ──► followers ──► aux VGA ──► error amp ──┘
+            ├──► detector 0 ── PK0, TR0 ──┬──► mux ────────────────► aux VGA ──► error amp ──┘
             ├──► detector 1 ── PK1, TR1 ──┤     ▲ SEL    PK, TR                   ▲ VREFP, VREFN
             │        ▲ RST0, RST1, VRST   └──► comparator
             └──► CM divider ── VCM0 ──► VRST follower ── VRST   (VRST tied to VCM0 while PD)
