@@ -166,8 +166,8 @@ drain on its input side that follows the output, or a reset that sets TR
 rather than HT.
 
 ``stability`` gives the detector loops, with their buffers, the margins
-below in degrees (1 nA, 10 nA, 100 nA, 1 uA, 4 uA). The ``slow_cold`` run was
-not finished when this note was written.
+below in degrees (1 nA, 10 nA, 100 nA, 1 uA, 4 uA), from
+``signoff sim signoff/harlev.toml stability --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +184,9 @@ not finished when this note was written.
    * - slow
      - 89.6, 83.6, 54.9, 54.8, 75.0
      - 87.7, 66.2, 50.7, 57.3, no crossover
+   * - slow_cold
+     - 62.4, 36.9, 41.9, 48.9, 73.9
+     - 28.2, 37.8, 38.0, 46.8, no crossover
 
 Every run fails, as the bench now requires, because some loops do not
 regulate at their operating point. At typ PK and TR sit 13.7 and 12.4 mV
@@ -200,7 +203,9 @@ Open
   (9.2 nA crest and 7.3 nA trough), as in ``failure_det_hold_hot.rst``. The
   buffers do not change that.
 - The detector loops at 1 uA and 4 uA do not regulate within 5 mV, and the
-  margins at ``fast`` fall to 37.5 degrees (trough, 10 nA).
+  margins fall to 37.5 degrees at ``fast`` (trough, 10 nA) and to 28.2
+  degrees at ``slow_cold`` (trough, 1 nA), against 26.4 degrees there before
+  the buffers.
 - The active current is 55 uA above the first cut. The four buffers and the
   crest-buffer bias take 72 uA, and the followers freed about 20 uA.
 - Not run with the buffers: ``steps``, ``wake``, ``mismatch``, ``agc`` and
