@@ -325,3 +325,54 @@ The macro figures come from the whole run named in ``README.md``.
        degeneration in stage 1, stage-1 top branch 5.5 um a side.
      - ``stability`` sections ``cm1lo`` to ``cm2hi`` at every corner
        (``failure_vga_cm_loop.rst``).
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the specification's ranges allow, with a throw-away configuration that
+includes ``signoff/harlev.toml`` and adds three corners: ``ff_hot_low`` (ff,
+1.08 V, 85 C, ``bcs`` passives), ``ff_wcs`` (ff, 1.2 V, 27 C, ``wcs``
+passives) and ``ss_bcs`` (ss, 1.2 V, 27 C, ``bcs`` passives)
+(``signoff sim build/cross.toml BENCH --corner NAME [--at vcm=...]``).
+The VGA figures are on the extracted stage cells except the two
+common-mode cases, which are schematic; the detector and error amplifier
+are schematic. The VGA's common-mode cases come from ``thd``, ``bw`` and
+``stage`` with ``--at vcm``; the detector's from ``peakdet`` (capture error
+one period after a reset and growth over the hold, 40 and 630 mVpp); the
+error amplifier's from ``erramp``, with 10 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Crossing
+     - VGA (``thd`` 630 / 400 / 250 / 40 mVpp in dBc, ``bw``, span)
+     - Detector (capture and growth, 40 / 630 mVpp, mV)
+     - Error amplifier (offset, gain)
+   * - ``slow``, 0.85 V
+     - -33.4 / -37.4 / -51.7 / -39.4, 25.2 MHz, stage 1 tops at 11.6 dB:
+       missed, listed as ``vga_slow_085``
+     - +11.5 and -31.0, growth +0.9 and +15.3: missed (crest headroom
+       and trough reset), listed
+     - 0.21 mV at 0.85 V, 73.6 dB: met
+   * - ``slow_cold``, 0.75 V
+     - -40.1 / -51.2 / -46.2 / -79.3, 23.0 MHz, -5.26 and 15.10 dB: met
+     - +21.3 and +7.8, growth +0.1 and +0.1: missed at 40 mVpp (the trough
+       buffer's reset offset), listed as ``det_trough_reset``
+     - 1.31 mV, 90.2 dB nominal; 3 of 10 samples hold a second operating
+       point, listed as ``erramp_fold_margin``
+   * - ``ff_hot_low``
+     - -27.3 / -34.3 / -41.8 / -42.4, 27.9 MHz, -6.62 and 12.17 dB:
+       630 mVpp missed, listed as ``vga_ff_hot_low``
+     - +7.5 and -22.8, growth +3.8 and +18.4: missed, listed
+     - 0.52 mV, 65.3 dB: met
+   * - ``ff_wcs``
+     - -40.4 / -49.1 / -42.3 / -71.2, 24.3 MHz, stage 2 lowest gain
+       -1.61 dB: span missed, listed as ``vga_ff_wcs``
+     - +0.4 and +0.2, growth +1.1 and +0.1: growth at 40 mVpp missed
+     - 0.22 mV, 69.1 dB: met
+   * - ``ss_bcs``
+     - -41.3 / -44.4 / -39.9 / -61.9, 28.1 MHz, -6.82 and 13.13 dB: met
+     - -0.8 and +2.4, growth +0.4 and +0.1: 630 mVpp capture missed
+     - 0.41 mV, 86.2 dB: met
