@@ -223,11 +223,12 @@ The macro figures come from the whole run named in ``README.md``.
      - serious, fatal
      - Each pair degenerated on one tail (30 kohm legs), interleaved unit
        devices, a degenerated fold and cascoded mirror, tails on their own
-       diode.
-     - ``erramp``: Gm at 250 mV is 0.955 to 1.09 of its 0 mV value over
-       the corners (row ``erramp_linear``); pair Gm ratio 0.9975 to 1.0025
-       over 10 samples (row ``erramp_pair_match``); offset 2.44 mV sigma
-       against 2 mV, listed (``failure_erramp_offset.rst``).
+       diode fed from a replica of the fold reference, a booster on F1.
+     - ``erramp``: Gm at 250 mV is 0.963 to 0.978 of its 0 mV value over
+       the corners (row ``erramp_linear``); pair Gm ratio 0.9973 to 1.0026
+       over 10 samples (row ``erramp_pair_match``); offset 2.40 mV sigma
+       against 2 mV, listed (``failure_erramp_offset.rst``,
+       ``failure_erramp_fold_margin.rst``).
    * - 14
      - The gain loop copies detector motion into the main gain.
      - serious
@@ -286,8 +287,11 @@ The macro figures come from the whole run named in ``README.md``.
        line passed 16% too much at ``slow_cold``, starved the fold and gave
        27 mV of offset (found in building).
      - serious
-     - The tails take a local diode at their own length.
-     - ``erramp`` at ``slow_cold``: 0.43 mV offset, 95.4 dB.
+     - The tails take a local diode at their own length, fed from a
+       replica of the fold reference, so that the folds carry 1.06 to 1.10 tails
+       at every corner (``failure_erramp_fold_margin.rst``).
+     - ``erramp`` at ``slow_cold``: 0.16 mV offset, 85.4 dB; 83.7 to
+       87.1 dB over 10 samples, no second operating point.
    * - 24
      - Stage 1's output pole was set by the stage-2 pair's gate overlap
        times stage 2's gain: 17.2 MHz at ``slow_cold``, 14.7 MHz for the

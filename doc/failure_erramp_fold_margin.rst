@@ -1,49 +1,170 @@
-Error amplifier: fold margin at slow_cold (open)
-================================================
+Error amplifier: fold margin and the slow-corner up step
+========================================================
+
+The error amplifier's input stage (``cells/harlev_erramp.spice``) folds two
+degenerated NMOS pairs, each on a 10 uA tail, into PMOS folding sources.
+Each fold node F1 and F2 takes half of each tail at regulation, and the
+fold current above that runs through the PMOS cascodes into the NMOS
+mirror. That excess is the first stage's standing current and its slew
+current in one: once an overdriven pair asks a fold node for more than its
+fold gives, the node falls, the pair leaves saturation, and its current
+moves to the other side.
+
+The cut described here gives the folds and the tails one reference and adds
+a booster on F1. Every figure is a schematic figure.
 
 Failure
 -------
 
-At ``slow_cold``, 3 of 10 mismatch samples of the error amplifier settle
-at a second operating point: VCTRL stands at 0.71 to 0.93 V in place of
-0.6 V, the DC gain falls from about 95 dB to 25 to 27 dB, and the bench
-reads 11 to 33 mV of offset at 0.80 V common mode and 55.6 mV at 0.85 V
-(``signoff sim build/cross.toml erramp --corner slow_cold --samples 10``,
-schematic, samples 2, 4 and 6; the nominal run reads 0.43 mV). The
-samples at typ do not show it, and no locked row samples the amplifier at
-``slow_cold``, so CI does not see it. It was found by DC operating points
-and was not reproduced in a transient.
+At ``slow_cold``, 3 of 10 mismatch samples settled at a second operating
+point: VCTRL at 0.71 to 0.93 V in place of 0.6 V, a DC gain of 24.7 to
+27.4 dB in place of 86 to 96 dB, and 11 to 33 mV of offset (samples 2, 4
+and 6 of ``erramp`` at ``slow_cold``, 10 samples, run from a copy of the
+bench deck under ``build/`` with the sign-off corner header, schematic).
+The nominal run read 0.43 mV.
+
+The step row ``settle_up`` read 1000 ns at ``slow`` and ``slow_cold``
+(``signoff sim signoff/harlev.toml steps --corner slow_cold`` and
+``--corner slow``, schematic), the whole 1 us window, so neither up step
+settled.
 
 Cause
 -----
 
-The folding sources carry barely more than the pair tails. From the
-nominal operating point, the cascoded mirror carries 0.96 uA at typ (the
-design value is 2.5 uA) and 0.08 uA at ``slow_cold``: the tails come from
-the PB line through a MOS mirror, the folds from a resistor ratio, and the
-two drift apart over the corners. An overdriven auxiliary pair then asks
-more of its fold node F1 than the fold gives. F1 falls until the pair
-itself leaves saturation (sample 6: F1 0.479 V, its source 0.435 V), the
-tail current moves to the other side and drags F2 down with it, and the
-cascode feeding the mirror's input turns off (G1 0.047 V). The first
-stage's output O1 can then rise only to 0.495 V, below the 0.503 V that the
-output stage needs to pull VCTRL down, so the state holds itself.
+The tails were mirrored from PB and the folds from a resistor ratio on the
+NB line, and the two drifted apart. From the nominal operating points:
 
-Attempt
--------
+=========  ============  ============  ==============
+Corner     Fold current  Tail current  Mirror current
+=========  ============  ============  ==============
+typ        12.05 uA      11.07 uA      0.98 uA
+slow       11.20 uA      10.22 uA      0.97 uA
+slow_cold  10.64 uA      10.57 uA      0.07 uA
+fast       13.05 uA      11.92 uA      1.13 uA
+=========  ============  ============  ==============
 
-Folds at 20 uA (8.3 kohm source resistors, cascodes and mirror scaled to
-10 uA at their old densities) removed the second state in all 10 samples
-at ``slow_cold`` (offset -5.8 to +5.1 mV, gain 68.6 to 71.7 dB) and at typ,
-but raised the offset to 3.45 mV sigma at typ against 2.44 mV, because the
-mirror's current mismatch grows with its current while the pairs'
-degenerated Gm stays the same (``signoff sim signoff/harlev.toml erramp
---corner typ --samples 10`` on a branch, schematic). It was not taken.
+With a fold of I_F and a tail of I_T, a pair that starves F1 sends its
+current to F2, and F2 is then asked for 2 I_T - I_F. Once I_F falls to
+I_T, both fold nodes starve and both cascodes turn off, which is the
+second state of the mismatch samples. Short of that, the first stage
+slews with 2 (I_F - I_T), 0.14 uA at ``slow_cold``.
 
-Fix
----
+The up step shows it. In a copy of the ``steps`` bench under ``build/``
+that also saves VCTRL, the auxiliary output and the fold nodes
+(``slow_cold``, schematic), the step to 630 mVpp drives the auxiliary
+differential to 0.48 V, F1 falls to 0.42 V against 0.40 V on the pair's
+source, the mirror gate G1 falls to 0.2 V, and the first stage's output
+rises by 25 mV only. VCTRL needs over 1 us to fall from 0.727 to 0.389 V.
 
-Not built. The tails and the folds need one reference, so that their
-ratio holds at every corner, and a fold margin above a full tail plus the
-reference pair's share without more current in the mirror, for example a
-clamp on each fold node that conducts only when the node falls.
+Attempts
+--------
+
+Every cut below has the tails fed from a replica of the fold reference
+(the first remedy), except the first row. Fold/tail and the mirror current
+are from nominal operating points; the offset is the sigma over 10
+samples at typ; the up step is the envelope of the second 500 ns period
+after each of the two up steps at ``slow_cold``. The cuts with the
+replica's resistor placed last in the cell keep the mismatch draws of the
+other devices, so their samples compare one to one.
+
+=====================  =============  ==================  ========  ===========
+Cut                    Fold/tail typ  Mirror typ, cold    Offset    Up step
+=====================  =============  ==================  ========  ===========
+tails from PB          1.09           0.98, 0.07 uA       2.44 mV   535, 555
+fold 13.3 kohm         1.15           1.52, 1.26 uA       2.62 mV   454, 467
+fold 12.2 kohm         1.20           2.06, 1.81 uA       2.83 mV   not run
+fold 14.3 kohm         1.10           1.06, 0.78 uA       2.47 mV   454, 467
+14.3 kohm, booster     1.10           1.06, 0.78 uA       2.47 mV   455, 468
+14.9 kohm, booster     1.08           0.83, 0.56 uA       2.40 mV   456, 469
+=====================  =============  ==================  ========  ===========
+
+The figures of the first five rows come from copies of the ``erramp`` and
+``steps`` decks under ``build/`` with the sign-off corner header and
+options (schematic), the last row from the ``signoff sim`` runs in Result.
+The offset rises by about 0.4 mV sigma for each uA in the mirror, because
+the mirror's current mismatch grows with its current while the pairs'
+degenerated Gm stays the same. The folds at 20 uA of the earlier attempt
+(3.45 mV) fit the same trend.
+
+A booster on the fold node carries the overdrive instead. It senses the
+mirror's current with a copy of the mirror device, and below 0.3 uA it
+sources up to about 2 uA into F1. At regulation it leaks 15 pA at typ and
+95 pA at ``slow``, and the offsets of the 10 samples at typ moved by under
+1 uV. With an open loop and the auxiliary differential forced to +0.5 V
+(a copy of the ``erramp`` deck, schematic):
+
+===================  ============  ============  ==============
+Case, corner         F1            Pair VDS      Mirror current
+===================  ============  ============  ==============
+old cut, typ         0.538 V       0.028 V       0 uA
+old cut, slow_cold   0.411 V       0.013 V       0 uA
+booster, typ         0.831 V       0.200 V       0.28 uA
+booster, slow_cold   0.741 V       0.166 V       0.26 uA
+===================  ============  ============  ==============
+
+The kept cut is the last row of the attempts: folds of 14.9 kohm, the
+tails fed from the fold reference, the booster on F1.
+
+Result
+------
+
+=====================================  ===========================================  =========================
+Figure                                 Run (schematic)                              Value
+=====================================  ===========================================  =========================
+offset, 10 samples                     ``erramp --corner typ --samples 10``         -3.72 to +4.20 mV, 2.40 mV sigma
+nominal offset, gain                   same, nominal                                0.58 mV, 80.5 dB
+gain, 10 samples                       same                                         79.3 to 82.1 dB
+erramp_pair_match, 10 samples          same                                         0.9973 to 1.0026
+gain, 10 samples                       ``erramp --corner slow_cold --samples 10``   83.7 to 87.1 dB (nominal 85.4)
+offset, 10 samples                     same                                         -3.80 to +3.33 mV, 2.22 mV sigma
+gain, 10 samples                       ``erramp --corner slow,fast --samples 10``   72.9 to 75.1 dB at slow, 84.5 to 87.4 dB at fast
+erramp_linear                          ``erramp`` at typ, slow, slow_cold, fast     0.963, 0.964, 0.978, 0.966
+up_settle_ns, down_settle_us           ``steps --corner slow_cold``                 1000 ns, 3 us
+up_settle_ns, down_settle_us           ``steps --corner slow``                      1000 ns, 1 us
+=====================================  ===========================================  =========================
+
+No sample holds a second operating point at any corner. The run
+before the change read ``up_settle_ns`` 1000 ns and ``down_settle_us``
+3 us at ``slow_cold``, and 1000 ns and 1 us at ``slow``.
+
+The up steps still miss, for another cause: the output at 630 mVpp sits
+outside the band once the loop has settled. The envelopes of the
+``steps`` runs above, one figure for each 500 ns period:
+
+=========  ======  ===========================  =====================  ===========
+Corner     Cut     400 to 630 mVpp at 9.4 us    63 to 630 mVpp         40 mVpp
+=========  ======  ===========================  =====================  ===========
+slow_cold  before  770, 470, 470, 470           1333, 555              451 to 463
+slow_cold  after   765, 468, 468, 468           1313, 469              459 to 463
+slow       before  700, 485, 484, 484           1127, 487              397 to 400
+slow       after   701, 484, 483, 483           1143, 487              397 to 400
+=========  ======  ===========================  =====================  ===========
+
+In the copy of the ``steps`` bench with the kept cell (``slow_cold``,
+schematic), VCTRL reaches 0.391 V 400 ns after the step to 630 mVpp and
+stays within 0.388 to 0.394 V, the auxiliary differential within 0.199
+to 0.212 V, and the stored amplitude PK - TR at 303 to 315 mV for a
+313.6 mV input peak. The gain loop has settled within the first period,
+and the detectors hold the input's amplitude to 0.1 dB. The main VGA's
+gain then exceeds the auxiliary VGA's by 1.3 dB at ``slow_cold`` (468 mVpp
+out where 400 mVpp would match the auxiliary gain) and by 1.6 dB at
+``slow`` (483 mVpp), at the low-gain end of the law. That is the
+``envelope`` row's static error at 630 mVpp, and the up step cannot
+settle inside the band until the two VGAs track there. Before the change
+the step from 63 mVpp also slewed, with 555 mVpp in the second period at
+``slow_cold``.
+
+The step down at ``slow_cold`` now reaches 433 mVpp in the third period
+(298 mVpp before), but the 40 and 63 mVpp levels sit at 452 to 463 mVpp,
+above the band, so ``down_settle_us`` still prints its whole window.
+
+Open
+----
+
+#. F2 has no booster. An overdrive the other way (auxiliary differential
+   forced to -0.3 V) still drives F2 to 0.33 to 0.41 V, and both pairs on
+   it leave saturation. The output moves the right way, with 2.0 to
+   2.2 uA in the mirror, and no second state follows, because the folds keep
+   1.06 to 1.10 tails. The F2 node feeds the first stage's output, so its booster
+   must sense that output, not a mirror current.
+#. The offset is 2.40 mV sigma against the 2 mV target.

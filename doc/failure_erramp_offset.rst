@@ -38,8 +38,13 @@ Attempts
 #. Pairs of 12 um2: 2.9 degrees more margin, about 2.9 mV of offset; not
    kept.
 
-The present cut, with the tails on their own diode, gives -4.09 to +4.24 mV,
-2.44 mV sigma over the 10 samples, and 2.47 mV from the per-device sweep.
+The cut with the tails on their own diode gave -4.09 to +4.24 mV, 2.44 mV
+sigma over the 10 samples, and 2.47 mV from the per-device sweep. The present
+cut feeds that diode from a replica of the fold reference and holds the
+mirror at 0.83 uA at typ (``failure_erramp_fold_margin.rst``): -3.72 to
++4.20 mV, 2.40 mV sigma (``signoff sim signoff/harlev.toml erramp --corner
+typ --samples 10``, schematic). Each uA in the mirror adds about 0.4 mV
+sigma.
 
 Fix
 ---

@@ -53,14 +53,14 @@ Every figure below is from the schematic (kit models, junction areas and estimat
 | thd_400, thd_250 (project) | thd | at most -34 dBc | -42.3 and -42.4 dBc | met (-36.7 and -40.0 dBc at slow_cold) |
 | envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -32.0 dBc | -24.5 dBc at fast |
 | envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -30.3 dBc | -26.0 dBc at slow_cold |
-| erramp_pair_match (project) | erramp, 10 samples | 0.99 to 1.01 | 0.9975 to 1.0025 | met |
-| erramp_linear (project) | erramp | at least 0.8 | 0.970 | met at all four |
+| erramp_pair_match (project) | erramp, 10 samples | 0.99 to 1.01 | 0.9973 to 1.0026 | met |
+| erramp_linear (project) | erramp | at least 0.8 | 0.963 | met at all four (0.964 at slow) |
 | det_capture_40 (project) | peakdet | ±0.2 dB | -0.33 dB | typ only |
 | det_hold_40 (project) | peakdet | ±0.2 dB | -0.01 dB | typ only |
 | det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.43 mV (fast, 85 C) | missed |
 | det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
-Run alone by `signoff sim signoff/harlev.toml BENCH --corner typ` (schematic), `agc_rtl`, the regulation bench with the sequencer's RTL, reads 431.86 mVpp against 432.50 mVpp for `agc` with the kit cells, both before the VGA and error amplifier were rebuilt (`doc/failure_macro_timestep.rst`); with them, `agc_rtl` reads 430.0 mVpp against the 430.4 mVpp of `agc` in the table. The error amplifier's offset is 2.44 mV sigma over 10 mismatch samples (`erramp --samples 10`), so the figure includes mismatch. The detectors are still the first cut: a rebuilt detector was tried and not taken into the macro (`doc/failure_det_loop_speed.rst`), and the offset budget of the amplitude path misses its 0.8 mV (`doc/offset_budget.rst`).
+Run alone by `signoff sim signoff/harlev.toml BENCH --corner typ` (schematic), `agc_rtl`, the regulation bench with the sequencer's RTL, reads 431.86 mVpp against 432.50 mVpp for `agc` with the kit cells, both before the VGA and error amplifier were rebuilt (`doc/failure_macro_timestep.rst`); with them, `agc_rtl` reads 430.0 mVpp against the 430.4 mVpp of `agc` in the table. The error amplifier's offset is 2.40 mV sigma over 10 mismatch samples (`erramp --samples 10`), so the figure includes mismatch; its folds and tails share one reference since `doc/failure_erramp_fold_margin.rst`, and the whole-macro figures above were taken before that change. The detectors are still the first cut: a rebuilt detector was tried and not taken into the macro (`doc/failure_det_loop_speed.rst`), and the offset budget of the amplitude path misses its 0.8 mV (`doc/offset_budget.rst`).
 
 The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet, and the VGA stage cells are not drawn. They are listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings and the runs that cover them, and `doc/` holds a note for each design failure.
 
