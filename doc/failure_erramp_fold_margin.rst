@@ -54,7 +54,8 @@ that also saves VCTRL, the auxiliary output and the fold nodes
 (``slow_cold``, schematic), the step to 630 mVpp drives the auxiliary
 differential to 0.48 V, F1 falls to 0.42 V against 0.40 V on the pair's
 source, the mirror gate G1 falls to 0.2 V, and the first stage's output
-rises by 25 mV only. VCTRL needs over 1 us to fall from 0.727 to 0.389 V.
+rises by 25 mV only. VCTRL takes the whole 1 us window to fall from 0.727
+to 0.389 V.
 
 Attempts
 --------
@@ -123,8 +124,35 @@ up_settle_ns, down_settle_us           ``steps --corner slow_cold``             
 up_settle_ns, down_settle_us           ``steps --corner slow``                      1000 ns, 1 us
 =====================================  ===========================================  =========================
 
-No sample holds a second operating point at any corner. The run
-before the change read ``up_settle_ns`` 1000 ns and ``down_settle_us``
+No sample holds a second operating point at any corner.
+
+The gain loop keeps its margins. The figures come from a copy of the
+gain-loop section of ``benches/stability.sp`` under ``build/`` with the
+sign-off corner header (schematic VGA stages); the ``slow_cold`` figures
+match ``signoff sim signoff/harlev.toml stability --corner slow_cold
+--schematic``, whose other loops end that run without a verdict.
+
+=========  ================================  =================================
+Corner     Worst margin (level)              Lowest crossover (level)
+=========  ================================  =================================
+typ        76.6 degrees (630 mVpp)           2.26 MHz (250 mVpp)
+slow       95.3 degrees (630 mVpp)           1.97 MHz (160 mVpp)
+slow_cold  79.2 degrees (40 mVpp)            2.82 MHz (100 mVpp)
+fast       59.9 degrees (400 mVpp)           2.75 MHz (100 mVpp)
+=========  ================================  =================================
+
+The folds and tails of the kept cut, from nominal operating points:
+
+=========  ============  ============  ==============
+Corner     Fold current  Tail current  Mirror current
+=========  ============  ============  ==============
+typ        11.22 uA      10.38 uA      0.83 uA
+slow       10.42 uA      9.50 uA       0.92 uA
+slow_cold  9.81 uA       9.25 uA       0.56 uA
+fast       12.18 uA      11.40 uA      0.77 uA
+=========  ============  ============  ==============
+
+The run before the change read ``up_settle_ns`` 1000 ns and ``down_settle_us``
 3 us at ``slow_cold``, and 1000 ns and 1 us at ``slow``.
 
 The up steps still miss, for another cause: the output at 630 mVpp sits
@@ -141,18 +169,19 @@ slow       after   701, 484, 483, 483           1143, 487              397 to 40
 =========  ======  ===========================  =====================  ===========
 
 In the copy of the ``steps`` bench with the kept cell (``slow_cold``,
-schematic), VCTRL reaches 0.391 V 400 ns after the step to 630 mVpp and
-stays within 0.388 to 0.394 V, the auxiliary differential within 0.199
-to 0.212 V, and the stored amplitude PK - TR at 303 to 315 mV for a
-313.6 mV input peak. The gain loop has settled within the first period,
-and the detectors hold the input's amplitude to 0.1 dB. The main VGA's
-gain then exceeds the auxiliary VGA's by 1.3 dB at ``slow_cold`` (468 mVpp
-out where 400 mVpp would match the auxiliary gain) and by 1.6 dB at
-``slow`` (483 mVpp), at the low-gain end of the law. That is the
-``envelope`` row's static error at 630 mVpp, and the up step cannot
-settle inside the band until the two VGAs track there. Before the change
-the step from 63 mVpp also slewed, with 555 mVpp in the second period at
-``slow_cold``.
+schematic), VCTRL stays within 0.388 to 0.407 V and the auxiliary
+differential within 0.182 to 0.212 V from 500 ns after the step to
+630 mVpp, with the detectors' refresh ripple, so the gain loop has settled
+within the first period. Over the 630 mVpp level from 9.8 to 11.35 us,
+the stored amplitude PK - TR holds 302 to 313 mV for a 313.6 mV input
+peak, at most 0.3 dB low, while the output stays at 468 mVpp, 1.37 dB
+high. At least 1.0 dB of that error lies between the auxiliary and the
+main VGA at the low-gain end of the law, at VCTRL near 0.39 V. It is a
+static error at 630 mVpp, and the up step cannot settle inside the band
+until the two VGAs track there. At ``slow`` the 630 mVpp level reads 483
+to 485 mVpp over 2 us before and after the change; it was not traced
+further. Before the change the step from 63 mVpp also slewed at
+``slow_cold``, with 555 mVpp in the second period.
 
 The step down at ``slow_cold`` now reaches 433 mVpp in the third period
 (298 mVpp before), but the 40 and 63 mVpp levels sit at 452 to 463 mVpp,
@@ -164,7 +193,7 @@ Open
 #. F2 has no booster. An overdrive the other way (auxiliary differential
    forced to -0.3 V) still drives F2 to 0.33 to 0.41 V, and both pairs on
    it leave saturation. The output moves the right way, with 2.0 to
-   2.2 uA in the mirror, and no second state follows, because the folds keep
-   1.06 to 1.10 tails. The F2 node feeds the first stage's output, so its booster
-   must sense that output, not a mirror current.
+   2.2 uA in the mirror, and no second state follows, because the folds
+   keep 1.06 to 1.10 tails. The F2 node feeds the first stage's output,
+   so its booster must sense that output, not a mirror current.
 #. The offset is 2.40 mV sigma against the 2 mV target.
