@@ -329,6 +329,30 @@ The macro figures come from the whole run named in ``README.md``.
        degeneration in stage 1, stage-1 top branch 5.5 um a side.
      - ``stability`` sections ``cm1lo`` to ``cm2hi`` at every corner
        (``failure_vga_cm_loop.rst``).
+   * - 27
+     - In the macro, the holding detector's TR rose 1.2 mV and its PK fell
+       0.4 mV while the other detector reset: the comparator's input pairs
+       coupled the reset step into the unbuffered hold nodes, and the mux
+       output rippled 17.2 to 19.7 mV at 40 mVpp (found in building; the
+       stored amplitude averaged -0.57 dB at typ, -0.95 dB at ``fast``).
+     - serious
+     - A unity buffer on every hold capacitor inside the detector loop; the
+       comparator, the mux and both OTAs hang on the buffer outputs, and
+       the mux followers are gone.
+     - Whole-macro diagnosis and ``envelope`` at typ and ``fast``
+       (``failure_det_hold_coupling.rst``); the trough buffer's offset after
+       a reset at the slow corners is open (``det_trough_reset``).
+   * - 28
+     - At ``slow_cold`` 3 of 10 error-amplifier samples held a second
+       operating point (gain 25 to 27 dB): the folds carried barely more
+       than the tails, so an overdriven pair starved its fold node (found in
+       the crossing runs).
+     - serious
+     - Tails fed from a replica of the fold reference, and a booster that
+       sources into F1 when the mirror's current falls below 0.3 uA.
+     - ``erramp`` with 10 samples at every corner: no second state, offset
+       2.40 mV sigma at typ (``failure_erramp_fold_margin.rst``); F2 has no
+       booster yet, listed.
 
 Crossings
 ---------
