@@ -3,9 +3,6 @@
 .include fixture.inc
 VAMP AMP 0 200
 
-* Take ngspice's default relative tolerance, as agc does.
-.option reltol=1e-3
-
 .save v(outp) v(outn) i(vdda) i(vddd)
 .control
 tran 1n 4.5u 0 5n

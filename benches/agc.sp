@@ -7,10 +7,9 @@
 .include fixture.inc
 VAMP AMP 0 200
 
-* Take ngspice's default relative tolerance in place of the sign-off options'
-* 1e-4: with their charge tolerance of 1e-16 the kit-cell flip-flops step
-* cleanly at it, in half the time, and the output moves by under 0.3 mV.
-.option reltol=1e-3
+* Keep the sign-off options' relative tolerance of 1e-4: at ngspice's default
+* the kit-cell flip-flops stopped with timestep too small at typ
+* (doc/failure_macro_timestep.rst).
 
 .save v(outp) v(outn) v(ready)
 .control

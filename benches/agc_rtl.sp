@@ -9,7 +9,6 @@ VAMP AMP 0 200
 
 * Keep the tolerances of agc, so that the two views of the sequencer are the
 * only difference between this bench and that one.
-.option reltol=1e-3
 .save v(outp) v(outn) v(ready)
 .control
 shell cp $ROOT/build/seq/ivlng.vpi .

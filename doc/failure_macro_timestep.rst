@@ -206,10 +206,13 @@ Relative tolerance in the long benches
 --------------------------------------
 
 The sign-off options set ``reltol=1e-4``, with which the kit-cell
-sequencer was first made to run clean. With ``chgtol=1e-16`` kept, the
-macro with the kit-cell sequencer also steps cleanly at ngspice's default
-``reltol=1e-3`` at all four corners (``agc`` below), so every whole-macro
-bench now takes the default in its own ``.option`` line. It halves the run time and moves no
+sequencer was first made to run clean. The benches whose sequencer is RTL
+(``envelope``, ``steps``, ``mismatch`` and ``wake``) take ngspice's default
+``reltol=1e-3`` in their own ``.option`` line. The kit-cell benches keep
+1e-4: ``agc`` at the default stepped cleanly at all four corners in the runs
+below, but in the whole run of commit 69f2ac7, with the buffered detectors
+and the extracted stages, it stopped at typ with "timestep too small" on
+``clk`` at 3.25 us. It halves the run time and moves no
 figure by more than 0.3 mV or 0.01 dB. Each run below was made alone or
 beside a few others at typ with a throw-away configuration that includes
 ``signoff/harlev.toml`` and lists copies of the benches with the options
