@@ -49,10 +49,5 @@ let vsrc = vn * osrc / onoise_spectrum
 echo "vn_source_nv = $&vsrc"
 let vvga = sqrt(vn^2 - vsrc^2)
 echo "vn_vga_nv = $&vvga"
-
-* check that the poly loads make noise: the stage-1 loads' share of the output noise power
-let rload = noise1.onoise_n.xvga.x1.xc.xrl0p.nr1
-let rshare = 100 * 8 * (rload / onoise_spectrum)^2
-echo "stage1_load_noise_pct = $&rshare"
 .endc
 .end

@@ -35,3 +35,10 @@ slow       27.0           26.6
 slow_cold  33.6           33.4
 fast       26.2           26.0
 =========  =============  ==================
+
+The ``noise`` bench no longer prints the stage-1 loads' share of the output
+noise. It named a load device of the schematic, and on the extracted stage
+cells, whose devices are renumbered, that name is gone and the run failed
+(whole run of commit 69f2ac7). On the extracted cells ``signoff sim
+signoff/harlev.toml noise --corner typ`` gives 27.7 nV/rtHz, 4.1 of it from
+the two 500 ohm sources.
