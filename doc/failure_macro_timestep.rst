@@ -272,3 +272,16 @@ and -32.0 and -30.3 dBc at typ with ``reltol=1e-4``. ``signoff run`` runs a
 bench only where a row uses it, so ``agc_rtl`` and ``seqcheck``, which hold
 no row, are not part of CI; run them with ``signoff sim`` when the sequencer
 or its drivers change.
+
+CI time with the drawn stages
+-----------------------------
+
+With the default relative tolerance in the RTL benches, a whole-macro run
+at one corner takes 4 to 10 minutes, ``wake`` being the longest (8 to
+10 minutes beside seven other runs). Once the VGA stages are drawn, the
+``stability`` bench dominates: its 22 VGA copies are extracted netlists,
+and one corner took 19 to 28 minutes in the whole run of commit 69f2ac7
+(``build/signoff/harlev/spec/stability``), which took 2354 s (39 minutes)
+in all. The 30 minutes that CI aims at are still missed. The gain-loop and
+common-mode sections each hold a full VGA pair a case, so the next step is
+fewer copies per process (a bench per loop family), not looser options.

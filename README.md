@@ -30,39 +30,41 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below is from the schematic (kit models, junction areas and estimated wire loads) from one whole `.ci/run` on a clean clone of commit 3a18613, whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. That run ended in SIGNOFF FAIL, because the closed-loop THD rows were new and not yet listed and `thd_high_gain`, now met, still was; `signoff/pending` now lists exactly the rows it missed. In `wake` the operating point with PD high converged only through ngspice's transient fallback (a signoff note). The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 7735393, whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
 
 | Row | Bench | Limit | Typical | Worst corner, where missed |
 |---|---|---|---|---|
-| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 430.4 mVpp | met at all four (436.6 mVpp at slow_cold) |
-| envelope | envelope | ±1 dB, 40 to 630 mVpp | +0.61 to +0.84 dB | +1.32 dB at fast, 40 mVpp; +1.11 dB at slow, 630 mVpp |
-| envelope_mismatch | mismatch, 10 samples | ±2 dB | -3.17 to +4.93 dB at 40 mVpp | 4 of 20 values outside |
-| settle_down | steps | at most 2.5 us | 1.0 us | not settled in 3 us at fast and slow_cold |
-| settle_up | steps | at most 600 ns | 500 ns | 1000 ns at slow and slow_cold |
-| thd_high_gain | thd | at most -40 dBc | -77.0 dBc | met (-47.1 dBc at slow) |
-| thd_low_gain | thd | at most -34 dBc | -33.5 dBc | -30.1 dBc at slow_cold |
-| bandwidth | bw | at least 20 MHz | 23.2 MHz | met (21.2 MHz at slow_cold) |
-| ready_envelope | wake | ±1 dB | +0.64 to +0.82 dB | +1.31 dB at fast and +1.16 dB at slow_cold, 40 mVpp; +1.13 dB at slow, 630 mVpp |
+| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | AGC_TYP | AGC_WORST |
+| envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.05 to +0.98 dB | +1.27 dB at slow, 630 mVpp |
+| envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.89 to +1.50 dB | 6 of 40 values outside, 40 mVpp |
+| settle_down | steps | at most 2.5 us | 1.0 us | met at all four (1.5 us at slow_cold) |
+| settle_up | steps | at most 600 ns | 500 ns | 1000 ns at slow |
+| thd_high_gain | thd | at most -40 dBc | -72.1 dBc | met (-47.2 dBc at slow) |
+| thd_low_gain | thd | at most -34 dBc | -41.5 dBc | met (-37.5 dBc at slow_cold) |
+| bandwidth | bw | at least 20 MHz | 26.0 MHz | met (23.2 MHz at slow) |
+| ready_envelope | wake | ±1 dB | -0.05 to +0.84 dB | -1.53 dB at slow and -1.17 dB at slow_cold, 40 mVpp |
 | ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at all four (2.78 us) |
-| pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.42 uA (fast, 85 C) | met |
-| active_current | active | at most 1.3 mA | 0.517 mA | met |
-| stage_span_low | stage, both cells | at most -4 dB | -9.09 and -5.00 dB | met (-4.96 dB at fast) |
-| stage_span_high | stage, both cells | at least 12 dB | 13.91 and 14.05 dB | met (12.62 dB at slow) |
-| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 29.8 nV/rtHz | 35.2 at slow_cold |
-| stability | stability | at least 45 degrees | 44.9 degrees, stage-1 common-mode loop | trough detector loop at 4 uA: no crossover at slow and slow_cold; 26.4 degrees at 1 nA and stage-1 common-mode loop 30.5 degrees at slow_cold |
-| thd_400, thd_250 (project) | thd | at most -34 dBc | -42.3 and -42.4 dBc | met (-36.7 and -40.0 dBc at slow_cold) |
-| envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -32.0 dBc | -24.5 dBc at fast |
-| envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -30.3 dBc | -26.0 dBc at slow_cold |
+| pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.62 uA (fast, 85 C) | met |
+| active_current | active | at most 1.3 mA | ACTIVE_TYP | met |
+| stage_span_low | stage, both cells | at most -4 dB | -9.47 and -5.57 dB | met (-5.53 dB at slow) |
+| stage_span_high | stage, both cells | at least 12 dB | 13.78 and 14.11 dB | met (12.78 dB at slow) |
+| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 27.7 nV/rtHz | 33.5 at slow_cold |
+| stability | stability | at least 45 degrees | not measured: the detector loops at 1 and 4 uA do not regulate | 28.4 degrees at slow_cold, detector trough loop |
+| thd_400, thd_250 (project) | thd | at most -34 dBc | -47.3 and -41.5 dBc | met (-37.3 dBc at slow) |
+| envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -43.4 dBc | -34.5 dBc at slow |
+| envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -40.7 dBc | met (-35.5 dBc at slow) |
 | erramp_pair_match (project) | erramp, 10 samples | 0.99 to 1.01 | 0.9973 to 1.0026 | met |
-| erramp_linear (project) | erramp | at least 0.8 | 0.963 | met at all four (0.964 at slow) |
-| det_capture_40 (project) | peakdet | ±0.2 dB | -0.33 dB | typ only |
-| det_hold_40 (project) | peakdet | ±0.2 dB | -0.01 dB | typ only |
-| det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.43 mV (fast, 85 C) | missed |
+| erramp_linear (project) | erramp | at least 0.8 | 0.963 | met at all four |
+| det_capture_40 (project) | peakdet | ±0.2 dB | -0.07 dB | typ only |
+| det_hold_40 (project) | peakdet | ±0.2 dB | +0.18 dB | typ only |
+| det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.35 mV (fast, 85 C) | missed |
 | det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
-Run alone by `signoff sim signoff/harlev.toml BENCH --corner typ` (schematic), `agc_rtl`, the regulation bench with the sequencer's RTL, reads 431.86 mVpp against 432.50 mVpp for `agc` with the kit cells, both before the VGA and error amplifier were rebuilt (`doc/failure_macro_timestep.rst`); with them, `agc_rtl` reads 430.0 mVpp against the 430.4 mVpp of `agc` in the table. The error amplifier's offset is 2.40 mV sigma over 10 mismatch samples (`erramp --samples 10`), so the figure includes mismatch; its folds and tails share one reference since `doc/failure_erramp_fold_margin.rst`, and the whole-macro figures above were taken before that change. The detectors are still the first cut: a rebuilt detector was tried and not taken into the macro (`doc/failure_det_loop_speed.rst`), and the offset budget of the amplitude path misses its 0.8 mV (`doc/offset_budget.rst`).
+The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same run) pass DRC, LVS and their top-gain rows, with 61,955 and 99,450 um2 and 3.64 and 3.79 pF of extracted wiring. The stability bench opens the stages' common-mode loops in the schematic cores, because the loop cannot be opened from outside the flat extracted cell. The error amplifier's offset is 2.40 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ`), so that figure includes mismatch. The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop (`doc/failure_det_hold_coupling.rst`); the rebuilt detector of the plan was tried and not taken (`doc/failure_det_loop_speed.rst`), and the offset budget of the amplitude path still misses its 0.8 mV (`doc/offset_budget.rst`).
 
-The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet, and the VGA stage cells are not drawn. They are listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings and the runs that cover them, and `doc/` holds a note for each design failure.
+The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet. They are listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings, the runs that cover them and the crossing runs, and `doc/` holds a note for each design failure.
+
+![VGA stage 1, drawn](doc/vga_stage1_layout.png)
 
 ![gm/ID of sg13_lv devices at typ](doc/gmid.png)
 
@@ -70,14 +72,15 @@ The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` 
 
 ## Using it
 
-You need ngspice, Yosys, Icarus Verilog, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` is required: only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` is required: only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make tables` | sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at the four corners into `build/tables/` (gm/ID, ID/W, gm*ro, fT, VGS) |
 | `make seq` | synthesises `rtl/harlev_seq.sv` onto `sg13g2_stdcell` and writes `build/seq/harlev_seq.spice`; compiles the RTL for the co-simulated benches into `build/seq/harlev_seq_bank.vvp` |
+| `make layout` | draws the two VGA stage cells with KLayout and the kit's PCells into `build/gds/` (`layout/vga_stage.py`) |
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
-| `make test` | runs the pytest suite, then `signoff run signoff/harlev.toml -j 8` |
+| `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
 On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The run of `.ci/run` that gave the table above took 2754 s (46 minutes) on 8 cores; the 30 minutes that CI aims at are still missed, because `wake` runs its four wake-ups as four macros in one transient (`doc/failure_macro_timestep.rst`).
 
@@ -88,8 +91,9 @@ On a fresh machine, `make typ` and `make test` each install the Python package a
 | `cells/` | one SPICE subcircuit a block, leaf cells and the parents `harlev_vga` and `harlev_agc` |
 | `benches/` | one ngspice deck a bench; `fixture.inc` holds the whole-macro fixture with the kit-cell sequencer, `fixture_rtl.inc` the one with its RTL in co-simulation (`seq_rtl.inc`, `harlev_seq_bank.sv`) |
 | `harlev/` | envelope, THD and settling extractors and the benches' post scripts |
+| `layout/` | the drawing script of the two VGA stage cells |
 | `rtl/`, `synth/` | the sequencer and its Yosys script |
 | `scripts/` | gm/ID tables, the sequencer netlist writer, the typical-corner table |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `signoff/` | the locked limits, the project's configurations (the macro and each drawn stage) and the pending list |
 | `doc/` | the design review table and a note for each design failure |
 | `tests/` | pytest suite; synthetic tones in `tests/cases/` |
