@@ -283,5 +283,6 @@ at one corner takes 4 to 10 minutes, ``wake`` being the longest (8 to
 and one corner took 19 to 28 minutes in the whole run of commit 69f2ac7
 (``build/signoff/harlev/spec/stability``), which took 2354 s (39 minutes)
 in all. The 30 minutes that CI aims at are still missed. The gain-loop and
-common-mode sections each hold a full VGA pair a case, so the next step is
-fewer copies per process (a bench per loop family), not looser options.
+common-mode sections each hold a full VGA pair a case, all in one operating
+point, so the next step is fewer copies solved at once (the cases one after
+another in the same deck), not looser options.
