@@ -7,9 +7,11 @@
 .include fixture.inc
 VAMP AMP 0 200
 
-* Keep the sign-off options' relative tolerance of 1e-4: at ngspice's default
-* the kit-cell flip-flops stopped with timestep too small at typ
+* Keep the sign-off options' relative tolerance of 1e-4, which the kit-cell
+* flip-flops need at typ, and loosen the absolute tolerances tenfold, without
+* which the power-down operating point fails at slow_cold
 * (doc/failure_macro_timestep.rst).
+.option abstol=1e-11 vntol=1e-5
 
 .save v(outp) v(outn) v(ready)
 .control

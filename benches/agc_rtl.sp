@@ -9,6 +9,7 @@ VAMP AMP 0 200
 
 * Keep the tolerances of agc, so that the two views of the sequencer are the
 * only difference between this bench and that one.
+.option abstol=1e-11 vntol=1e-5
 .save v(outp) v(outn) v(ready)
 .control
 shell cp $ROOT/build/seq/ivlng.vpi .

@@ -212,7 +212,15 @@ sequencer was first made to run clean. The benches whose sequencer is RTL
 1e-4: ``agc`` at the default stepped cleanly at all four corners in the runs
 below, but in the whole run of commit 69f2ac7, with the buffered detectors
 and the extracted stages, it stopped at typ with "timestep too small" on
-``clk`` at 3.25 us. It halves the run time and moves no
+``clk`` at 3.25 us. Back at 1e-4, the whole run of commit 7735393 found no
+power-down operating point for ``agc`` at ``slow_cold`` (gmin and source
+stepping and the transient fallback all failed). With ``abstol=1e-11`` and
+``vntol=1e-5``, ten times the defaults, and ``reltol`` kept at 1e-4, the
+operating point converges and ``agc`` reads 431.1, 431.6, 425.6 and
+404.1 mVpp at typ, ``slow``, ``slow_cold`` and ``fast``
+(``signoff sim build/scratch.toml ag2 --corner C``, a copy of ``agc`` with
+that option line, run side by side with a whole run, extracted stages).
+``agc`` and ``agc_rtl`` now carry that line; no whole run was made with it. It halves the run time and moves no
 figure by more than 0.3 mV or 0.01 dB. Each run below was made alone or
 beside a few others at typ with a throw-away configuration that includes
 ``signoff/harlev.toml`` and lists copies of the benches with the options
