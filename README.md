@@ -30,11 +30,11 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 7735393, whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
+Every figure below but regulation comes from one whole `.ci/run` on a clean clone of commit 7735393, whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners. In that run `agc` found no power-down operating point at slow_cold, so that run failed; `agc` now loosens its absolute tolerances, and its four figures come from runs of that deck alone (`doc/failure_macro_timestep.rst`), not from a whole run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
 
 | Row | Bench | Limit | Typical | Worst corner, where missed |
 |---|---|---|---|---|
-| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | AGC_TYP | AGC_WORST |
+| regulation_typ, regulation | agc (see below) | 356.5 to 448.8 mVpp | 431.1 mVpp | met at all four (404.1 mVpp at fast) |
 | envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.05 to +0.98 dB | +1.27 dB at slow, 630 mVpp |
 | envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.89 to +1.50 dB | 6 of 40 values outside, 40 mVpp |
 | settle_down | steps | at most 2.5 us | 1.0 us | met at all four (1.5 us at slow_cold) |
@@ -45,7 +45,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit 773
 | ready_envelope | wake | ±1 dB | -0.05 to +0.84 dB | -1.53 dB at slow and -1.17 dB at slow_cold, 40 mVpp |
 | ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at all four (2.78 us) |
 | pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.62 uA (fast, 85 C) | met |
-| active_current | active | at most 1.3 mA | ACTIVE_TYP | met |
+| active_current | active | at most 1.3 mA | 0.570 mA | met |
 | stage_span_low | stage, both cells | at most -4 dB | -9.47 and -5.57 dB | met (-5.53 dB at slow) |
 | stage_span_high | stage, both cells | at least 12 dB | 13.78 and 14.11 dB | met (12.78 dB at slow) |
 | noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 27.7 nV/rtHz | 33.5 at slow_cold |
@@ -82,7 +82,7 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The run of `.ci/run` that gave the table above took 2754 s (46 minutes) on 8 cores; the 30 minutes that CI aims at are still missed, because `wake` runs its four wake-ups as four macros in one transient (`doc/failure_macro_timestep.rst`).
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The whole run of commit 69f2ac7 took 2354 s (39 minutes) on 8 cores, and the run of 7735393 2576 s (43 minutes); the 30 minutes that CI aims at are missed, because the `stability` bench, with 22 extracted VGA copies, takes 19 to 28 minutes a corner (`doc/failure_macro_timestep.rst`).
 
 ## Layout of the repository
 
