@@ -12,6 +12,9 @@ VAMP AMP 0 PWL(0 40 4.5u 40 4.501u 63 6.5u 63 6.501u 100 8.5u 100 8.501u 160
 * and here the sequencer is RTL. The relative tolerance of the sign-off options,
 * 1e-4, doubles the run time for under 0.3 mV of output.
 .option chgtol=1e-14 reltol=1e-3
+* Take KLU: with the extracted stages it factors the matrix three times as fast as
+* Sparse 1.3, for the same figures (doc/failure_macro_timestep.rst).
+.option klu
 
 .save v(outp) v(outn)
 .control

@@ -11,6 +11,9 @@ VAMP AMP 0 PWL(0 40 4u 40 4.001u 630)
 * and here the sequencer is RTL. The relative tolerance of the sign-off options,
 * 1e-4, doubles the run time for under 0.3 mV of output.
 .option chgtol=1e-14 reltol=1e-3
+* Take KLU: with the extracted stages it factors the matrix three times as fast as
+* Sparse 1.3, for the same figures (doc/failure_macro_timestep.rst).
+.option klu
 
 .save v(outp) v(outn)
 .control

@@ -2,9 +2,15 @@ HARLEV loop stability: detector loops with their buffers, VRST follower and gain
 
 * Middlebrook's method at each loop's feedback gate. Every loop is broken as
 *   source side -- VMY -- N -- VINJ -- X -- VMX -- feedback gate
-* and run twice: voltage injection (Tv = -v(N)/v(X)) and current injection into N
-* (Q = i(VMY)/i(VMX)). Then r = (Tv+1)/(Q+1) and T = (Tv-r)/(1+r) hold exactly
-* for a linear loop, and the DC operating point is untouched.
+* and built twice: voltage injection in one copy (Tv = -v(N)/v(X)) and current
+* injection into N in its twin (Q = i(VMY)/i(VMX)). Then r = (Tv+1)/(Q+1) and
+* T = (Tv-r)/(1+r) hold exactly for a linear loop, and the DC operating point
+* is untouched.
+
+* Run one operating point and one AC sweep only: ac solves the operating point
+* again, and with 22 extracted VGA stages that solve is most of the run time.
+* Take KLU for the same reason; the bench has no .noise, which KLU breaks.
+.option klu
 
 * the channel and follower subcircuits live in the cell files
 .include ../cells/harlev_peakdet.spice
@@ -24,7 +30,7 @@ VCM vcm 0 0.8
 * crest loop: one channel tracking IN, its twin off, 2 pF, DC load IL from the
 * hold node, the buffer inside the loop, and on PK the twin's pair, a comparator
 * input, and the mux and auxiliary VGA input (85 fF, 0.13 pF with wires)
-.subckt crest_loop vdda pd in inoff params: il=1n
+.subckt crest_loop vdda pd in inoff params: il=1n vi=1 ii=0
 IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
 XBI vdda 0 nb pbl pcl harlev_peakdet_bias
@@ -39,13 +45,13 @@ VCR cref 0 0.8
 CW pk 0 20f
 CA pk 0 0.13p
 VMY n pk 0
-VINJ x n 0 ac 1
-IINJ 0 n 0 ac 0
+VINJ x n 0 ac {vi}
+IINJ 0 n 0 ac {ii}
 VMX x fb 0
 .ends crest_loop
 
 * trough loop: as the crest, with the raised source node of the detector
-.subckt trough_loop vdda pd in inoff params: il=1n
+.subckt trough_loop vdda pd in inoff params: il=1n vi=1 ii=0
 IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
 XPS sn pb vdda vdda sg13_lv_pmos w=4u l=2u as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
@@ -61,37 +67,51 @@ VCR cref 0 0.8
 CW tr 0 20f
 CA tr 0 0.13p
 VMY n tr 0
-VINJ x n 0 ac 1
-IINJ 0 n 0 ac 0
+VINJ x n 0 ac {vi}
+IINJ 0 n 0 ac {ii}
 VMX x fb 0
 .ends trough_loop
 
 * VRST follower with CL of 0, 4 pF or 8 pF: no detector, one or both in reset
-.subckt vrst_loop vdda pd in params: cl=0
+.subckt vrst_loop vdda pd in params: cl=0 vi=1 ii=0
 IB vdda nb 10u
 XB vdda 0 pd nb nc pb pc harlev_bias
 XF vdda 0 in fb out nb harlev_cmref_follower
 CL out 0 {cl}
 CW out 0 20f
 VMY n out 0
-VINJ x n 0 ac 1
-IINJ 0 n 0 ac 0
+VINJ x n 0 ac {vi}
+IINJ 0 n 0 ac {ii}
 VMX x fb 0
 .ends vrst_loop
 
+* each loop with voltage injection, and its twin (suffix i) with current injection
 Xcrest1n vdda pd inc inoffp crest_loop il=1n
+Xcrest1ni vdda pd inc inoffp crest_loop il=1n vi=0 ii=1
 Xcrest10n vdda pd inc inoffp crest_loop il=10n
+Xcrest10ni vdda pd inc inoffp crest_loop il=10n vi=0 ii=1
 Xcrest100n vdda pd inc inoffp crest_loop il=100n
+Xcrest100ni vdda pd inc inoffp crest_loop il=100n vi=0 ii=1
 Xcrest1u vdda pd inc inoffp crest_loop il=1u
+Xcrest1ui vdda pd inc inoffp crest_loop il=1u vi=0 ii=1
 Xcrest4u vdda pd inc inoffp crest_loop il=4u
+Xcrest4ui vdda pd inc inoffp crest_loop il=4u vi=0 ii=1
 Xtrough1n vdda pd inc inoffn trough_loop il=1n
+Xtrough1ni vdda pd inc inoffn trough_loop il=1n vi=0 ii=1
 Xtrough10n vdda pd inc inoffn trough_loop il=10n
+Xtrough10ni vdda pd inc inoffn trough_loop il=10n vi=0 ii=1
 Xtrough100n vdda pd inc inoffn trough_loop il=100n
+Xtrough100ni vdda pd inc inoffn trough_loop il=100n vi=0 ii=1
 Xtrough1u vdda pd inc inoffn trough_loop il=1u
+Xtrough1ui vdda pd inc inoffn trough_loop il=1u vi=0 ii=1
 Xtrough4u vdda pd inc inoffn trough_loop il=4u
+Xtrough4ui vdda pd inc inoffn trough_loop il=4u vi=0 ii=1
 Xvrst0p vdda pd vcm vrst_loop cl=0
+Xvrst0pi vdda pd vcm vrst_loop cl=0 vi=0 ii=1
 Xvrst4p vdda pd vcm vrst_loop cl=4p
+Xvrst4pi vdda pd vcm vrst_loop cl=4p vi=0 ii=1
 Xvrst8p vdda pd vcm vrst_loop cl=8p
+Xvrst8pi vdda pd vcm vrst_loop cl=8p vi=0 ii=1
 
 * ---- Gain-adjustment loop: auxiliary VGA, error amplifier and the main VGA's load on VCTRL.
 * Middlebrook's double injection at VCTRL, between the error amplifier (EO) and the VGAs (VC).
@@ -194,7 +214,7 @@ set num_threads=1
 * A railed loop has no margin to read, so the run fails after printing.
 op
 set railed = 0
-foreach loop crest1n crest10n crest100n crest1u crest4u
+foreach loop crest1n crest10n crest100n crest1u crest4u crest1ni crest10ni crest100ni crest1ui crest4ui
   let err = (v(x{$loop}.pk) - v(inc)) * 1e3
   let hold = v(x{$loop}.h)
   echo "op_err_{$loop}_mv = $&err"
@@ -204,7 +224,7 @@ foreach loop crest1n crest10n crest100n crest1u crest4u
     set railed = 1
   end
 end
-foreach loop trough1n trough10n trough100n trough1u trough4u
+foreach loop trough1n trough10n trough100n trough1u trough4u trough1ni trough10ni trough100ni trough1ui trough4ui
   let err = (v(x{$loop}.tr) - v(inc)) * 1e3
   let hold = v(x{$loop}.h)
   echo "op_err_{$loop}_mv = $&err"
@@ -216,11 +236,11 @@ foreach loop trough1n trough10n trough100n trough1u trough4u
 end
 echo "progress: operating point checked"
 
-* voltage injection
+* both injections at once, each in its own copy
 ac dec 20 1 10g
-echo "progress: voltage injection done"
+echo "progress: AC sweep done"
 
-* gain-adjustment loop at the seven envelope levels, from the same run
+* gain-adjustment loop at the seven envelope levels
 foreach level 40 63 100 160 250 400 630
   let tv = -v(xg{$level}.eo)/v(xg{$level}.vcg)
   let ifw = -i(v.xg{$level}.vhi)
@@ -239,19 +259,10 @@ foreach level 40 63 100 160 250 400 630
   unlet pm fcm
 end
 
-* keep each loop's Tv, then move its injection from voltage to current
-foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u vrst0p vrst4p vrst8p
-  let tv{$loop} = -v(x{$loop}.n)/v(x{$loop}.x)
-  alter @v.x{$loop}.vinj[acmag] = 0
-  alter @i.x{$loop}.iinj[acmag] = 1
-end
-ac dec 20 1 10g
-echo "progress: current injection done"
-
 * combine and read each crossover
 foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n trough100n trough1u trough4u vrst0p vrst4p vrst8p
-  let q = i(v.x{$loop}.vmy)/i(v.x{$loop}.vmx)
-  let tv = ac1.tv{$loop}
+  let tv = -v(x{$loop}.n)/v(x{$loop}.x)
+  let q = i(v.x{$loop}i.vmy)/i(v.x{$loop}i.vmx)
   let r = (tv+1)/(q+1)
   let tl = (tv-r)/(1+r)
   let tmag = mag(tl)
@@ -266,7 +277,7 @@ foreach loop crest1n crest10n crest100n crest1u crest4u trough1n trough10n troug
   unlet pm fcm
 end
 
-* VGA common-mode loops, from the current-injection run
+* VGA common-mode loops
 foreach cml cm1lo cm1hi cm2lo cm2hi
   let tv = -v(x{$cml}.eo)/v(x{$cml}.bgg)
   let ifw = -i(v.x{$cml}.vhi)

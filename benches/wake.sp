@@ -35,6 +35,8 @@ XSEQ CLK PD0 PD1 PD2 PD3 RST00 RST10 READY0 RST01 RST11 READY1 RST02 RST12 READY
 * and here the sequencer is RTL. The relative tolerance of the sign-off options,
 * 1e-4, doubles the run time for under 0.3 mV of output.
 .option chgtol=1e-14 reltol=1e-3
+* Keep Sparse 1.3: with KLU the power-down operating point at slow_cold needed
+* ngspice's transient fallback and gave another start (doc/failure_macro_timestep.rst).
 
 .save v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3)
 + v(ready0) v(ready1) v(ready2) v(ready3)

@@ -292,5 +292,83 @@ and one corner took 19 to 28 minutes in the whole run of commit 69f2ac7
 (``build/signoff/harlev/spec/stability``), which took 2354 s (39 minutes)
 in all. The 30 minutes that CI aims at are still missed. The gain-loop and
 common-mode sections each hold a full VGA pair a case, all in one operating
-point, so the next step is fewer copies solved at once (the cases one after
-another in the same deck), not looser options.
+point.
+
+Cause: ngspice solves the operating point again at the start of every
+``ac`` command, and the bench ran ``op`` and then two ``ac`` sweeps (voltage
+injection, then current injection after an ``alter``). With the extracted
+stages the circuit has 51,962 equations, and each of the three operating
+points took 383 s at typ (3,624 Newton iterations: the direct attempt ran
+out at ``itl1=1000`` and dynamic gmin stepping finished the job; 152 s of
+180 s went into loading the devices, from ``rusage all``). The AC points
+themselves are cheap.
+
+Fix: every detector and VRST loop now has a twin with the current
+injection, as the gain and common-mode loops already had, so one ``ac``
+sweep serves every loop, and the bench takes KLU (``.option klu``; it has
+no ``.noise``, which KLU breaks). The bench now solves two operating
+points instead of three, each about half as long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, typ, extracted stages
+     - Solver and sweeps
+     - Time
+   * - whole run of commit 7735393
+     - Sparse 1.3, ``op`` and two ``ac``
+     - 1405 s
+   * - ``signoff sim signoff/harlev.toml stability --corner typ``, beside
+       four other simulations
+     - KLU, ``op`` and one ``ac``
+     - 488 s
+
+All 72 figures that both runs print (margins, crossovers, operating-point
+errors) agree to four digits.
+
+KLU in the long transients
+--------------------------
+
+``rusage all`` after ``wake`` at typ (the run folder of commit 7735393, plain
+ngspice, one thread) shows where a whole-macro transient spends its time: of
+387 s, 247 s load the devices and 97 s factor the 13,840-equation matrix. KLU
+factors it in 32 s. Three RTL benches (``envelope``, ``steps``,
+``mismatch``) take KLU; ``wake`` took it too until the whole run of commit
+382749a, and now keeps Sparse 1.3 (below); ``agc`` and ``active``, with the
+kit-cell sequencer, keep Sparse 1.3: their power-down operating point at
+``slow_cold`` converged only with the tolerances above, and was not tried
+with KLU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at typ
+     - Sparse 1.3
+     - KLU
+   * - ``wake`` (plain ngspice, same folder)
+     - ``err_db`` -0.052 to +0.838, READY 2.62685 and 2.77672 us, 387 s
+     - ``err_db`` -0.054 to +0.838, READY 2.62684 and 2.77683 us, 292 s
+   * - ``envelope`` (whole run of 7735393 against ``signoff sim``)
+     - -0.048 to +0.976 dB, THD -43.36 and -40.65 dBc
+     - -0.044 to +0.987 dB, THD -43.32 and -40.72 dBc, 166 s
+   * - ``steps`` (the same)
+     - 1 us and 500 ns
+     - 1 us and 500 ns, 161 s
+
+The figures move by at most 0.011 dB, the size of a change of time step.
+
+In the whole run of commit 382749a (1512 s), ``wake`` at ``slow_cold`` with
+KLU found its power-down operating point only by ngspice's transient
+fallback, after gmin and source stepping failed, and signoff noted it. The
+same run folder with Sparse 1.3 (plain ngspice) converged by dynamic gmin
+stepping. The released macros then differ where the start state matters:
+the 40 mVpp case released on a clock edge reads -1.21 dB with Sparse and
+-1.88 dB with KLU, while the case released between edges reads -1.21 dB in
+both and the 630 mVpp cases agree to 0.001 dB. ``wake`` therefore keeps
+Sparse 1.3. Before the merge of the detector and VGA changes of that run,
+KLU had converged there without the fallback (-1.17 dB, as with Sparse).
+
+The whole run of commit e4f86e7, with ``wake`` back on Sparse 1.3, took
+1688 s (28 minutes) on 8 cores; ``stability`` took 364 to 839 s a corner and
+``wake`` 585 to 628 s, and no operating point needed the fallback.
+
