@@ -9,7 +9,7 @@ SEQ_NET := build/seq/harlev_seq.spice
 SEQ_VVP := build/seq/harlev_seq_bank.vvp
 IVLNG_VPI := $(dir $(shell command -v ngspice))../lib/ngspice/ivlng.vpi
 
-LAYOUT_CELLS := harlev_vga_stage1 harlev_vga_stage2
+LAYOUT_CELLS := harlev_vga_stage1 harlev_vga_stage2 harlev_vga_stage1_core harlev_vga_stage2_core
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export TMPDIR ?= /tmp
@@ -71,6 +71,10 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/vga_stage.py cells/%.spice
 	$(KLAYOUT) -rd cell=$* -r layout/vga_stage.py
+
+# a core alone, common-mode loop open, for the stability bench
+build/gds/%_core.gds: layout/vga_stage.py cells/%.spice
+	$(KLAYOUT) -rd cell=$*_core -r layout/vga_stage.py
 
 # pictures of the drawn cells for doc/
 layout_png: doc/vga_stage1_layout.png doc/vga_stage2_layout.png

@@ -134,10 +134,10 @@ XRCAN AOUTP CA VSS rhigh w=0.5u l=152.67u
 XMSAP SAP SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMSAN SAN SB FA VSS sg13_lv_nmos w=40u l=8u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMFA FA PDB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-XRFA SAP SAN VSS rppd w=0.5u l=624.75u
-XRDA0A SAP DA0A VSS rppd w=0.5u l=333.01u
+XRFA SAP SAN VSS rppd w=0.5u l=574.77u $ 8% under the main floor: the drawn main units gain 0.4 to 0.7 dB more at 2 MHz than at DC on their floor
+XRDA0A SAP DA0A VSS rppd w=0.5u l=352.99u $ 6% over the main branch: takes back most of the floor trim once the first switch is on
 XMDA0 DA0A G4 DA0B VSS sg13_lv_nmos w=0.5u l=0.75u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRDA0B DA0B SAN VSS rppd w=0.5u l=333.01u
+XRDA0B DA0B SAN VSS rppd w=0.5u l=352.99u
 XRDA1A SAP DA1A VSS rppd w=0.5u l=193.52u
 XMDA1 DA1A G3 DA1B VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRDA1B DA1B SAN VSS rppd w=0.5u l=193.52u

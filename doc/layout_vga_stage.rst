@@ -3,14 +3,17 @@ VGA stage cells, layout
 
 The two VGA stage cells, ``harlev_vga_stage1`` and ``harlev_vga_stage2``, are drawn by
 ``layout/vga_stage.py`` with KLayout and the kit's PCells (library ``SG13_dev``: ``nmos``,
-``pmos``, ``rppd``, ``rhigh``). Each drawn cell is the wrapper subcircuit with its ``_core``
-inside, flattened. The script reads every device's W, L and fingers, and every device's
+``pmos``, ``rppd``, ``rhigh``). The script draws each stage's ``_core`` as a cell of its
+own, with the common-mode loop open (CMO, the loop amplifier's output, and BG, the bleed
+gates, are separate ports), and the stage as that core with CMO strapped to BG by a
+Metal5 bar above the core. The ``stability`` bench opens the loop in the extracted core;
+every other bench runs the extracted stage. The script reads every device's W, L and fingers, and every device's
 nets, from ``cells/CELL.spice``, so a change of sizes or ladder values is a rerun of
 ``make layout``. Only the device names that set the row order are written into the script.
 The schematics carry no wire loads. Every benchmark that uses a drawn cell simulates its
 extracted netlist, so its wiring capacitance comes from extraction.
 
-You build the GDS into ``build/gds/CELL.gds`` with ``make layout``, and the pictures in
+You build the GDS into ``build/gds/CELL.gds`` (the stages and their cores) with ``make layout``, and the pictures in
 ``doc/`` with ``make layout_png``. Both need ``$PDK_ROOT``.
 
 .. image:: vga_stage1_layout.png
@@ -50,6 +53,13 @@ a dummy at both ends: one finger of the row's device on VSS (VDDA in the bleed r
 copy of the end resistor with both ends on VSS. A ptap strip runs under every NMOS row, and
 an ntap strip lies in the bleed row's NWell; both go to their rail trunk at the left edge.
 
+The degeneration nets (each unit's two source nets and the two ends of every switch) keep
+two empty tracks and two empty columns from any degeneration net of the other side (P or N)
+or of the other chain (main or auxiliary), and the switches are faced so that neighbouring
+strips share a side. A coupling across the sides bridges the degeneration and raises the
+main units' gain at 2 MHz above the auxiliary unit's DC gain, and one between the chains
+puts the main signal on the auxiliary output (``failure_vga_envelope_slope.rst``).
+
 A device is turned by 90 degrees when its fingers are wide against its gate pitch, which
 keeps the sink row short. A device whose drain is an output never turns, because its drain
 stubs would then cross every finger. The output, input and auxiliary nets keep two empty
@@ -78,13 +88,18 @@ VCTRL                       gain control
 VCM                         VCM0, the common-mode reference
 PD                          power-down, high for off
 NB                          NMOS bias gate from the bias tree
+CMO, BG                     core only: the common-mode amplifier's output and
+                            the bleed gates, one net BG in the stage
 ==========================  ===============================================
 
 Results
 -------
 
 The checks come from ``signoff run signoff/vga_stage1.toml`` and ``signoff run
-signoff/vga_stage2.toml`` on commit 981de40, each ending in ``SIGNOFF PASS``. DRC is the
+signoff/vga_stage2.toml`` on commit 981de40, each ending in ``SIGNOFF PASS``. With the
+degeneration rule above (commit e285ce7) both pass again, the cells measure 172.3 x 377.3 um
+(64,994 um2) and 258.2 x 399.0 um (103,013 um2), with 3,659 and 3,823 fF of wiring, and the top gain at ``slow`` is 12.81 and 12.76 dB; the table below
+keeps the figures of 981de40. DRC is the
 kit's KLayout deck on one thread, LVS is Magic and netgen, and the wiring capacitance is
 Magic's (``parasitics = "c"``).
 
@@ -133,6 +148,27 @@ and with those plus the couplings of the port nets 19.86 MHz, under the 20 MHz l
 couplings between a unit's source nodes and branch nets therefore add about 4.9 MHz. They
 bypass part of the degeneration at high frequency, and the response shows no peaking. Note that only ``bw`` at ``slow_cold`` and ``stage``
 at ``typ`` have been run on the extracted stages so far.
+
+Common-mode loops on the extracted cores
+----------------------------------------
+
+``signoff sim signoff/harlev.toml stability --corner slow_cold`` on the extracted
+cores gives these margins, against the schematic cores of the whole run of commit
+7735393 at the same corner:
+
+===========  ==============================  ==============================
+Loop         Extracted core                  Schematic core
+===========  ==============================  ==============================
+stage 1      64.7 and 64.8 degrees, 4.3 MHz  67.6 and 67.7 degrees, 4.4 MHz
+stage 2      77.7 degrees, 1.7 MHz           78.8 degrees, 1.7 MHz
+===========  ==============================  ==============================
+
+The two figures of a stage are VCTRL at 0.3 and 0.9 V. The whole run of commit e4f86e7
+(``.ci/run``, with the degeneration rule below) gives, stage 1 then stage 2: 72.8 and 82.2
+degrees at typ, 73.8 and 82.8 at ``slow``, 64.7 and 77.7 at ``slow_cold``, 78.0 and 84.3 at
+``fast``. In the same run ``signoff run signoff/vga_stage1.toml`` and ``vga_stage2.toml``
+pass DRC, LVS and their rows with the Metal5 strap, at 65,088 and 103,310 um2 and 3,649 and
+3,850 fF of wiring.
 
 Widths off the 10 nm grid
 -------------------------

@@ -3,6 +3,8 @@
 # Run by `make layout` (and `make layout_png`):
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \
 #       -rd cell=harlev_vga_stage2 [-rd png=doc/vga_stage2_layout.png] -r layout/vga_stage.py
+# The core (cell=harlev_vga_stage2_core) has its common-mode loop open, CMO and
+# BG as separate ports; the stage is that core with CMO strapped to BG on Metal5.
 # This script made doc/vga_stage1_layout.png and doc/vga_stage2_layout.png.
 
 import os
@@ -16,8 +18,8 @@ UNITS = ["0", "1", "A", "2", "3"]
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 M4_TEXT = (50, 25)
 
 # wire width, via size, track and column pitch (um)
@@ -40,6 +42,11 @@ MIN_LENGTH = 0.50       # of a wire with its ends, for the 0.144 um2 metal area
 QUIET = {"OUTP", "OUTN", "AOUTP", "AOUTN", "INP", "INN", "AINP", "AINN"}
 GUARD = 2
 
+# degeneration nets: a source or branch net on a pair's INP side (P) or INN side (N), of a
+# main unit or of the auxiliary unit
+SIDE_NET = re.compile(r"S([0-9A])([PN])|D([0-9A])[0-9]([AB])")
+SIDE_GAP = 2            # tracks and columns kept between nets of opposite sides
+
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -49,12 +56,30 @@ def si(text):
     return float(match.group(1)) * SI.get(match.group(2), 1.0)
 
 
+def side(net):
+    """Return the chain and side of a degeneration net (main or auxiliary, P or N), or None."""
+    match = SIDE_NET.fullmatch(net)
+    if not match:
+        return None
+    chain = "A" if "A" in (match.group(1), match.group(3)) else "M"
+    if match.group(2):
+        return chain + match.group(2)
+    return chain + ("P" if match.group(4) == "A" else "N")
+
+
+def opposed(net, other):
+    """True when NET and OTHER are degeneration nets of opposite sides or of different chains."""
+    a, b = side(net), side(other)
+    return a is not None and b is not None and a != b
+
+
 # ---- schematic
 
-def read_schematic(cell):
-    """Read the devices of CELL_core with nets named as the wrapper connects them."""
+def read_subckts(cell):
+    """Read the subcircuits of CELL's file (CELL or CELL_core)."""
+    base = cell[:-len("_core")] if cell.endswith("_core") else cell
     lines = []
-    for raw in open(os.path.join(ROOT, "cells", cell + ".spice")):
+    for raw in open(os.path.join(ROOT, "cells", base + ".spice")):
         raw = raw.split("$")[0].rstrip()
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
@@ -71,23 +96,37 @@ def read_schematic(cell):
             current = None
         elif current:
             subckts[current]["lines"].append(words)
+    return subckts
 
+
+def read_wrapper(cell):
+    """Return the stage's ports and the nets its core call gives the core's ports."""
+    subckts = read_subckts(cell)
     core = cell + "_core"
-    wrapper = subckts[cell]
-    [call] = [w for w in wrapper["lines"] if w[-1] == core]
-    rename = dict(zip(subckts[core]["ports"], call[1:-1]))
+    calls = [w for w in subckts[cell]["lines"] if w[-1] == core]
+    if len(calls) != 1 or len(subckts[cell]["lines"]) != 1:
+        raise SystemExit(f"{cell}: the stage must be one call of {core}")
+    return subckts[cell]["ports"], dict(zip(subckts[core]["ports"], calls[0][1:-1]))
+
+
+def read_schematic(core):
+    """Read the devices of the core with its own port names."""
+    subckts = read_subckts(core)
+    if core not in subckts:
+        raise SystemExit(f"{core}: no such subcircuit")
+    core_lines = subckts[core]["lines"]
 
     devices = {}
-    for words in subckts[core]["lines"]:
+    for words in core_lines:
         if not words[0].upper().startswith("X"):
-            raise SystemExit(f"{cell}: {words[0]} is not a kit device")
+            raise SystemExit(f"{core}: {words[0]} is not a kit device")
         params = dict(w.split("=", 1) for w in words if "=" in w)
         nodes = [w for w in words[1:] if "=" not in w]
         model = nodes.pop()
         devices[words[0].upper()] = {
             "name": words[0].upper(), "model": model, "params": params,
-            "nets": [rename.get(n, n) for n in nodes]}
-    return wrapper["ports"], devices
+            "nets": nodes}
+    return subckts[core]["ports"], devices
 
 
 # ---- drawing primitives
@@ -357,6 +396,18 @@ def build(cell):
         """A row group with a dummy at each end."""
         return [dummy] + [device(n) for n in names] + [dummy]
 
+    def facing(items):
+        """Swap drain and source of a MOS whose first strip would face the other side's net."""
+        last = None
+        for item in items:
+            if not isinstance(item, Mos) or item.turn:
+                last = None
+                continue
+            if last is not None and opposed(last, item.source):
+                item.drain, item.source = item.source, item.drain
+            last = item.source if len(item.strips) % 2 else item.drain
+        return items
+
     matched = set()
     for prefix in ("XM", "XMB", "XRL", "XRC", "XMS"):
         matched.update(pairs(prefix))
@@ -372,7 +423,7 @@ def build(cell):
     rows = [
         ("n", [group(singles("XMF"), dummy_mos("XMF0", "VSS"))]),
         ("n", [group(pairs("XMS"), dummy_mos("XMS0P", "VSS"))]),
-        ("n", [group(branches("XMD", "01234"), dummy_mos("XMD00", "VSS"))]),
+        ("n", [facing(group(branches("XMD", "01234"), dummy_mos("XMD00", "VSS")))]),
         ("r", [group(branches("XRD", [f"{k}{s}" for k in range(5) for s in "AB"]), dummy_res("XRD00A"))]),
         ("r", [group(singles("XRF"), dummy_res("XRF0")),
                [device(n) for n in misc_r]]),
@@ -421,11 +472,11 @@ def build(cell):
         for net, tx, _ in terms:
             nets_rows.setdefault(net, set()).add(row)
     columns = {}
-    taken = set()
+    taken = {}
     rails = {"VSS": left_edge, "VDDA": left_edge + 2 * PITCH}
     for net, column in rails.items():
         columns[net] = column
-        taken.add(round(column / PITCH))
+        taken[round(column / PITCH)] = net
     def order(net):
         return (net not in QUIET, -len(nets_rows[net]), net)
 
@@ -439,13 +490,15 @@ def build(cell):
         while True:
             for slot in (want + step, want - step):
                 free = all(s not in taken for s in range(slot - guard, slot + guard + 1))
-                if free and abs(slot * PITCH) < half + 2.0:
+                near = [s for k in range(1, SIDE_GAP + 1) for s in (slot - k, slot + k)]
+                apart = not any(opposed(net, taken.get(s, "")) for s in near)
+                if free and apart and abs(slot * PITCH) < half + 2.0:
                     break
             else:
                 step += 1
                 continue
             break
-        taken.update(range(slot - guard, slot + guard + 1))
+        taken.update((s, net) for s in range(slot - guard, slot + guard + 1))
         columns[net] = slot * PITCH
 
     # tracks: per channel, one horizontal M3 segment a net, packed by interval
@@ -460,18 +513,35 @@ def build(cell):
                 lo, hi = spans[net]
                 spans[net] = (min(lo, columns[net]), max(hi, columns[net]))
         tracks = []
+        occupants = []
         assign = {}
+
+        def apart(net, t, lo, hi):
+            """True when track T holds no opposed net beside [LO, HI]."""
+            if t < 0 or t >= len(occupants):
+                return True
+            return not any(opposed(net, other) and a < hi + PITCH and b > lo - PITCH
+                           for other, a, b in occupants[t])
+
+        # Keep a source or branch net off the tracks beside one of the other side, which
+        # bridges the degeneration and lifts the gain at 2 MHz above the DC gain that the
+        # auxiliary unit regulates, and beside one of the other chain, which puts the
+        # main signal on the auxiliary output (doc/failure_vga_envelope_slope.rst).
         for net, (lo, hi) in sorted(spans.items(), key=lambda kv: kv[1]):
             guard = GUARD if net in QUIET else 0
             need = 2 * guard + 1
             for first in range(len(tracks) + 1):
                 window = range(first, first + need)
-                if all(t >= len(tracks) or lo > tracks[t] + PITCH for t in window):
+                near = [t for k in range(SIDE_GAP) for t in (first - 1 - k, first + need + k)]
+                if (all(t >= len(tracks) or lo > tracks[t] + PITCH for t in window)
+                        and all(apart(net, t, lo, hi) for t in near)):
                     break
             while len(tracks) < first + need:
                 tracks.append(-1e9)
+                occupants.append([])
             for t in window:
                 tracks[t] = hi
+            occupants[first + guard].append((net, lo, hi))
             assign[net] = first + guard
         channels.append((spans, assign, len(tracks)))
 
@@ -524,12 +594,14 @@ def build(cell):
         track_y.append({rail: ty + TAP_H / 2})
 
     # trunks, ports to the top edge with a label
+    pins = {}
     for net, column in columns.items():
         ys = [t[net] for t in track_y if net in t]
         lo, hi = min(ys), max(ys)
         canvas.vwire(4, column, lo, hi)
         if net in ports:
             canvas.cell.shapes(canvas.layer(M4_TEXT)).insert(pya.DText(net, column, hi))
+            pins[net] = (column, hi)
 
     unlabelled = [p for p in ports if p not in columns]
     if unlabelled:
@@ -538,7 +610,34 @@ def build(cell):
     bbox = top.dbbox()
     print(f"{cell}: {bbox.width():.1f} x {bbox.height():.1f} um, {len(columns)} trunks, "
           f"{sum(c for _, _, c in channels)} tracks", flush=True)
-    return layout, top
+    return layout, top, pins
+
+
+def close_loop(layout, core, cell, pins):
+    """Draw the stage: its core, with core ports that share a net strapped on Metal5."""
+    ports, nets = read_wrapper(cell)
+    top = layout.create_cell(cell)
+    top.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
+    canvas = Canvas(layout, top)
+    members = {}
+    for port, net in nets.items():
+        members.setdefault(net, []).append(port)
+    y = core.dbbox().top + 1.0
+    for net, joined in members.items():
+        if len(joined) < 2:
+            continue
+        xs = []
+        for port in joined:
+            x, hi = pins[port]
+            canvas.vwire(4, x, hi, y)
+            canvas.via(4, x, y)
+            xs.append(x)
+        canvas.hwire(5, y, min(xs), max(xs))
+        print(f"{cell}: {' and '.join(joined)} strapped as {net}", flush=True)
+    for net in ports:
+        x, hi = pins[members[net][0]]
+        top.shapes(canvas.layer(M4_TEXT)).insert(pya.DText(net, x, hi))
+    return top
 
 
 def write_png(layout_path, png):
@@ -555,7 +654,11 @@ def main():
     cell = globals().get("cell") or os.environ.get("CELL")
     if not cell:
         raise SystemExit("usage: klayout -zz -r layout/vga_stage.py -rd cell=NAME [-rd png=FILE]")
-    layout, top = build(cell)
+    if cell.endswith("_core"):
+        layout, top, pins = build(cell)
+    else:
+        layout, core, pins = build(cell + "_core")
+        top = close_loop(layout, core, cell, pins)
     out = os.path.join(ROOT, "build", "gds", cell + ".gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     options = pya.SaveLayoutOptions()
