@@ -10,8 +10,9 @@ current in one: once an overdriven pair asks a fold node for more than its
 fold gives, the node falls, the pair leaves saturation, and its current
 moves to the other side.
 
-The cut described here gives the folds and the tails one reference and adds
-a booster on F1. Every figure is a schematic figure.
+The first cut described here gives the folds and the tails one reference and
+adds a booster on F1; the second puts a booster on each fold node (see
+Boosters on both fold nodes). Every figure is a schematic figure.
 
 Failure
 -------
@@ -103,11 +104,11 @@ booster, typ         0.831 V       0.200 V       0.28 uA
 booster, slow_cold   0.741 V       0.166 V       0.26 uA
 ===================  ============  ============  ==============
 
-The kept cut is the last row of the attempts: folds of 14.9 kohm, the
+The cut kept then is the last row of the attempts: folds of 14.9 kohm, the
 tails fed from the fold reference, the booster on F1.
 
-Result
-------
+Result of the replica-fed tails
+-------------------------------
 
 =====================================  ===========================================  =========================
 Figure                                 Run (schematic)                              Value
@@ -187,13 +188,104 @@ The step down at ``slow_cold`` now reaches 433 mVpp in the third period
 (298 mVpp before), but the 40 and 63 mVpp levels sit at 452 to 463 mVpp,
 above the band, so ``down_settle_us`` still prints its whole window.
 
+Boosters on both fold nodes
+---------------------------
+
+F2 had no booster. With the auxiliary differential forced to -0.3 V, F2
+fell to 0.33 to 0.41 V and both pairs on it left saturation; the output
+moved the right way and no second state followed. The F1 booster, which
+senses the mirror's current through a copy of the mirror device, has no
+counterpart on F2, because F2 feeds the first stage's output. Its own loop
+was also found to oscillate: in an open-loop transient with the auxiliary
+differential stepped from 0.2 to 0.5 V (a copy of the ``erramp`` deck under
+``build/``, nominal models), F1 swung 0.59 to 0.92 V at about 10 MHz at typ
+and 0.46 to 0.84 V at ``slow_cold`` for as long as the overdrive lasted.
+
+Each booster now senses its own cascode's current. Both cascodes share the
+gate PC, so a fold node's voltage measures its cascode's current. RS is the
+source of a small replica cascode at the regulated current density, and each
+booster is an NMOS pair of 1:4 between RS and its fold node on a 0.8 uA tail.
+Once a cascode's current falls to a few percent of its regulated value, the
+fold node drops below RS, and the narrow side's current, less a 0.3 uA dead
+band, runs through a mirror of twelve into the fold node, up to about 6 uA.
+The booster holds the starved cascode at a few percent, so the other cascode
+carries more and the first stage's output still moves the right way. At
+regulation each booster leaks about 0.1 nA, which moves the offset by a few
+microvolts.
+
+Attempts, with the auxiliary differential forced open-loop (a copy of the
+``erramp`` deck under ``build/``, nominal models); VDS is that of the worse
+pair on the starved node:
+
+#. An F2 booster of the same kind that compares F2 with F1 (built-in offset
+   of 1:8, 1.2 uA tail, mirror of eight): F2 pairs 0.27 V at -0.3 V, typ.
+   F1 rises to 1.06 V once the mirror saturates, so F1 is no measure of the
+   cascode's current there. The booster's drive is then bounded only by its
+   tail, and it could push more into F2's cascode than the saturated mirror
+   sinks, which would turn the output the wrong way. Not kept.
+#. Both boosters on the replica, 1:8, 1.2 uA tails, mirrors of eight:
+   F2 pairs 0.10 V at -0.3 V, typ, and 51.3 uA of supply at balance.
+#. 1:8, 0.8 uA tails, mirrors of twelve: F2 pairs 0.12 V, 50.3 uA.
+#. 1:4, 0.8 uA tails, 0.3 uA dead band, mirrors of twelve: F2 pairs
+   0.14 V at -0.3 V and 0.23 V at 0 V, typ; kept.
+
+The kept cell (with the 6/2 um cascodes of ``failure_erramp_offset.rst``),
+loop open, auxiliary differential against the 0.2 V reference:
+
+=========  ==================  ====================  ====================
+Corner     0 V: F2, pair VDS   -0.3 V: F2, pair VDS  +0.5 V: F1, pair VDS
+=========  ==================  ====================  ====================
+typ        0.80 V, 0.27 V      0.74 V, 0.17 V        0.79 V, 0.15 V
+slow       0.65 V, 0.13 V      0.60 V, 0.07 V        0.65 V, 0.06 V
+slow_cold  0.70 V, 0.23 V      0.66 V, 0.14 V        0.70 V, 0.11 V
+fast       0.96 V, 0.41 V      0.89 V, 0.31 V        0.95 V, 0.29 V
+=========  ==================  ====================  ====================
+
+The cell before this change read, at typ and ``slow_cold``: F2 0.50 and
+0.41 V with the pairs at 0.04 and 0.02 V (0 V), 0.41 and 0.34 V with the
+pairs at 0.02 and 0.01 V (-0.3 V), and F1 0.83 and 0.74 V with the pairs
+at 0.20 and 0.17 V (+0.5 V, the oscillating booster). At 0 V, the lowest
+auxiliary amplitude, the F2 pairs now keep 0.13 V or more at every corner.
+In the same transient as above, from 80 ns after each step to the end of
+its level, the kept cell's F1 stays within a 45 mV span and F2 within
+31 mV at typ, ``slow`` and ``slow_cold``. At ``fast`` F2 rises from 0.68 to
+0.90 V over the first 300 ns. Neither node oscillates.
+
+The gain loop, from a copy of the gain-loop section of
+``benches/stability.sp`` under ``build/`` with the sign-off corner header
+(schematic error amplifier, extracted VGA stages), before the change and
+with the kept cell:
+
+=========  ===============================  ===============================
+Corner     Before: worst margin, lowest fc  Kept: worst margin, lowest fc
+=========  ===============================  ===============================
+typ        74.6 deg (630), 1.93 MHz (400)   70.5 deg (630), 1.82 MHz (400)
+slow       89.1 deg (630), 1.24 MHz (630)   86.0 deg (630), 1.16 MHz (630)
+slow_cold  75.6 deg (40), 1.89 MHz (400)    64.9 deg (40), 1.84 MHz (400)
+fast       66.5 deg (630), 2.79 MHz (100)   61.9 deg (630), 2.61 MHz (100)
+=========  ===============================  ===============================
+
+No mismatch sample holds a second operating point: over 10 samples VCTRL
+stays within 0.57 to 0.62 V and the gain within 75.6 to 90.8 dB at every
+corner (``signoff sim signoff/harlev.toml erramp --corner
+typ,slow,slow_cold,fast --samples 10``), and within 0.58 to 0.62 V and
+86.4 to 90.2 dB at the ``slow_cold`` crossing with 0.75 V common mode
+(``--corner slow_cold --at cm=0.75 --samples 10``).
+
+With the kept cell the whole macro at typ reads 429.6 mVpp in ``agc``
+(``signoff sim signoff/harlev.toml agc --corner typ``; 431.1 mVpp before)
+and -0.06 to +0.96 dB over the seven levels in ``envelope`` (``signoff sim
+signoff/harlev.toml envelope --corner typ``), with a closed-loop THD of
+-43.0 dBc at 40 mVpp and -40.7 dBc at 630 mVpp. Both runs take the
+extracted VGA stages and every other block as its schematic.
+
 Open
 ----
 
-#. F2 has no booster. An overdrive the other way (auxiliary differential
-   forced to -0.3 V) still drives F2 to 0.33 to 0.41 V, and both pairs on
-   it leave saturation. The output moves the right way, with 2.0 to
-   2.2 uA in the mirror, and no second state follows, because the folds
-   keep 1.06 to 1.10 tails. The F2 node feeds the first stage's output,
-   so its booster must sense that output, not a mirror current.
-#. The offset is 2.40 mV sigma against the 2 mV target.
+#. At ``slow`` (1.08 V, 85 C) with the auxiliary differential forced to
+   -0.3 V or +0.5 V, the pairs on the starved node keep only 0.07 and
+   0.06 V (0.02 and 0.09 V before the change), because the boosters' tails
+   and mirrors deliver about 3 and 1 uA there. At 0 V, the lowest
+   auxiliary amplitude, they keep 0.13 V.
+#. The +0.5 V case on F1 keeps less than the old, oscillating booster did
+   (0.15 against 0.20 V at typ).
