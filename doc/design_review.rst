@@ -230,11 +230,12 @@ The macro figures come from the whole run named in ``README.md``.
      - serious, fatal
      - Each pair degenerated on one tail (30 kohm legs), interleaved unit
        devices, a degenerated fold and cascoded mirror, tails on their own
-       diode fed from a replica of the fold reference, a booster on F1.
-     - ``erramp``: Gm at 250 mV is 0.963 to 0.978 of its 0 mV value over
-       the corners (row ``erramp_linear``); pair Gm ratio 0.9973 to 1.0026
-       over 10 samples (row ``erramp_pair_match``); offset 2.40 mV sigma
-       against 2 mV, listed (``failure_erramp_offset.rst``,
+       diode fed from a replica of the fold reference, a booster on each
+       fold node.
+     - ``erramp``: Gm at 250 mV is 0.959 to 0.977 of its 0 mV value over
+       the corners (row ``erramp_linear``); pair Gm ratio 0.9980 to 1.0022
+       over 10 samples (row ``erramp_pair_match``); offset 1.49 mV sigma
+       over 10 samples at typ against 2 mV (``failure_erramp_offset.rst``,
        ``failure_erramp_fold_margin.rst``).
    * - 14
      - The gain loop copies detector motion into the main gain.
@@ -348,11 +349,27 @@ The macro figures come from the whole run named in ``README.md``.
        than the tails, so an overdriven pair starved its fold node (found in
        the crossing runs).
      - serious
-     - Tails fed from a replica of the fold reference, and a booster that
-       sources into F1 when the mirror's current falls below 0.3 uA.
+     - Tails fed from a replica of the fold reference, and a booster on each
+       fold node that sources into it when its cascode's current falls to a
+       few percent (the first F1 booster, keyed to the mirror's current,
+       oscillated under overdrive and was replaced).
      - ``erramp`` with 10 samples at every corner: no second state, offset
-       2.40 mV sigma at typ (``failure_erramp_fold_margin.rst``); F2 has no
-       booster yet, listed.
+       1.49 mV sigma at typ (``failure_erramp_fold_margin.rst``); at ``slow``
+       with the auxiliary differential forced 0.5 V from the reference the
+       pairs on the starved node keep only 0.06 to 0.07 V, listed.
+   * - 29
+     - On the extracted stages the main units gained up to 0.9 dB more at
+       2 MHz than at DC, because couplings between the two sides of each
+       unit's degeneration bridged stage 1's 318 kohm floor, while the
+       auxiliary unit regulates at DC; the envelope rose by about 1 dB from
+       40 to 630 mVpp at every corner (found in building).
+     - serious
+     - Degeneration nets kept two tracks and columns from the other side
+       and the other chain, switches faced, auxiliary floor 8% shorter and
+       first branch 6% longer in stage 1.
+     - ``envelope`` and ``thd`` at every corner
+       (``failure_vga_envelope_slope.rst``): typ -0.07 to +0.34 dB;
+       40 mVpp at slow still -1.08 dB from the detector, listed.
 
 Crossings
 ---------
@@ -388,8 +405,10 @@ error amplifier's from ``erramp``, with 10 mismatch samples.
      - -40.1 / -51.2 / -46.2 / -79.3, 23.0 MHz, -5.26 and 15.10 dB: met
      - +21.3 and +7.8, growth +0.1 and +0.1: missed at 40 mVpp (the trough
        buffer's reset offset), listed as ``det_trough_reset``
-     - 1.31 mV, 90.2 dB nominal; 3 of 10 samples hold a second operating
-       point, listed as ``erramp_fold_margin``
+     - Before finding 28: 1.31 mV, 90.2 dB nominal, and 3 of 10 samples
+       held a second operating point. With the boosters on both fold
+       nodes: 0.47 mV and 88.3 dB nominal, 86.4 to 90.2 dB over 10
+       samples, no second state: met
    * - ``ff_hot_low``
      - -27.3 / -34.3 / -41.8 / -42.4, 27.9 MHz, -6.62 and 12.17 dB:
        630 mVpp missed, listed as ``vga_ff_hot_low``
@@ -404,3 +423,306 @@ error amplifier's from ``erramp``, with 10 mismatch samples.
      - -41.3 / -44.4 / -39.9 / -61.9, 28.1 MHz, -6.82 and 13.13 dB: met
      - -0.8 and +2.4, growth +0.4 and +0.1: 630 mVpp capture missed
      - 0.41 mV, 86.2 dB: met
+
+Review of the detector's slow integrating path
+----------------------------------------------
+
+This review covers the slow integrating path of commit a98c4a3 and the
+first-cut detector that the macro keeps (``cells/harlev_peakdet.spice``). It
+was made by reading and by a few scratch runs, all on the schematic. The
+runs were ``signoff sim signoff/harlev.toml peakdet --corner C`` at typ,
+slow, slow_cold and fast (fast also at 85 C), and three scratch decks under
+``build/`` that are not kept. The first is the detector part of
+``benches/stability.sp`` with a 2 uA load added and the closed-loop gain
+\|T/(1+T)\| printed at 2 MHz, run with plain ngspice on the header and
+``.spiceinit`` of a ``signoff sim`` run folder. The second is ``peakdet``
+with its reset moved 125 ns later, so that it ends at a zero crossing of the
+input instead of at a crest. The third is a DC operating point of single
+off devices at ``ff``, 85 C. No cell or bench was changed.
+
+Static error and what the crest needs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The relation e * 2 pi fc >= I / C is right in substance. The hold capacitor
+is the loop's only integrator, so the charging current I needs an error e
+with I = Gm K e. Because Gm K, and with it fc, changes with the current, the
+exact form is e = integral of dI / (2 pi C fc(I)) from 0 to I. Holding 4 uA
+within 5 mV therefore needs an average crossover of 64 MHz. As a local
+inequality it does not hold. At the operating point e * 2 pi fc * C / I is
+1.10 (crest, 1 uA) and 0.65 (crest, 4 uA) at typ, 0.44 for the trough at
+4 uA, because fc falls at high current.
+
+.. list-table:: Detector loops of the first cut (scratch stability deck)
+   :header-rows: 1
+
+   * - Corner, loop
+     - Load
+     - Error, mV
+     - fc, MHz
+     - Margin, degrees
+     - \|H\| at 2 MHz
+   * - typ, crest
+     - 0.1, 1, 2, 4 uA
+     - -1.8, -13.7, -26.5, -59.6
+     - 4.44, 6.33, 5.95, 3.44
+     - 49.6, 51.6, 57.1, 73.2
+     - 1.044, 1.013, 1.002, 0.928
+   * - typ, trough
+     - 0.1, 1, 2, 4 uA
+     - 1.8, 12.4, 24.4, 60.0
+     - 4.41, 6.01, 5.47, 2.33
+     - 46.6, 53.4, 58.6, 70.8
+     - 1.066, 1.012, 0.998, 0.891
+   * - slow, crest
+     - 0.1, 1, 2, 4 uA
+     - -1.2, -16.1, -32.1, -73.8
+     - 3.13, 4.59, 4.31, 2.41
+     - 54.9, 54.8, 59.7, 75.0
+     - 1.044, 1.015, 0.996, 0.862
+   * - slow, trough
+     - 0.1, 1, 2, 4 uA
+     - 2.2, 15.5, 34.8, 164.9
+     - 3.05, 3.99, 2.43, none
+     - 50.7, 57.3, 66.0, none
+     - 1.097, 1.017, 0.945, 0.006
+
+No row asks for a static charging current of 4 uA. The figure is the slew of
+a 630 mVpp input on the hold capacitor, C A omega = 2.01 pF times 1.98 V/us,
+which is 4.0 uA at a zero crossing of the input and falls to zero at the
+crest. It falls by 50 nA for every nanosecond closer to the crest, so over
+the last loop time constant (about 30 ns) the loop carries under 1.5 uA. Two
+things follow. The charger must slew at least 4 uA with some margin at every
+corner, so that the steep edge leaves the loop in its linear range. The
+error at the crest is then set by the closed-loop response at 2 MHz at
+charging currents of 0.1 to 2 uA, not by the static error at 4 uA. A loop
+that only charges keeps any overshoot, so \|H\| above 1 is stored. The error
+budget's 0.15 dB for detector capture allows about 2.7 mV a side at 630 mVpp,
+which is \|H\| within 1 +- 0.017.
+
+The first cut shows this. At typ its static error at 4 uA is 60 mV, yet
+``peakdet`` stores a 630 mVpp input within +1.80 mV (+0.05 dB) one period
+after release. The crest overshoots by 2.3 mV, which is 1.5% of the 157.5 mV
+crest and matches \|H\| of 1.01 to 1.04 at 0.1 to 1 uA.
+
+.. list-table:: Capture of 630 mVpp by the first cut (``peakdet``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - PK and TR slew, V/us (input 1.97)
+     - PK above crest, TR above trough, mV, second crest
+     - ``cap_err_630_mv``
+     - Cause of the error
+   * - typ
+     - 3.21, 2.03
+     - +2.3, +0.3
+     - +1.80
+     - peaking at 0.1 to 1 uA
+   * - fast
+     - 3.90, 2.78
+     - +2.9, -2.5
+     - +5.07
+     - peaking, margins down to 37.5 degrees at 10 nA
+   * - slow_cold
+     - 2.75, 1.45
+     - +3.2, -4.9
+     - +7.82
+     - peaking, and the trough slews under the input
+   * - slow
+     - 2.57, 1.30
+     - -7.1, +3.4
+     - -14.96
+     - crest pair out of headroom (finding 12); trough out of range
+   * - slow, 0.70 V common mode
+     - 2.67, 1.27
+     - +0.8, +5.0
+     - -4.49
+     - trough out of range only
+
+The crest at ``slow`` captures within 0.8 mV once the common mode is 0.70 V
+(``--at vcm=0.7``), so its miss at 0.80 V is headroom, not loop speed. The
+trough loop's real fault is range. Its OTA output drives the discharger gate
+directly, the OTA is accurate only up to about VDDA - 0.4 V, and SN on the
+40 kohm ``rppd`` rises to 0.49 V at 4 uA at ``slow``. The loop then has no
+gain (\|T\| at DC -28 dB) and the trough slews at 1.30 V/us against the
+input's 1.97 V/us. The static 4 uA regulation is therefore not a
+requirement, but the slew of 4 uA in the linear range is, and the trough
+misses it at ``slow`` and ``slow_cold``.
+
+The slow integrating path
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A slow integrating path is not the right cure. The error a peak detector
+sees is one-sided. For most of each period the input lies below the stored
+crest, by up to 20 mV a side at 40 mVpp, so any integrator of IN - FB winds
+to its off rail in every hold and must come back at each crest. One fast
+enough to come back within a crest moves within every period and adds AM.
+The integrator of a98c4a3 slews 1.7 V/us and took the closed-loop THD at
+40 mVpp from -43.4 to -39.2 dBc (limit -40) at typ. One slow enough to add
+no AM is inert in every transient the rows measure. It then serves only the
+DC load of the stability bench, which the macro never has.
+
+If it is built again all the same, the next attempt must meet these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Requirement
+     - Figure behind it
+   * - time constant
+     - output moves under about 1 mV a period, since a weak-inversion
+       injection changes by 3 to 4% per mV
+     - at -20 mV a weak-inversion pair passes 29% of its tail, so a 0.15 pF
+       Miller capacitor allows a tail of about 1 nA, and the integrator then
+       takes about 75 us to leave its rail
+   * - state under RST and PD
+     - switches that pull the second stage's input and the output to the
+       injection's off rail while RST or PD is high
+     - with the bias off, the integrator's nodes float and ``agc`` found no
+       power-down operating point. The cell has no PD port, and the
+       ``d_cosim`` benches hold RST low at the operating point, so RST alone
+       is not enough
+   * - AM within a period
+     - no measurable change of the closed-loop THD at 40 mVpp
+     - the first cut reads -43.4 dBc at typ and -34.5 dBc at ``slow``, so
+       the row has no room for it
+   * - hold leakage at ``fast``, 85 C
+     - every injection device off past VSG = 0, or its node held by a
+       release that has tripped
+     - at VSG = 0 a 2u/1u PMOS passes 0.30 nA (DC operating point, ``ff``,
+       85 C). While the crest release has not tripped, which is the case at
+       40 mVpp (``failure_det_hold_hot.rst``), the crest injection's 1:2
+       mirror sinks 0.6 nA a channel through the charger mirror, 1.2 nA on
+       the capacitor or 0.52 mV over an 875 ns hold against 0.5 mV. a98c4a3
+       grew 5.01 mV against 3.35 mV, with the SN change included
+
+Note that the trough's range at 4 uA in a98c4a3 came with the PMOS
+injection into the discharger gate, which sources from VDDA and is not
+bound by the OTA's output ceiling, rather than with the integration itself.
+
+Alternatives within the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Effect on the rows
+     - Verdict
+   * - larger charger mirror ratio
+     - raises slew and fc by the ratio. The margins at 0.1 uA (46.6 degrees
+       at typ, 38.0 at ``slow_cold``) fall as fc nears the buffer's pole.
+       The trough gate must still reach SN + VGS, so the range is not fixed
+     - not taken
+   * - larger OTA tail, class-AB output
+     - a class-AB output adds slew without moving fc, which is the right
+       shape. A sense path for the large-signal current costs devices, and
+       the folded cascode's fold nodes are held by the cascodes, so they
+       cannot serve as that sense
+     - later, if the slew is still short
+   * - voltage-output OTA with a bounded-gm charger
+     - the bounded-gm charger is the first cut's current mirror. Driving it
+       from a voltage output adds the OTA's output node as a second
+       integrator, which gave 1.4 MHz and 0.5 V/us (finding 22)
+     - not taken
+   * - buffer compensation
+     - the buffer costs about 10 degrees at 0.1 uA. Lifting its pole cuts
+       the peaking that stores +2.9 and +3.2 mV at ``fast`` and
+       ``slow_cold``
+     - second step
+   * - first cut with a wider trough OTA range
+     - same Gm, K and poles, so the margins at 0.1 to 2 uA stay. The trough
+       gate reaches about VDDA - 0.2 V, enough for 4 uA at every corner
+     - build next
+
+Build next the first cut with the trough channel's range opened and the
+crest's headroom fixed. These are the first sizes, and the voltages in the
+right-hand column are hand estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - First size
+     - Reason
+   * - OTA fold sources, both channels
+     - 40u/2u ng=4 from ``PBL``, weak inversion at 5 uA
+     - fold drains within 0.15 V of VDDA, as in the crest buffer (finding 12)
+   * - OTA cascodes, both channels
+     - 10u/1u from ``PCL``
+     - OTA output ceiling about VDDA - 0.2 V, 0.88 V at ``slow``
+   * - trough OTA output mirror
+     - simple 2u/4u pair, no cascode
+     - output floor about 0.1 V hot, so the discharger gate sits 0.15 V
+       under SN in hold (0.19 nA per 1u/1u at ``ff``, 85 C)
+   * - SN
+     - the flipped voltage follower of a98c4a3 set near 0.25 V, 10 uA
+     - SN moves under 20 mV at 4 uA against 0.27 V on the ``rppd``
+   * - discharger mirror
+     - unchanged (0.5u/1u, 1u/1u, 1.5u/1u shunt)
+     - gate at 4 uA about 0.69 V at ``slow`` and 0.8 V at ``slow_cold``,
+       under the 0.88 V ceiling
+
+The cost is about 12 uA a detector. Run the ``stability`` loops at
+``slow_cold`` and ``fast`` first, then ``peakdet`` at every corner. The
+crest's hold-off at 85 C (the release trips only at the 1 uA standing
+current, ``failure_det_hold_hot.rst``) is not fixed by any option here and
+stays open.
+
+Bench gates
+~~~~~~~~~~~
+
+The 5 mV gate of ``stability`` tests static regulation at a DC load, which
+no row asks for. The locked row asks for 45 degrees on each detector loop,
+and the margin means something only where the loop is in its linear range.
+Of the cases the gate fails, two are real faults and the rest are not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Gate
+     - Loop gain at DC
+     - Real fault
+   * - trough at 4 uA, ``slow`` and ``slow_cold``
+     - fails (165 mV at ``slow``)
+     - -28 dB at ``slow``
+     - yes, no range for the 630 mVpp slew
+   * - crest at 1 nA, ``slow``
+     - fails (+7.6 mV)
+     - 75 dB
+     - yes, the hot chargers pass more than 1 nA in hold
+   * - crest and trough at 1 and 4 uA, every corner
+     - fails (12 to 74 mV)
+     - 27 to 57 dB at typ, margins 46.8 to 75.0 degrees over the corners
+     - no
+
+The gate should test what the rows need: at each load the loop gain at DC
+above a floor (for example 20 dB) with the OTA output inside its range, and
+in ``peakdet`` the capture of 630 mVpp at every corner, crest and trough
+apart. Such a gate still fails the two real faults. Keep the present gate
+until it is replaced.
+
+The hold window of ``peakdet`` (3.625 to 3.995 us) is 370 ns of the 875 ns
+hold that ``det_hold_hot`` names. At ``fast``, 85 C it reads 3.35 mV, which
+at the same rate is 7.9 mV over the whole hold. The amplitude at the end of
+the hold is 10.3 mV (3.6 dB) above the input, because the capture figure at
+3.625 us (+6.93 mV) already holds the growth of the first period. The window
+also holds a crest every 250 ns, so where the capture is short its figure is
+capture, not leakage (+7.42 mV at 630 mVpp at ``slow``). Take the figure as
+the stored amplitude at the end of the hold against the input, and take the
+leakage from a hold in which the input amplitude steps down about 10% after
+capture, scaled to 875 ns.
+
+The release phase matters too. Every refresh in the macro benches ends at a
+crest of the input, because ``benches/sources.inc`` locks the 2 MHz tone to
+the 4 MHz clock and each refresh ends on a falling clock edge. Only the
+first release after power-down falls on a rising edge, at a zero crossing.
+``peakdet`` also releases at a crest. There the
+630 mVpp loop then slews from a large error, meets the falling input, and
+meets the next crest with under 0.5 V/us, so the 4 uA tracking case is not
+run. With the reset ending at a zero crossing, ``det_capture_40`` at typ
+reads +2.03 mV (+0.84 dB, limit 0.2 dB) against -0.15 mV. PK ends 0.8 mV
+above the crest and TR 1.1 mV below the trough, and 630 mVpp reads
++4.05 mV. At ``slow`` 40 mVpp reads +4.84 mV. Run the detector bench at
+both release phases.

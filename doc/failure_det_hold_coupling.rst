@@ -210,3 +210,44 @@ Open
   crest-buffer bias take 72 uA, and the followers freed about 20 uA.
 - Not run with the buffers: ``steps``, ``wake``, ``mismatch``, ``agc`` and
   the ``envelope`` at ``slow`` and ``slow_cold``.
+
+Trough buffer offset after a reset
+----------------------------------
+
+The trough buffer's offset is input dependent, because its input device
+nears triode as IN rises toward X. A DC sweep of the buffer alone (scratch
+deck, schematic, IN at 0.79 V) gives these offsets, TR - HT in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - slow
+     - slow_cold
+     - typ
+     - fast
+   * - first cut, pair 10u/1u, mirror 20u/1u
+     - -9.3
+     - -9.8
+     - -1.1
+     - +4.8
+   * - pair 20u/2u, mirror 40u/1u
+     - -5.5
+     - -7.0
+     - +0.7
+     - +5.1
+   * - the same with the FB device at 0.9 of the input device
+     - +3.2
+     - -0.3
+     - +8.2
+     - +11.4
+
+The last one, with the slow-path detector of ``failure_det_regulation.rst``
+(``signoff sim signoff/harlev.toml peakdet --corner C``, schematic), moved
+TR after a reset to -0.9 mV from VRST at ``slow_cold`` (first cut
+-10.5 mV), but the 40 mVpp capture error there stayed +8.8 mV, so another
+fault holds the trough at that corner. At typ TR started 7.8 mV above VRST
+and ``det_capture_40`` fell to -0.27 dB with a 3:1 crest shunt (-0.53 dB
+with the FB device at 0.95), because the trough did not come down within
+one period. The buffer was left as it was, and ``det_trough_reset`` stays
+open.

@@ -65,3 +65,16 @@ VDDA in hold, but the trough OTA's output rests near 0.16 V at 85 C, and the
 stored amplitude still grows 12.3 mV over 875 ns at ``fast`` and 85 C
 (``signoff sim signoff/harlev.toml peakdet --corner fast``, schematic). See
 ``failure_det_hold_trough.rst``.
+
+Follower-held trough source
+---------------------------
+
+With the slow-path detector of ``failure_det_regulation.rst`` (commit
+a98c4a3), SN came from a flipped voltage follower at about 0.2 V, and the
+trough gate rested 12.8 mV above SN in hold at ``fast`` and 85 C. The
+dischargers passed 15.9 nA and the chargers 9.0 nA, and the stored amplitude
+grew 5.01 mV over the hold (4.70 mV with the follower's resistor at
+70 kohm), against 3.35 mV with the 40 kohm ``rppd``
+(``signoff sim signoff/harlev.toml peakdet --corner fast``, schematic). The
+trough OTA's output floor, near 0.18 V hot, sets the gate in hold, so SN
+must sit near 0.35 V there for the dischargers to stay off.

@@ -35,12 +35,23 @@ notes named.
      - stage-2 pair 0.72 mV, stage-1 pair 0.64 mV, stage-1 sinks 0.60 mV
      - ``failure_vga_offset.rst``
    * - error amplifier
-     - 2.47 mV on the auxiliary output, about 0.25 mV on A through the
-       auxiliary gain of about 10
-     - pairs 0.97 mV each, mirror 0.88 to 0.91 mV
+     - 1.58 mV on the auxiliary output (1.49 mV over the 10 samples of
+       ``erramp`` at typ), about 0.16 mV on A through the auxiliary gain of
+       about 10
+     - pairs 0.65 mV each, mirror 0.49 mV each, fold sources 0.28 mV each,
+       tails 0.14 and 0.15 mV, cascodes 0.15 mV each
      - ``failure_erramp_offset.rst``
 
 Without the detector the path already comes to about 1.8 mV sigma, more
 than twice the 0.8 mV budget, so the budget is not met and stays listed in
-``signoff/pending``. The 10-sample ``mismatch`` figure of the macro as
-built is in ``README.md``.
+``signoff/pending``.
+
+The 10-sample ``mismatch`` run of the macro as built (``signoff sim
+signoff/harlev.toml mismatch --corner typ``, commit 668d512, extracted
+stages) reads -2.05 to +0.27 dB, with 3 of its 40 values outside ±2 dB,
+all at 40 mVpp. There the samples spread with 0.71 dB sigma about a mean of
+-1.2 dB, while the same macro without mismatch reads -0.08 dB. The mean
+moves because the comparator picks the detector with the larger stored
+amplitude, so a random offset between the two detectors always raises A.
+A spread of 0.71 dB is about 1.7 mV sigma on A at 40 mVpp, the size of
+the auxiliary unit's share alone.
