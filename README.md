@@ -30,37 +30,37 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below but regulation comes from one whole `.ci/run` on a clean clone of commit 7735393, whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners. In that run `agc` found no power-down operating point at slow_cold, so that run failed; `agc` now loosens its absolute tolerances, and its four figures come from runs of that deck alone (`doc/failure_macro_timestep.rst`), not from a whole run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit e4f86e7, with an empty HOME (the commits after it change only the README, `doc/` and the reasons in the pending list), whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
 
 | Row | Bench | Limit | Typical | Worst corner, where missed |
 |---|---|---|---|---|
-| regulation_typ, regulation | agc (see below) | 356.5 to 448.8 mVpp | 431.1 mVpp | met at all four (404.1 mVpp at fast) |
-| envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.05 to +0.98 dB | +1.27 dB at slow, 630 mVpp |
-| envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.89 to +1.50 dB | 6 of 40 values outside, 40 mVpp |
-| settle_down | steps | at most 2.5 us | 1.0 us | met at all four (1.5 us at slow_cold) |
-| settle_up | steps | at most 600 ns | 500 ns | 1000 ns at slow |
-| thd_high_gain | thd | at most -40 dBc | -72.1 dBc | met (-47.2 dBc at slow) |
-| thd_low_gain | thd | at most -34 dBc | -41.5 dBc | met (-37.5 dBc at slow_cold) |
-| bandwidth | bw | at least 20 MHz | 26.0 MHz | met (23.2 MHz at slow) |
-| ready_envelope | wake | ±1 dB | -0.05 to +0.84 dB | -1.53 dB at slow and -1.17 dB at slow_cold, 40 mVpp |
+| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 409.9 mVpp | met at all four (379.6 mVpp at fast) |
+| envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.08 to +0.31 dB | -1.13 dB at slow, 40 mVpp |
+| envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.05 to +0.27 dB | 3 of 40 values outside, 40 mVpp |
+| settle_down | steps | at most 2.5 us | 1.0 us | met at all four (1.5 us at slow and slow_cold) |
+| settle_up | steps | at most 600 ns | 500 ns | met at all four |
+| thd_high_gain | thd | at most -40 dBc | -72.3 dBc | met (-47.2 dBc at slow) |
+| thd_low_gain | thd | at most -34 dBc | -42.6 dBc | met (-38.5 dBc at slow_cold) |
+| bandwidth | bw | at least 20 MHz | 25.0 MHz | met (22.7 MHz at slow) |
+| ready_envelope | wake | ±1 dB | -0.10 to +0.00 dB | -1.59 dB at slow and -1.21 dB at slow_cold, 40 mVpp |
 | ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at all four (2.78 us) |
-| pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.62 uA (fast, 85 C) | met |
-| active_current | active | at most 1.3 mA | 0.570 mA | met |
+| pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.57 uA (fast, 85 C) | met |
+| active_current | active | at most 1.3 mA | 0.572 mA | met |
 | stage_span_low | stage, both cells | at most -4 dB | -9.47 and -5.57 dB | met (-5.53 dB at slow) |
 | stage_span_high | stage, both cells | at least 12 dB | 13.78 and 14.11 dB | met (12.78 dB at slow) |
-| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 27.7 nV/rtHz | 33.5 at slow_cold |
-| stability | stability | at least 45 degrees | not measured: the detector loops at 1 and 4 uA do not regulate | 28.4 degrees at slow_cold, detector trough loop |
-| thd_400, thd_250 (project) | thd | at most -34 dBc | -47.3 and -41.5 dBc | met (-37.3 dBc at slow) |
-| envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -43.4 dBc | -34.5 dBc at slow |
-| envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -40.7 dBc | met (-35.5 dBc at slow) |
-| erramp_pair_match (project) | erramp, 10 samples | 0.99 to 1.01 | 0.9973 to 1.0026 | met |
-| erramp_linear (project) | erramp | at least 0.8 | 0.963 | met at all four |
+| noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 27.8 nV/rtHz | 33.7 at slow_cold |
+| stability | stability | at least 45 degrees | not measured: the detector loops at 1 and 4 uA do not regulate | 28.2 degrees at slow_cold, detector trough loop at 1 nA |
+| thd_400, thd_250 (project) | thd | at most -34 dBc | -48.9 and -41.9 dBc | met (-38.9 dBc at slow) |
+| envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -42.6 dBc | -34.0 dBc at slow |
+| envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -40.6 dBc | met (-36.9 dBc at slow and slow_cold) |
+| erramp_pair_match (project) | erramp, 10 samples | 0.99 to 1.01 | 0.998 to 1.002 | met |
+| erramp_linear (project) | erramp | at least 0.8 | 0.962 | met at all four |
 | det_capture_40 (project) | peakdet | ±0.2 dB | -0.07 dB | typ only |
 | det_hold_40 (project) | peakdet | ±0.2 dB | +0.18 dB | typ only |
 | det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.35 mV (fast, 85 C) | missed |
 | det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
-The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same run) pass DRC, LVS and their top-gain rows, with 61,955 and 99,450 um2 and 3.64 and 3.79 pF of extracted wiring. The stability bench opens the stages' common-mode loops in the schematic cores, because the loop cannot be opened from outside the flat extracted cell. The error amplifier's offset is 2.40 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ`), so that figure includes mismatch. The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop (`doc/failure_det_hold_coupling.rst`); the rebuilt detector of the plan was tried and not taken (`doc/failure_det_loop_speed.rst`), and the offset budget of the amplitude path still misses its 0.8 mV (`doc/offset_budget.rst`).
+The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same run) pass DRC, LVS and their top-gain rows, with 65,088 and 103,310 um2 and 3.65 and 3.85 pF of extracted wiring. Each stage is drawn as its core with the common-mode loop open and a Metal5 strap that closes it, so the stability bench opens the loops in the extracted cores (64.7 to 84.3 degrees). Stage 1's auxiliary unit is trimmed to the drawn main units' gain at 2 MHz, which couplings across their degeneration raise at low gain (`doc/failure_vga_envelope_slope.rst`). The error amplifier's offset is 1.49 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ --samples 10`), so that figure includes mismatch; the other offset figures include none. In the `mismatch` run the 40 mVpp samples average -1.2 dB, against -0.08 dB without mismatch, because the comparator picks the detector with the larger stored amplitude (`doc/offset_budget.rst`). The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop (`doc/failure_det_hold_coupling.rst`); the rebuilt detector of the plan, a slow integrating path and a wider-range OTA were tried and not taken (`doc/failure_det_loop_speed.rst`, `doc/failure_det_regulation.rst`), and a review of them closes `doc/design_review.rst`.
 
 The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet. They are listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings, the runs that cover them and the crossing runs, and `doc/` holds a note for each design failure.
 
@@ -78,11 +78,11 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 |---|---|
 | `make tables` | sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at the four corners into `build/tables/` (gm/ID, ID/W, gm*ro, fT, VGS) |
 | `make seq` | synthesises `rtl/harlev_seq.sv` onto `sg13g2_stdcell` and writes `build/seq/harlev_seq.spice`; compiles the RTL for the co-simulated benches into `build/seq/harlev_seq_bank.vvp` |
-| `make layout` | draws the two VGA stage cells with KLayout and the kit's PCells into `build/gds/` (`layout/vga_stage.py`) |
+| `make layout` | draws the two VGA stage cells and their cores with KLayout and the kit's PCells into `build/gds/` (`layout/vga_stage.py`) |
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The whole run of commit 69f2ac7 took 2354 s (39 minutes) on 8 cores, and the run of 7735393 2576 s (43 minutes); the 30 minutes that CI aims at are missed, because the `stability` bench, with 22 extracted VGA copies, takes 19 to 28 minutes a corner (`doc/failure_macro_timestep.rst`).
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The whole run of commit e4f86e7 took 1688 s (28 minutes) on 8 cores, under the 30 minutes that CI aims at: the `stability` bench now solves its operating point twice instead of three times, and it and three of the long transients factor with KLU (`doc/failure_macro_timestep.rst`). Its longest runs were `stability` at slow_cold (839 s) and `wake` (585 to 628 s a corner). The run of 382749a, with KLU in `wake` too, took 1512 s, but its power-down operating point at slow_cold then needed ngspice's transient fallback, so `wake` keeps Sparse 1.3.
 
 ## Layout of the repository
 
