@@ -9,6 +9,18 @@ figures come from the schematic, in one whole run of
 ``signoff run signoff/harlev.toml -j 8``; the crossing runs were made with
 ``signoff sim``.
 
+Run records
+-----------
+
+Some figures in ``doc/`` name commits that are not in this history:
+02ab4f2, 382749a, 668d512, a98c4a3, dff6078, e285ce7, e4f86e7 and
+e5e73b4. They were made on a machine that was shut down before its commits
+landed. The work that stood at its last commit came back as uncommitted
+changes and landed as be83fae to 0ed1852, with the same cells, benches and
+layout script; the attempts a98c4a3 and e5e73b4 had already been taken back
+and did not come back. You can read a figure that names one of these commits
+as a run of the circuit the note describes, but you cannot check it out.
+
 First review
 ------------
 

@@ -21,8 +21,9 @@ Attempt: a slow integrating path
 
 Each channel got an integrator on its own IN and FB, which adds current to
 the charger mirror in parallel with the OTA (proportional plus integral
-control). It is kept as commit a98c4a3 on this branch, and the commit after
-it takes the cell back. Its parts:
+control). It was built as commit a98c4a3, which was then taken back; that
+commit is not in this history (``doc/design_review.rst``, Run records). Its
+parts:
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +165,10 @@ Attempt: wider OTA range and crest headroom
 -------------------------------------------
 
 This attempt keeps the first cut's current-mirror chargers and opens the OTA
-output range, as the review of the slow integrating path proposes. It is kept
-as commit e5e73b4, and the commit after it takes the cell and the stability
-bench back. Its parts:
+output range, as the review of the slow integrating path proposes. It was
+built as commit e5e73b4, which was then taken back with the stability bench;
+that commit is not in this history (``doc/design_review.rst``, Run records).
+Its parts:
 
 .. list-table::
    :header-rows: 1
