@@ -78,3 +78,45 @@ grew 5.01 mV over the hold (4.70 mV with the follower's resistor at
 (``signoff sim signoff/harlev.toml peakdet --corner fast``, schematic). The
 trough OTA's output floor, near 0.18 V hot, sets the gate in hold, so SN
 must sit near 0.35 V there for the dischargers to stay off.
+
+Measurement over the whole hold
+-------------------------------
+
+The detector bench used to take the growth from one period after release
+(3.625 us) to just before the next reset (3.995 us), 370 ns of the 875 ns
+hold, with a crest of each input every 250 ns inside that window. It now
+captures 40 mVpp, steps the input down 10% at 3.5 us so that no later crest
+reaches the stored amplitude, takes the growth from 3.55 to 3.995 us and
+scales it to 875 ns (``droop_40_mv``). The bench also releases each case at a
+crest and at a zero crossing of the input and adds 160 mVpp; the capture
+rows now run at every corner. Figures from
+``signoff sim signoff/harlev.toml peakdet --corner C``, schematic, on the
+bench of commit 88fb07f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``droop_40_mv``, scaled to 875 ns
+     - Chargers and dischargers in hold, nA
+   * - typ, 27 C
+     - 0.53
+     - 1.04, 0.21
+   * - typ, 85 C
+     - 3.53
+     - 5.62, 2.74
+   * - slow (85 C)
+     - 1.37
+     - 3.32, 0.21
+   * - slow_cold
+     - 0.09
+     - 0.00, 0.00
+   * - fast, 27 C
+     - 0.05
+     - 0.10, 0.00
+   * - fast, 85 C
+     - 6.82
+     - 8.47, 6.09
+
+The row ``det_hold_hot`` (fast, 85 C) reads 6.82 mV against 3.35 mV on the
+old window, because the window was less than half of the hold.
