@@ -82,7 +82,22 @@ layout_png: doc/vga_stage1_layout.png doc/vga_stage2_layout.png
 doc/vga_stage%_layout.png: layout/vga_stage.py cells/harlev_vga_stage%.spice
 	$(KLAYOUT) -rd cell=harlev_vga_stage$* -rd png=$@ -r layout/vga_stage.py
 
-model flow datasheet:
+# sequencer: the stock OpenROAD flow to a routed layout in build/flow/,
+# timed at the slow and fast corners (scripts/flow.py, flow/)
+SEQ_GDS := build/flow/results/ihp-sg13g2/harlev_seq/base/6_final.gds
+FLOW_SOURCES := rtl/harlev_seq.sv scripts/flow.py $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+
+flow:
+	$(PYTHON) scripts/flow.py
+
+$(SEQ_GDS): $(FLOW_SOURCES)
+	$(PYTHON) scripts/flow.py
+
+# picture of the routed sequencer for doc/
+doc/harlev_seq_layout.png: $(SEQ_GDS) flow/layout_png.py
+	$(KLAYOUT) -rd gds=$(SEQ_GDS) -rd png=$@ -r flow/layout_png.py
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
