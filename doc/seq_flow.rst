@@ -104,7 +104,7 @@ Results
 
 Every figure below is from the routed layout with OpenRCX parasitics (extracted), and
 from ``make flow`` (``python3 scripts/flow.py``) unless the row says otherwise. The run
-is deterministic: four runs gave the same figures.
+is deterministic: five runs gave the same figures.
 
 ==================================  =========  =========  =========================
 Figure                              Slow       Fast       Limit
@@ -115,9 +115,9 @@ Gating check, worst enable          0.756 ns   0.296 ns   (in the hold slack)
 Detailed-route violations           0                     at most 0
 ==================================  =========  =========  =========================
 
-``signoff sim signoff/harlev.toml flow --corner typ`` gave ``setup_slack_ns = 9.0659``,
-``hold_slack_ns = 0.1283`` and ``route_violations = 0``, all three rows met, in 50 s of
-wall time on two cores. The flow's own final report, with both corners in one session,
+``signoff sim signoff/harlev.toml flow --corner typ`` on commit 0dcb843 gave
+``setup_slack_ns = 9.0659``, ``hold_slack_ns = 0.1283`` and ``route_violations = 0``, all
+three rows met, in 56 s of wall time on two cores. The flow's own final report, with both corners in one session,
 gave 9.066 ns and 0.126 ns. Clock-to-output slack is about 98 ns, so the setup figure
 is the 10 ns bound on PD less its 0.63 ns path and the recovery time.
 

@@ -64,7 +64,7 @@ The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `
 
 The rows `model_agreement`, `seq_bench` and `seq_reset` have no bench yet. They are listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings, the runs that cover them and the crossing runs, and `doc/` holds a note for each design failure.
 
-The sequencer goes through the stock OpenROAD flow to a routed layout (`doc/seq_flow.rst`). Its rows come from `signoff sim signoff/harlev.toml flow --corner typ`, which runs the flow and times the routed layout with its extracted parasitics at the slow and fast corners with a 5% derate:
+The sequencer goes through the stock OpenROAD flow to a routed layout (`doc/seq_flow.rst`). Its rows come from `signoff sim signoff/harlev.toml flow --corner typ` on commit 0dcb843 (56 s), which runs the flow and times the routed layout with its extracted parasitics at the slow and fast corners with a 5% derate:
 
 | Row | Bench | Limit | Result |
 |---|---|---|---|
