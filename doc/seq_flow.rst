@@ -103,7 +103,7 @@ Results
 -------
 
 Every figure below is from the routed layout with OpenRCX parasitics (extracted), and
-from ``make flow`` (``python3 scripts/flow.py``) unless the row says otherwise. The run
+from ``make flow`` (``python3 scripts/flow.py``) on commit 0dcb843 unless the text says otherwise. The run
 is deterministic: five runs gave the same figures.
 
 ==================================  =========  =========  =========================
