@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export TMPDIR ?= /tmp
 
-.PHONY: all tables seq typ test pytest signoff layout layout_png model flow datasheet clean
+.PHONY: all tables seq seqbench typ test pytest signoff layout layout_png model flow datasheet clean
 
 all: tables seq
 
@@ -41,6 +41,11 @@ $(SEQ_VVP): benches/harlev_seq_bank.sv rtl/harlev_seq.sv
 build/seq/ivlng.vpi: $(IVLNG_VPI)
 	mkdir -p build/seq
 	cp $< $@
+
+# sequencer RTL in Icarus: the self-checking bench against the reference
+# model, and the reset test; prints failures and unknown_outputs
+seqbench:
+	$(PYTHON) scripts/seq_bench.py --out build/seqbench
 
 # Python package and test tools
 $(SETUP): pyproject.toml
