@@ -62,7 +62,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit e4f
 
 The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same run) pass DRC, LVS and their top-gain rows, with 65,088 and 103,310 um2 and 3.65 and 3.85 pF of extracted wiring. Each stage is drawn as its core with the common-mode loop open and a Metal5 strap that closes it, so the stability bench opens the loops in the extracted cores (64.7 to 84.3 degrees). Stage 1's auxiliary unit is trimmed to the drawn main units' gain at 2 MHz, which couplings across their degeneration raise at low gain (`doc/failure_vga_envelope_slope.rst`). The error amplifier's offset is 1.49 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ --samples 10`), so that figure includes mismatch; the other offset figures include none. In the `mismatch` run the 40 mVpp samples average -1.2 dB, against -0.08 dB without mismatch, because the comparator picks the detector with the larger stored amplitude (`doc/offset_budget.rst`). The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop (`doc/failure_det_hold_coupling.rst`); the rebuilt detector of the plan, a slow integrating path and a wider-range OTA were tried and not taken (`doc/failure_det_loop_speed.rst`, `doc/failure_det_regulation.rst`), and a review of them closes `doc/design_review.rst`.
 
-The rows `model_agreement`, `seq_bench`, `seq_reset`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet. They are listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings, the runs that cover them and the crossing runs, and `doc/` holds a note for each design failure.
+The rows `model_agreement`, `flow_setup`, `flow_hold` and `flow_drc` have no bench yet. They are listed in `signoff/pending`, with every missed row and its figure. `seq_bench` and `seq_reset` now have the command bench `seq` (`make seqbench`, `doc/seq_bench.rst`), and read 0 and 0 (limits 0) in `signoff sim signoff/harlev.toml seq --corner typ`, RTL in Icarus, outside the whole run above. `doc/design_review.rst` holds the review findings, the runs that cover them and the crossing runs, and `doc/` holds a note for each design failure.
 
 ![VGA stage 1, drawn](doc/vga_stage1_layout.png)
 
@@ -79,6 +79,7 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 | `make tables` | sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at the four corners into `build/tables/` (gm/ID, ID/W, gm*ro, fT, VGS) |
 | `make seq` | synthesises `rtl/harlev_seq.sv` onto `sg13g2_stdcell` and writes `build/seq/harlev_seq.spice`; compiles the RTL for the co-simulated benches into `build/seq/harlev_seq_bank.vvp` |
 | `make layout` | draws the two VGA stage cells and their cores with KLayout and the kit's PCells into `build/gds/` (`layout/vga_stage.py`) |
+| `make seqbench` | runs the sequencer's RTL in Icarus against its reference model (`benches/seq_tb.sv`) and through the reset test (`benches/seq_reset_tb.sv`), and prints `failures` and `unknown_outputs` (`scripts/seq_bench.py`, `doc/seq_bench.rst`) |
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
@@ -89,11 +90,11 @@ On a fresh machine, `make typ` and `make test` each install the Python package a
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, leaf cells and the parents `harlev_vga` and `harlev_agc` |
-| `benches/` | one ngspice deck a bench; `fixture.inc` holds the whole-macro fixture with the kit-cell sequencer, `fixture_rtl.inc` the one with its RTL in co-simulation (`seq_rtl.inc`, `harlev_seq_bank.sv`) |
+| `benches/` | one ngspice deck a bench; `fixture.inc` holds the whole-macro fixture with the kit-cell sequencer, `fixture_rtl.inc` the one with its RTL in co-simulation (`seq_rtl.inc`, `harlev_seq_bank.sv`); the sequencer's Icarus benches and reference model (`seq_tb.sv`, `seq_reset_tb.sv`, `seq_model.sv`) |
 | `harlev/` | envelope, THD and settling extractors and the benches' post scripts |
 | `layout/` | the drawing script of the two VGA stage cells |
 | `rtl/`, `synth/` | the sequencer and its Yosys script |
-| `scripts/` | gm/ID tables, the sequencer netlist writer, the typical-corner table |
+| `scripts/` | gm/ID tables, the sequencer netlist writer, the sequencer's Icarus runner, the typical-corner table |
 | `signoff/` | the locked limits, the project's configurations (the macro and each drawn stage) and the pending list |
-| `doc/` | the design review table and a note for each design failure |
-| `tests/` | pytest suite; synthetic tones in `tests/cases/` |
+| `doc/` | the design review table, a note for each design failure and a guide to the sequencer's Icarus benches |
+| `tests/` | pytest suite; synthetic tones and deliberate test-bug patches of the sequencer in `tests/cases/`, the planted logic fault in `tests/faults/` |
