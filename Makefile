@@ -102,8 +102,14 @@ $(SEQ_GDS): $(FLOW_SOURCES)
 doc/harlev_seq_layout.png: $(SEQ_GDS) flow/layout_png.py
 	$(KLAYOUT) -rd gds=$(SEQ_GDS) -rd png=$@ -r flow/layout_png.py
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# doc/datasheet.md and its plots, from the last whole sign-off run in
+# build/signoff/harlev (make test) and the model's build/model/summary.json
+# (make model); SIM="FOLDER ..." previews signoff sim folders instead
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(if $(SIM),--sim $(SIM))
 
 clean:
 	rm -rf build
