@@ -27,6 +27,7 @@ from harlev.settling import BAND  # noqa: E402
 from harlev.waveform import MeasurementError, load  # noqa: E402
 
 PNG_LIMIT = 150_000
+LEVEL_TICKS = (40, 63, 100, 160, 250, 400, 630)
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SUMMARY_KEYS = {"source", "corner", "params", "sweep", "thd_dbc", "noise_nv_rthz", "steps"}
 SWEEP_KEYS = {"vin_mvpp", "vout_mvpp", "error_db"}
@@ -154,8 +155,12 @@ def read_report(path, name):
 
 def read_pending(path):
     """Rows of signoff/pending as (key, reason)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read the pending list ({error})") from None
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+    for number, line in enumerate(lines, start=1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
@@ -277,13 +282,14 @@ def inside(spec, value):
     return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
 
 
-def number(value):
-    return f"{value:.4g}"
+def number(value, unit=""):
+    """Decibels to 0.01 dB, other figures to four digits."""
+    return f"{value:.2f}" if unit in ("dB", "dBc") else f"{value:.4g}"
 
 
-def span_text(values):
+def span_text(values, unit=""):
     low, high = min(values), max(values)
-    return number(low) if low == high else f"{number(low)} to {number(high)}"
+    return number(low, unit) if low == high else f"{number(low, unit)} to {number(high, unit)}"
 
 
 def stretch_status(report, name):
@@ -309,6 +315,11 @@ def build_rows(config, values, report, pending, basis):
         entries = values.get(name, [])
         stretch = bool(spec.get("stretch"))
         asked = spec.get("corners", corners)
+        if spec.get("samples") and "corners" not in spec:
+            # a mismatch row without corners runs at the typical corner
+            typical = [corner["name"] for corner in config["corners"] if corner.get("process") == "tt"]
+            present = {parse_where(where, corners)[0] for where, _, _, _ in entries}
+            asked = [corner for corner in corners if corner in present or corner in typical[:1]]
         if bench not in basis and bench not in COMMAND_BASIS:
             raise DatasheetError(f"row {name}: bench '{bench}' is not in the configuration")
         row = {"name": name, "bench": bench, "spec": spec, "limit": limit_text(spec), "asked": asked,
@@ -370,7 +381,7 @@ def build_rows(config, values, report, pending, basis):
 
         # each corner's span, marked against the limit
         for corner, cell in by_corner.items():
-            text = span_text(cell["values"])
+            text = span_text(cell["values"], spec.get("unit", ""))
             notes = sorted(cell["conditions"])
             if cell["samples"]:
                 notes.append(f"{len(cell['samples'])} samples")
@@ -480,6 +491,12 @@ def plotting():
     return plt
 
 
+def level_axis(axes):
+    axes.set_xscale("log")
+    axes.set_xticks(LEVEL_TICKS, [f"{level:g}" for level in LEVEL_TICKS])
+    axes.minorticks_off()
+
+
 def save(plt, figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -500,7 +517,7 @@ def plot_envelope(plt, path, levels, summary, limits, run_name):
               "k--", label=f"model, {summary['corner']}")
     low, high = limits["envelope"]
     axes.axhspan(low, high, color="0.9", zorder=0, label=f"limit, {low:g} to {high:g} dB")
-    axes.set_xscale("log")
+    level_axis(axes)
     axes.set_xlabel("input, mVpp differential")
     axes.set_ylabel("output envelope error, dB")
     axes.set_title(f"Envelope error against input level (extracted stages and model)\n{run_name}")
@@ -564,7 +581,7 @@ def plot_thd(plt, path, thd, closed, summary, limits, run_name):
     model = sorted((int(level), value) for level, value in summary["thd_dbc"].items())
     axes.plot(*zip(*model), "ks", label=f"model, {summary['corner']}")
     axes.plot(*zip(*limits["thd"]), "k_", markersize=16, markeredgewidth=1.5, label="limits")
-    axes.set_xscale("log")
+    level_axis(axes)
     axes.set_xlabel("input level regulated, mVpp")
     axes.set_ylabel("THD at 400 mVpp out, dBc")
     axes.set_title(f"Distortion against input level (extracted stages and model)\n{run_name}")
@@ -682,9 +699,9 @@ def model_table(summary):
     levels = [point["vin_mvpp"] for point in summary["sweep"]]
     lines = ["| Figure | Model |", "|---|---|",
              f"| envelope error, {min(levels):g} to {max(levels):g} mVpp ({len(levels)} levels) | "
-             f"{number(min(errors))} to {number(max(errors))} dB |",
-             f"| THD at the 40 mVpp gain | {number(summary['thd_dbc']['40'])} dBc |",
-             f"| THD at the 630 mVpp gain | {number(summary['thd_dbc']['630'])} dBc |",
+             f"{number(min(errors), 'dB')} to {number(max(errors), 'dB')} dB |",
+             f"| THD at the 40 mVpp gain | {number(summary['thd_dbc']['40'], 'dB')} dBc |",
+             f"| THD at the 630 mVpp gain | {number(summary['thd_dbc']['630'], 'dB')} dBc |",
              f"| settling after -20 dB | {number(summary['steps']['down_settle_us'])} us |",
              f"| settling after +20 dB | {number(summary['steps']['up_settle_ns'])} ns |"]
     for stage, value in summary["noise_nv_rthz"].items():

@@ -92,7 +92,7 @@ def test_rows_land_in_their_corner_columns(case, capsys):
     assert list(rows["envelope"])[3:7] == list(CORNERS)
     assert rows["envelope"]["typ"] == "-0.08 to 0.31, met"
     assert rows["envelope"]["slow"] == "-1.13 to 0.49, missed"
-    assert rows["envelope"]["slow_cold"] == "-0.9 to 0.3, met"
+    assert rows["envelope"]["slow_cold"] == "-0.90 to 0.30, met"
     assert rows["envelope"]["fast"] == "-0.95 to 0.12, met"
     assert rows["settle_up"]["slow"] == "550, met"
     assert rows["settle_up"]["fast"] == "400, met"
@@ -109,7 +109,7 @@ def test_status_follows_the_run_and_the_pending_list(case, capsys):
     assert rows["settle_down"]["Status"] == "met"
     assert rows["envelope"]["Status"] == "pending"
     assert rows["thd_low_gain"]["Status"] == "missed"
-    assert rows["thd_low_gain"]["slow_cold"] == "-33.5, missed"
+    assert rows["thd_low_gain"]["slow_cold"] == "-33.50, missed"
     assert rows["model_agreement"]["Status"] == "pending, not measured"
     assert rows["noise"]["Status"] == "missed (stretch)"
 
@@ -178,8 +178,8 @@ def test_plots_are_small_and_five(case, capsys):
 def test_model_figures(case, capsys):
     _, out = made(case, capsys)
     text = (out / "datasheet.md").read_text()
-    assert "| envelope error, 40 to 630 mVpp (4 levels) | -0.08 to 0.214 dB |" in text
-    assert "| THD at the 630 mVpp gain | -43.1 dBc |" in text
+    assert "| envelope error, 40 to 630 mVpp (4 levels) | -0.08 to 0.21 dB |" in text
+    assert "| THD at the 630 mVpp gain | -43.10 dBc |" in text
     assert "| input-referred noise, total | 27.8 nV/rtHz |" in text
 
 
@@ -236,6 +236,17 @@ def test_missing_report_fails(case, capsys):
 def test_missing_summary_names_make_model(case, capsys):
     (case / "summary.json").unlink()
     fails(case, capsys, "make model")
+
+
+def test_missing_pending_list_fails(case, capsys):
+    (case / "pending").unlink()
+    fails(case, capsys, "pending list")
+
+
+def test_pending_row_without_reason_fails(case, capsys):
+    with open(case / "pending", "a") as pending:
+        pending.write("harlev:spec:settle_up\n")
+    fails(case, capsys, "has no reason")
 
 
 def test_missing_row_figure_fails(case, capsys):
@@ -349,7 +360,7 @@ def test_preview_shows_no_row_as_met(case, capsys):
     text = (out / "datasheet.md").read_text()
     rows = results(text)
     assert rows["thd_high_gain"]["Status"] == "within limit, not signed off"
-    assert rows["thd_high_gain"]["typ"] == "-72.3, within limit"
+    assert rows["thd_high_gain"]["typ"] == "-72.30, within limit"
     assert rows["thd_low_gain"]["Status"] == "missed"
     assert rows["settle_down"]["Status"] == "not in these runs"
     assert rows["thd_high_gain"]["slow"] == "not run"

@@ -118,7 +118,6 @@ figure = "stage.gain_max_db"
 min = 12.0
 unit = "dB"
 samples = 2
-corners = ["typ"]
 
 [[spec]]
 name = "noise"

@@ -93,6 +93,7 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 | `make flow` | takes `rtl/harlev_seq.sv` through the stock OpenROAD flow to a routed layout in `build/flow/` and prints its worst setup and hold slack at the slow and fast corners and its detailed-route violations (`scripts/flow.py`, `flow/`) |
 | `make doc/harlev_seq_layout.png` | draws the routed sequencer's picture for `doc/` |
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
+| `make datasheet` | writes `doc/datasheet.md` and its five plots (`doc/datasheet_*.png`) from the last whole sign-off run in `build/signoff/harlev/` and the model's `build/model/summary.json` (`scripts/datasheet.py`, which needs matplotlib); `SIM="FOLDER ..."` makes a preview from `signoff sim` folders instead, which shows no row as met |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
 On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The whole run of commit e4f86e7 took 1688 s (28 minutes) on 8 cores, under the 30 minutes that CI aims at: the `stability` bench now solves its operating point twice instead of three times, and it and three of the long transients factor with KLU (`doc/failure_macro_timestep.rst`). Its longest runs were `stability` at slow_cold (839 s) and `wake` (585 to 628 s a corner). The run of 382749a, with KLU in `wake` too, took 1512 s, but its power-down operating point at slow_cold then needed ngspice's transient fallback, so `wake` keeps Sparse 1.3.
