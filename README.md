@@ -62,6 +62,8 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit e4f
 
 The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same run) pass DRC, LVS and their top-gain rows, with 65,088 and 103,310 um2 and 3.65 and 3.85 pF of extracted wiring. Each stage is drawn as its core with the common-mode loop open and a Metal5 strap that closes it, so the stability bench opens the loops in the extracted cores (64.7 to 84.3 degrees). Stage 1's auxiliary unit is trimmed to the drawn main units' gain at 2 MHz, which couplings across their degeneration raise at low gain (`doc/failure_vga_envelope_slope.rst`). The error amplifier's offset is 1.49 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ --samples 10`), so that figure includes mismatch; the other offset figures include none. In the `mismatch` run the 40 mVpp samples average -1.2 dB, against -0.08 dB without mismatch, because the comparator picks the detector with the larger stored amplitude (`doc/offset_budget.rst`). The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop (`doc/failure_det_hold_coupling.rst`); the rebuilt detector of the plan, a slow integrating path and a wider-range OTA were tried and not taken (`doc/failure_det_loop_speed.rst`, `doc/failure_det_regulation.rst`), and a review of them closes `doc/design_review.rst`.
 
+Four planted faults, two in circuits, one in stage 1's layout and one in the sequencer's RTL, each fail a row that passes without them (`doc/faults.rst`): stage 2's lowest gain reads -0.42 to -0.76 dB under the first (limit -4 dB), the comparator's hysteresis 0.87 mV under the second (limit 1.5 mV), and LVS of stage 1 fails under the third. These come from planted copies outside the whole run above.
+
 The row `model_agreement` has no bench yet. It is listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings, the runs that cover them and the crossing runs, and `doc/` holds a note for each design failure.
 
 The sequencer's RTL runs in Icarus against a reference model of the architecture's sequencer table and through a reset test (`doc/seq_bench.rst`), and goes through the stock OpenROAD flow to a routed layout (`doc/seq_flow.rst`), which the flow script times with its extracted parasitics at the slow and fast corners with a 5% derate. These figures come from `signoff sim signoff/harlev.toml seq --corner typ` and `signoff sim signoff/harlev.toml flow --corner typ` (56 s), outside the whole run above:
@@ -109,5 +111,5 @@ On a fresh machine, `make typ` and `make test` each install the Python package a
 | `flow/` | the sequencer's OpenROAD flow configuration, SDC, hooks and timing script |
 | `scripts/` | gm/ID tables, the sequencer netlist writer, its Icarus runner and flow script, the typical-corner table |
 | `signoff/` | the locked limits, the project's configurations (the macro and each drawn stage) and the pending list |
-| `doc/` | the design review table, a note for each design failure and guides to the sequencer's benches and flow |
-| `tests/` | pytest suite; synthetic tones, excerpts of the flow's reports and deliberate test-bug patches of the sequencer in `tests/cases/`, the planted logic fault in `tests/faults/` |
+| `doc/` | the design review table, a note for each design failure, guides to the sequencer's benches and flow, and the planted faults |
+| `tests/` | pytest suite; synthetic tones, excerpts of the flow's reports and deliberate test-bug patches of the sequencer in `tests/cases/`, the planted faults in `tests/faults/` (`doc/faults.rst`) |
