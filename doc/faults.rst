@@ -42,11 +42,12 @@ times.
 Results
 -------
 
-The circuit faults were run in a copy of the project with the patch applied
-and the entry's build, by the command that the ``faults`` check gives each
-copy (``signoff run signoff/harlev.toml --only =spec --items=ROW -j 1
---seed 0``). The clean figures come from ``signoff sim signoff/harlev.toml
-stage`` and ``detsel`` on the project.
+Every run below is of the product files of commit 491f632, which the faults
+leave unchanged. The circuit faults were run in a copy of the project with
+the patch applied and the entry's build, by the command that the ``faults``
+check gives each copy (``signoff run signoff/harlev.toml --only =spec
+--items=ROW -j 1 --seed 0``). The clean figures come from ``signoff sim
+signoff/harlev.toml stage`` and ``detsel`` on the project.
 
 =======================  ===========  ====================  ====================  ============  ========
 Entry                    Corner       Clean                 Planted               Limit         Run time
