@@ -1,31 +1,45 @@
 * HARLEV common-mode reference and reset follower
 
-* Unity-gain follower for VRST, 5 uA.
+* Unity-gain follower for VRST, 5 uA, with no systematic offset at 1.08 V.
+* Both pair drains sit on matched PMOS diodes, a PMOS mirror sources OUT, and
+* a second PMOS mirror feeds a stacked NMOS cascode mirror that sinks it. Both
+* PMOS mirror outputs sit near OUT, so their channel-length errors cancel.
 * FB is OUT in the reference; the stability bench breaks it there.
 .subckt harlev_cmref_follower VDDA VSS IN FB OUT NB
 
-* input pair, 320 um2 of gate each for offset
-* Keep it long and narrow: a VGS well above threshold puts TF low, so the
-* left device stays saturated under X at 1.08 V. At 40u/8u it ran 47 mV from
-* triode at slow and VRST sat 28 mV below VCM0.
-XMA X IN TF VSS sg13_lv_nmos w=10u l=32u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.36u pd=11.36u
-XMB OUT FB TF VSS sg13_lv_nmos w=10u l=32u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.36u pd=11.36u
+* input pair, 320 um2 of gate each for offset, moderate inversion
+* Keep VGS low enough that the pair keeps 0.1 V under its diode at slow with
+* a 0.85 V input.
+XMA XA IN TF VSS sg13_lv_nmos w=20u l=16u ng=2 as=3.4e-12 ad=3.4e-12 ps=22.68u pd=22.68u
+XMB XB FB TF VSS sg13_lv_nmos w=20u l=16u ng=2 as=3.4e-12 ad=3.4e-12 ps=22.68u pd=22.68u
 
-* mirror load
-* The systematic offset is the difference between X and OUT divided by the
-* gain. A wider or longer mirror gave more offset at slow, not less.
-XMPA X X VDDA VDDA sg13_lv_pmos w=16u l=4u as=5.44e-12 ad=5.44e-12 ps=32.68u pd=32.68u
-XMPB OUT X VDDA VDDA sg13_lv_pmos w=16u l=4u as=5.44e-12 ad=5.44e-12 ps=32.68u pd=32.68u
+* tail, 2.5 uA
+XMTF TF NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 
-* tail, 5 uA
-XMTF TF NB VSS VSS sg13_lv_nmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.68u pd=2.68u
+* PMOS diodes, one per pair drain, wide enough to hold X 0.6 V up at slow_cold
+XPA XA XA VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
+XPB XB XB VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
 
-* own load keeps the crossover below the mirror pole when no capacitor is in reset
-XCRS OUT VSS cap_cmim w=17u l=17u
+* PMOS mirrors: source OUT from XA, feed the NMOS mirror from XB
+XPC OUT XA VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
+XPD N XB VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
+
+* stacked NMOS cascode mirror, input N about 0.7 to 0.8 V, near OUT
+* Keep N near OUT: then XPC and XPD see the same source-drain voltage and
+* their errors cancel; the cascode holds the sink's lower drain at M.
+XNDC N N M VSS sg13_lv_nmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+XND M M VSS VSS sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+XNOC OUT N P VSS sg13_lv_nmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+XNO P M VSS VSS sg13_lv_nmos w=2u l=8u as=0.68e-12 ad=0.68e-12 ps=4.68u pd=4.68u
+
+* own load keeps the crossover below the mirror poles when no capacitor is in reset
+XCRS OUT VSS cap_cmim w=30u l=30u
 
 * wire loads
-CW1 X VSS 5f
-CW2 TF VSS 5f
+CW1 XA VSS 5f
+CW2 XB VSS 5f
+CW3 TF VSS 5f
+CW4 N VSS 3f
 .ends harlev_cmref_follower
 
 .subckt harlev_cmref VDDA VSS INP INN PD VCM0 VRST NB NC PB PC

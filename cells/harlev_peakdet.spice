@@ -141,26 +141,43 @@ CW2 G VSS 5f
 CW3 OUT VSS 20f
 .ends harlev_peakdet_buffer_crest
 
-* Trough buffer: NMOS pair with a PMOS mirror, unity gain, output down to
-* 0.59 V at slow_cold. IN is the hold node, OUT the detector's TR.
+* Trough buffer: two stages, unity gain, output from 0.59 V (slow_cold) to
+* 0.86 V (slow, 0.85 V common mode) with no systematic offset. IN is the hold
+* node, OUT the detector's TR.
+* The second stage holds the mirror output Y at the diode's voltage X, so both
+* pair drains and both mirror devices sit at the same voltages at every supply.
 .subckt harlev_peakdet_buffer_trough VDDA VSS IN OUT NB
 
 * input pair, small: its offset lies inside the detector loop
-XM1 X IN T VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.36u pd=11.36u
-XM2 OUT OUT T VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.36u pd=11.36u
+* IN drives the mirror-output side, because the second stage inverts.
+XM1 X OUT T VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.36u pd=11.36u
+XM2 Y IN T VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.36u pd=11.36u
 
-* tail, 16 uA: the pair's gm into the 0.7 pF of TR sets the buffer's bandwidth,
-* which costs the trough loop about 10 degrees at 100 nA
-XMT T NB VSS VSS sg13_lv_nmos w=3.2u l=2u as=1.09e-12 ad=1.09e-12 ps=7.08u pd=7.08u
+* tail, 6 uA
+XMT T NB VSS VSS sg13_lv_nmos w=1.2u l=2u as=0.41e-12 ad=0.41e-12 ps=3.08u pd=3.08u
 
-* mirror, wide so that X stays high enough for a 0.85 V input at slow
-XMPA X X VDDA VDDA sg13_lv_pmos w=20u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=22.68u pd=22.68u
-XMPB OUT X VDDA VDDA sg13_lv_pmos w=20u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=22.68u pd=22.68u
+* mirror, short and wide: X near 0.6 V at slow_cold, 0.14 V over T at 0.85 V in
+XMPA X X VDDA VDDA sg13_lv_pmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
+XMPB Y X VDDA VDDA sg13_lv_pmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
+
+* second stage, 12 uA: PMOS at the mirror's current density, so that Y = X
+* Make it 1.12 times the density match: the sink's higher drain voltage and
+* the stage's lower source-drain voltage would otherwise leave Y 5 to 10 mV
+* under X, and TR 0.3 to 0.5 mV low.
+XM6 OUT Y VDDA VDDA sg13_lv_pmos w=36u l=0.5u ng=4 as=6.12e-12 ad=6.12e-12 ps=41.36u pd=41.36u
+XM7 OUT NB VSS VSS sg13_lv_nmos w=2.4u l=2u as=0.82e-12 ad=0.82e-12 ps=5.48u pd=5.48u
+
+* Miller compensation, 0.3 pF with a 10 kohm zero resistor
+* The resistor damps the 0.7 pF load's pole: without it the response peaked
+* by 3.2 dB.
+XCC Y Z cap_cmim w=14u l=14u
+XRZ Z OUT VSS rppd w=0.5e-6 l=19.2e-6
 
 * wire loads
 CW1 T VSS 3f
 CW2 X VSS 5f
-CW3 OUT VSS 20f
+CW3 Y VSS 5f
+CW4 OUT VSS 20f
 .ends harlev_peakdet_buffer_trough
 
 * Crest-buffer bias: a weak-inversion PMOS gate line PBL, and PCL from a

@@ -353,8 +353,10 @@ The macro figures come from the whole run named in ``README.md``.
        comparator, the mux and both OTAs hang on the buffer outputs, and
        the mux followers are gone.
      - Whole-macro diagnosis and ``envelope`` at typ and ``fast``
-       (``failure_det_hold_coupling.rst``); the trough buffer's offset after
-       a reset at the slow corners is open (``det_trough_reset``).
+       (``failure_det_hold_coupling.rst``). The trough buffer's offset
+       after a reset at the slow corners was mended later with a two-stage
+       trough buffer and a symmetric VRST follower
+       (``failure_det_trough_reset.rst``).
    * - 28
      - At ``slow_cold`` 3 of 10 error-amplifier samples held a second
        operating point (gain 25 to 27 dB): the folds carried barely more
@@ -411,12 +413,15 @@ error amplifier's from ``erramp``, with 10 mismatch samples.
      - -33.4 / -37.4 / -51.7 / -39.4, 25.2 MHz, stage 1 tops at 11.6 dB:
        missed, listed as ``vga_slow_085``
      - +11.5 and -31.0, growth +0.9 and +15.3: missed (crest headroom
-       and trough reset), listed
+       and trough reset), listed. With the two-stage trough buffer:
+       +1.2 and -27.4, growth +1.3 and +15.7
      - 0.21 mV at 0.85 V, 73.6 dB: met
    * - ``slow_cold``, 0.75 V
      - -40.1 / -51.2 / -46.2 / -79.3, 23.0 MHz, -5.26 and 15.10 dB: met
      - +21.3 and +7.8, growth +0.1 and +0.1: missed at 40 mVpp (the trough
-       buffer's reset offset), listed as ``det_trough_reset``
+       buffer's reset offset). With the two-stage trough buffer: +8.1 and
+       +10.1, growth +0.1 and +0.1, TR 1.9 mV under VRST after the reset:
+       missed, listed
      - Before finding 28: 1.31 mV, 90.2 dB nominal, and 3 of 10 samples
        held a second operating point. With the boosters on both fold
        nodes: 0.47 mV and 88.3 dB nominal, 86.4 to 90.2 dB over 10
@@ -424,16 +429,21 @@ error amplifier's from ``erramp``, with 10 mismatch samples.
    * - ``ff_hot_low``
      - -27.3 / -34.3 / -41.8 / -42.4, 27.9 MHz, -6.62 and 12.17 dB:
        630 mVpp missed, listed as ``vga_ff_hot_low``
-     - +7.5 and -22.8, growth +3.8 and +18.4: missed, listed
+     - +7.5 and -22.8, growth +3.8 and +18.4: missed, listed. With the
+       two-stage trough buffer: +7.6 and -21.5, growth +3.9 and +18.8
      - 0.52 mV, 65.3 dB: met
    * - ``ff_wcs``
      - -40.4 / -49.1 / -42.3 / -71.2, 24.3 MHz, stage 2 lowest gain
        -1.61 dB: span missed, listed as ``vga_ff_wcs``
      - +0.4 and +0.2, growth +1.1 and +0.1: growth at 40 mVpp missed
+       With the two-stage trough buffer: +0.3 and +1.6, growth +1.2 and
+       +0.0
      - 0.22 mV, 69.1 dB: met
    * - ``ss_bcs``
      - -41.3 / -44.4 / -39.9 / -61.9, 28.1 MHz, -6.82 and 13.13 dB: met
      - -0.8 and +2.4, growth +0.4 and +0.1: 630 mVpp capture missed
+       With the two-stage trough buffer: +0.4 and +3.3, growth +0.2 and
+       -0.2
      - 0.41 mV, 86.2 dB: met
 
 Review of the detector's slow integrating path

@@ -249,5 +249,6 @@ TR after a reset to -0.9 mV from VRST at ``slow_cold`` (first cut
 fault holds the trough at that corner. At typ TR started 7.8 mV above VRST
 and ``det_capture_40`` fell to -0.27 dB with a 3:1 crest shunt (-0.53 dB
 with the FB device at 0.95), because the trough did not come down within
-one period. The buffer was left as it was, and ``det_trough_reset`` stays
-open.
+one period. The buffer was left as it was then; a two-stage trough buffer
+and a symmetric VRST follower later mended the reset level at every corner
+(``failure_det_trough_reset.rst``).
