@@ -198,7 +198,8 @@ pass more than the 1 nA load.
 Open
 ----
 
-- The trough buffer's reset offset at ``slow`` and ``slow_cold`` (above).
+- The trough buffer's reset offset at ``slow`` and ``slow_cold`` (above),
+  since mended (``failure_det_trough_reset.rst``).
 - ``det_hold_hot``: the chargers stay on in hold at ``fast`` and 85 C
   (9.2 nA crest and 7.3 nA trough), as in ``failure_det_hold_hot.rst``. The
   buffers do not change that.
