@@ -198,7 +198,8 @@ pass more than the 1 nA load.
 Open
 ----
 
-- The trough buffer's reset offset at ``slow`` and ``slow_cold`` (above).
+- The trough buffer's reset offset at ``slow`` and ``slow_cold`` (above),
+  since mended (``failure_det_trough_reset.rst``).
 - ``det_hold_hot``: the chargers stay on in hold at ``fast`` and 85 C
   (9.2 nA crest and 7.3 nA trough), as in ``failure_det_hold_hot.rst``. The
   buffers do not change that.
@@ -249,5 +250,6 @@ TR after a reset to -0.9 mV from VRST at ``slow_cold`` (first cut
 fault holds the trough at that corner. At typ TR started 7.8 mV above VRST
 and ``det_capture_40`` fell to -0.27 dB with a 3:1 crest shunt (-0.53 dB
 with the FB device at 0.95), because the trough did not come down within
-one period. The buffer was left as it was, and ``det_trough_reset`` stays
-open.
+one period. The buffer was left as it was then; a two-stage trough buffer
+and a symmetric VRST follower later mended the reset level at every corner
+(``failure_det_trough_reset.rst``).
