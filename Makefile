@@ -102,7 +102,15 @@ $(SEQ_GDS): $(FLOW_SOURCES)
 doc/harlev_seq_layout.png: $(SEQ_GDS) flow/layout_png.py
 	$(KLAYOUT) -rd gds=$(SEQ_GDS) -rd png=$@ -r flow/layout_png.py
 
-model datasheet:
+# behavioural model at typ, from the parameters that the last sign-off run's
+# model bench measured: tables and summary.json in build/model/, plots in doc/
+PARAMS ?= build/signoff/harlev/spec/model/typ/model_params.json
+
+model:
+	@test -f $(PARAMS) || { echo "make model: no parameter file $(PARAMS); run make test first (its signoff run's model bench writes it), or give PARAMS=path"; exit 1; }
+	PYTHONPATH=. $(PYTHON) -m harlev.model report --params $(PARAMS) --out build/model --plots doc
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
