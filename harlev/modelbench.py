@@ -92,9 +92,16 @@ def run_deck(name, folder):
                                     stderr=subprocess.STDOUT, timeout=60 * DECK_MINUTES)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice ran past {DECK_MINUTES} minutes") from None
-    text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with status {result.returncode} (see {log})")
+    figures = read_figures(name, log)
+    progress(f"{name} done in {time.monotonic() - started:.0f} s")
+    return figures
+
+
+def read_figures(name, log):
+    """Figures that a deck echoed; any failure message in its log voids the run."""
+    text = Path(log).read_text(errors="replace")
     for line in text.splitlines():
         if FAILURES.search(line):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
@@ -109,7 +116,6 @@ def run_deck(name, folder):
     missing = [figure for figure in FIGURES[name] if figure not in figures]
     if missing:
         raise BenchError(f"{name}: no {', '.join(missing)} in {log}")
-    progress(f"{name} done in {time.monotonic() - started:.0f} s")
     return figures
 
 
@@ -282,6 +288,16 @@ def macro_output(folder):
 
 # ---- bench
 
+def commit():
+    """The checkout's commit, marked dirty when it has changes, or 'unknown' outside git."""
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else "unknown"
+
+
 def bench(folder, env):
     started = time.monotonic()
     for names in LANES:
@@ -293,6 +309,7 @@ def bench(folder, env):
     params = {
         "source": "block simulations of the model bench",
         "run": str(folder),
+        "commit": commit(),
         "corner": env["SIGNOFF_CORNER"],
         "conditions": {
             "process": env["SIGNOFF_PROCESS"],

@@ -57,7 +57,7 @@ def report(params_path, out, plots):
         raise ParameterError(f"{params_path}: parameters of corner {params['corner']}, "
                              "and make model runs at typ")
     model = Model(params)
-    run = params.get("run", "an unnamed run")
+    run = f"{params.get('run', 'an unnamed run')}, commit {params.get('commit', 'unknown')}"
     stamp = (f"model figures at typ, parameters {params_path} from run {run}; "
              "written by make model (harlev/modelreport.py)")
     tag = f"model (typ, parameters of run {run})"
@@ -145,6 +145,9 @@ def draw(folder, sweep, steps, budget, tag):
     # envelope error against input
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=90)
     axes.semilogx([row["vin_mvpp"] for row in sweep], [row["error_db"] for row in sweep], "o-", ms=3)
+    ticks = [40, 63, 100, 160, 250, 400, 630]
+    axes.set_xticks(ticks, [str(tick) for tick in ticks])
+    axes.minorticks_off()
     axes.axhspan(-1, 1, color="0.9")
     axes.set_xlabel("input, mVpp")
     axes.set_ylabel("envelope error, dB")

@@ -11,7 +11,8 @@ import pytest
 
 from harlev.model import (Model, ParameterError, in_reset, level_run, load_params, select,
                           worst_period)
-from harlev.modelbench import BenchError, environment, noise_group, read_columns, read_noise
+from harlev.modelbench import (BenchError, environment, noise_group, read_columns, read_figures,
+                               read_noise)
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parents[1]
@@ -219,3 +220,33 @@ def test_environment_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_DIR"):
         environment()
+
+
+ERRAMP_LOG = """ea_offset_mv = 0.05
+ea_vctrl_v = 0.6
+ea_gain_db = 83.6
+ea_pole1_hz = 122.5
+ea_unity_hz = 2.06E+06
+ea_pole2_hz = 2.56e7
+"""
+
+
+def test_figures_of_a_clean_log(tmp_path):
+    log = tmp_path / "erramp.log"
+    log.write_text("Doing analysis at TEMP = 27\n" + ERRAMP_LOG)
+    assert read_figures("erramp", log)["ea_unity_hz"] == pytest.approx(2.06e6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("ea_pole2_hz = 2.56e7\n", ""), "no ea_pole2_hz"),
+    (("ea_pole2_hz = 2.56e7", "ea_pole2_hz = "), "no ea_pole2_hz"),
+    (("ea_gain_db = 83.6", "ea_gain_db = nan dB"), "holds no number"),
+    (("ea_vctrl_v = 0.6", " meas ac fp2 when ph=4.5e1 fall=1 failed!"), "failed!"),
+    (("ea_vctrl_v = 0.6", "Error: measure  fp2  when(WHEN) : out of interval"), "Error"),
+    (("ea_vctrl_v = 0.6", "Warning: mismatched XSPICE/co-simulator input counts: 2/0"), "co-simulator"),
+])
+def test_figures_of_a_failed_run_are_refused(tmp_path, change, message):
+    log = tmp_path / "erramp.log"
+    log.write_text(ERRAMP_LOG.replace(*change))
+    with pytest.raises(BenchError, match=message):
+        read_figures("erramp", log)
