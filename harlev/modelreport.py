@@ -134,7 +134,10 @@ def report(params_path, out, plots):
 
 
 def draw(folder, sweep, steps, budget, tag):
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        raise OSError("the plots need matplotlib: pip install -e \".[plot]\"") from None
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -250,3 +250,31 @@ def test_figures_of_a_failed_run_are_refused(tmp_path, change, message):
     log.write_text(ERRAMP_LOG.replace(*change))
     with pytest.raises(BenchError, match=message):
         read_figures("erramp", log)
+
+
+def test_vga_tables_keep_input_by_vctrl(tmp_path):
+    # stage 1 gains 2, the main chain 10 * VCTRL, at each deck level; the main
+    # response at 2 MHz is 1.05 times DC at every point
+    from harlev.modelbench import deck_list, read_vga
+
+    vctrl = np.linspace(0.1, 1.1, 51)
+    for level in deck_list("vga", "vdl"):
+        vd = float(level) / 1000
+        rows = [" v-sweep m1 mo a1 ao"]
+        rows += [f" {v:.6e} {2 * vd:.6e} {10 * v * vd:.6e} {2 * vd:.6e} {10 * v * vd:.6e}" for v in vctrl]
+        (tmp_path / f"vga_dc_{level}.txt").write_text("\n".join(rows) + "\n")
+    frequency = np.logspace(4, np.log10(5e8), 68)
+    for point in deck_list("vga", "vc"):
+        rows = [" frequency hm1 hmo ha1 hao"]
+        rows += [f" {f:.6e} 1 {1.0 if f < 1e6 else 1.05:.6e} 1 1" for f in frequency]
+        (tmp_path / f"vga_ac_{point}.txt").write_text("\n".join(rows) + "\n")
+
+    vga = read_vga(tmp_path)
+    vin = np.array(vga["vin_v"])
+    assert np.all(np.diff(vin) > 0) and vin[0] == pytest.approx(-0.35)
+    main = np.array(vga["main"])
+    assert main.shape == (len(vin), 51)
+    assert main[-1, -1] == pytest.approx(10 * 1.1 * 0.35, rel=1e-5)
+    assert main[0, 0] == pytest.approx(10 * 0.1 * -0.35, rel=1e-5)
+    assert np.array(vga["stage1"])[:, 7] == pytest.approx(2 * vin, rel=1e-5)
+    assert vga["main_tone_ratio"] == pytest.approx([1.05] * len(vga["response_vctrl_v"]))
