@@ -86,7 +86,9 @@ Deck            What it simulates                                               
 ``macro.sp``    whole macro at 200 mVpp for 5.5 us, sequencer RTL with kit-cell drivers           61 s
 ==============  ================================================================================  ===========
 
-``macro.sp`` takes the envelope bench's tolerances and KLU. The bench writes
+``macro.sp`` takes the envelope bench's tolerances and KLU. signoff runs the
+bench at its row's corners, typ alone: ``signoff sim`` without ``--corner``,
+which takes each row's corners, ran it at typ only, in 130 s. The bench writes
 ``model_params.json`` into the run folder, naming the corner, the run and the
 commit, and prints the block figures, ``out_transistors_mvpp`` and
 ``out_model_mvpp`` (each the mean envelope over the last 1 us, which holds one

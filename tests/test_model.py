@@ -278,3 +278,10 @@ def test_vga_tables_keep_input_by_vctrl(tmp_path):
     assert main[0, 0] == pytest.approx(10 * 0.1 * -0.35, rel=1e-5)
     assert np.array(vga["stage1"])[:, 7] == pytest.approx(2 * vin, rel=1e-5)
     assert vga["main_tone_ratio"] == pytest.approx([1.05] * len(vga["response_vctrl_v"]))
+
+
+def test_make_model_needs_a_parameter_file():
+    result = subprocess.run(["make", "-s", "model", "PARAMS=tests/cases/model_missing.json"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "run make test first" in result.stdout + result.stderr
