@@ -27,14 +27,16 @@ at every 50 mV of VCTRL::
     v_out(t) = r(VCTRL) * T_main(VCTRL, v_in(t))
 
 Detectors. A detector's crest half c and trough half t are 0 (at VRST) while
-it is in reset. Otherwise they track the input and grow in hold::
+it is in reset. Otherwise they track the input, and from one tone period
+after the release they also grow in hold::
 
     c <- max(c + g(a)/2 * dt, (v_in + e(a)) / 2)
     t <- max(t + g(a)/2 * dt, (e(a) - v_in) / 2)
     A = c + t
 
-The capture error e(a) and the growth rate g(a) are interpolated in log
-amplitude between 40, 160 and 630 mVpp. The sequencer's schedule is fixed.
+The capture error e(a) is measured one period after the release, so it holds
+the growth up to there, and the growth rate g(a) over the rest of the hold.
+Both are interpolated in log amplitude between 40, 160 and 630 mVpp. The sequencer's schedule is fixed.
 Model time 0 is its start S, 0.44 us after the release. Detector 1 resets at
 S + 0.5 us and detector 0 at S + 1 us, each for 125 ns every 1 us, and every
 reset ends at a crest of INP, as in the macro benches.

@@ -268,14 +268,17 @@ class Model:
         selected_of = np.empty(len(time), dtype=int)
 
         for index, t in enumerate(time):
-            # detectors: reset to VRST, else track the crest and trough and grow in hold
+            # Detectors: reset to VRST, else track the crest and trough. The
+            # capture error is the one measured a period after the release,
+            # so growth in hold starts there.
             for detector in (0, 1):
                 if in_reset(detector, t):
                     crest[detector] = trough[detector] = 0.0
-                else:
-                    half = 0.5 * (vin[index] + error[index])
-                    crest[detector] = max(crest[detector] + growth[index], half)
-                    trough[detector] = max(trough[detector] + growth[index], half - vin[index])
+                    continue
+                grow = growth[index] if since_release(detector, t) > PERIOD else 0.0
+                half = 0.5 * (vin[index] + error[index])
+                crest[detector] = max(crest[detector] + grow, half)
+                trough[detector] = max(trough[detector] + grow, half - vin[index])
             stored = crest + trough
 
             selected = select(selected, stored, self.hysteresis, in_reset(selected, t))
@@ -335,14 +338,24 @@ def select(selected, stored, hysteresis, resetting):
     return selected
 
 
+def first_reset(detector):
+    """Detector 1 resets at S + 0.5 us, detector 0 at S + 1 us, then each every 1 us."""
+    return 0.5e-6 if detector == 1 else 1.0e-6
+
+
 def in_reset(detector, t):
-    """Detector 1 resets at S + 0.5 us, detector 0 at S + 1 us, then every 1 us, for 125 ns."""
-    first = 0.5e-6 if detector == 1 else 1.0e-6
     if t < 0:
         return True
-    if t < first:
+    if t < first_reset(detector):
         return False
-    return (t - first) % REFRESH < RESET
+    return (t - first_reset(detector)) % REFRESH < RESET
+
+
+def since_release(detector, t):
+    """Time since the detector's last reset ended, or since S."""
+    if t < first_reset(detector) + RESET:
+        return t
+    return (t - first_reset(detector) - RESET) % REFRESH
 
 
 # ---- figures of a run

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from harlev.model import (Model, ParameterError, in_reset, level_run, load_params, select,
-                          worst_period)
+                          since_release, worst_period)
 from harlev.modelbench import (BenchError, environment, noise_group, read_columns, read_figures,
                                read_noise)
 
@@ -59,7 +59,7 @@ def growth_model(rate):
 
 
 def test_growth_in_hold_lowers_the_output_and_droop_raises_it():
-    for rate, sign in ((2.0, -1), (-2.0, 1)):
+    for rate, sign in ((4.0, -1), (-4.0, 1)):
         result = level_run(growth_model(rate), 0.04)
         _, error = worst_period(result, result["time"][-1])
         assert sign * error > 0.1
@@ -85,6 +85,15 @@ def test_reset_times():
     assert in_reset(1, 0.55e-6) and not in_reset(0, 0.55e-6)
     assert in_reset(0, 1.05e-6) and not in_reset(1, 1.05e-6)
     assert in_reset(1, 1.55e-6) and not in_reset(1, 1.7e-6)
+
+
+def test_time_since_release():
+    assert since_release(0, 0.3e-6) == pytest.approx(0.3e-6)
+    assert since_release(1, 0.3e-6) == pytest.approx(0.3e-6)
+    assert since_release(1, 0.7e-6) == pytest.approx(0.075e-6)
+    assert since_release(0, 0.7e-6) == pytest.approx(0.7e-6)
+    assert since_release(0, 2.2e-6) == pytest.approx(0.075e-6)
+    assert since_release(1, 2.2e-6) == pytest.approx(0.575e-6)
 
 
 def test_worst_period_in_both_orders():
