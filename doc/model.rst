@@ -82,10 +82,10 @@ them two at a time, ``macro.sp`` then ``peakdet.sp`` beside ``vga.sp`` then
 ==============  ================================================================================  ===========
 Deck            What it simulates                                                                 Time at typ
 ==============  ================================================================================  ===========
-``vga.sp``      DC transfer of both chains over VCTRL and input; .ac; .noise at the 40 mVpp gain  105 s
+``vga.sp``      DC transfer of both chains over VCTRL and input; .ac; .noise at the 40 mVpp gain  104 s
 ``peakdet.sp``  detector capture and hold at 40, 160 and 630 mVpp; comparator hysteresis          52 s
 ``erramp.sp``   error amplifier offset at regulation and open-loop .ac                            1 s
-``macro.sp``    whole macro at 200 mVpp for 5.5 us, sequencer RTL with kit-cell drivers           61 s
+``macro.sp``    whole macro at 200 mVpp for 5.5 us, sequencer RTL with kit-cell drivers           67 s
 ==============  ================================================================================  ===========
 
 ``macro.sp`` takes the envelope bench's tolerances and KLU. signoff runs the
@@ -147,19 +147,19 @@ Results
 
 Every figure below comes from one run of the bench,
 ``signoff sim signoff/harlev.toml model --corner typ --out /tmp/model/typ``
-on commit 3856515, with the VGA stages extracted and every other block its
+on commit 21e379f, with the VGA stages extracted and every other block its
 schematic, and from ``make model`` on that run's parameter file. The run took
-116 s with two ngspice runs at a time (220 CPU-seconds).
+124 s with two ngspice runs at a time (227 CPU-seconds).
 
 ==================================  =================  ========================================
 Figure                              Typical            Source
 ==================================  =================  ========================================
 regulated output at 200 mVpp        407.7 mVpp         whole macro, transistors
-regulated output at 200 mVpp        402.4 mVpp         model
-``agree_db`` (limit ±0.5 dB)        -0.11 dB           model against transistors
-``model_err_40_db``                 -0.29 dB           model
+regulated output at 200 mVpp        404.1 mVpp         model
+``agree_db`` (limit ±0.5 dB)        -0.08 dB           model against transistors
+``model_err_40_db``                 -0.06 dB           model
 ``model_err_630_db``                +0.04 dB           model
-envelope error, 40 to 630 mVpp      -0.29 to +0.10 dB  model, ``make model``
+envelope error, 40 to 630 mVpp      -0.06 to +0.17 dB  model, ``make model``
 THD at the 40 mVpp gain             -72.3 dBc          model, ``make model``
 THD at the 630 mVpp gain            -42.8 dBc          model, ``make model``
 settling after a -20 dB step        1.0 us             model, ``make model``
@@ -168,33 +168,34 @@ input-referred noise, 40 mVpp gain  27.8 nV/rtHz       model, ``make model``, a 
 ==================================  =================  ========================================
 
 The ``thd`` bench at typ (``signoff sim signoff/harlev.toml thd --corner typ``,
-same commit, transistors with extracted stages) gives -72.3 and -42.6 dBc, at
-VCTRL 0.745 and 0.279 V against the model's 0.745 and 0.277 V. The
-``envelope`` bench at typ (same commit, transistors with extracted stages,
+commit 3856515, whose cells and benches 21e379f leaves unchanged, transistors
+with extracted stages) gives -72.3 and -42.6 dBc, at VCTRL 0.745 and 0.279 V
+against the model's 0.745 and 0.277 V. The
+``envelope`` bench at typ (the same commit, transistors with extracted stages,
 the sequencer's RTL) and the model's sweep, each the worst period of the last
 1 us at each input, are:
 
 =================  ===============  =========
 Input, mVpp        Transistors, dB  Model, dB
 =================  ===============  =========
-40                 -0.08            -0.29
-63 (model 63.3)    +0.26            -0.03
-100 (model 100.3)  +0.18            +0.07
-160 (model 158.7)  +0.11            +0.10
-250 (model 251.3)  +0.31            +0.07
-400 (model 397.9)  +0.22            +0.07
+40                 -0.08            -0.06
+63 (model 63.3)    +0.26            +0.12
+100 (model 100.3)  +0.18            +0.16
+160 (model 158.7)  +0.11            +0.16
+250 (model 251.3)  +0.31            +0.09
+400 (model 397.9)  +0.22            +0.08
 630                -0.00            +0.04
 =================  ===============  =========
 
-The model reads 0.01 to 0.29 dB below the transistors from 40 to 400 mVpp.
+The model is within 0.22 dB of the transistors at every level.
 
 The noise budget at the 40 mVpp gain is 4.1 nV/rtHz from the 500 ohm
 sources, 27.1 from stage 1, 4.6 from stage 2 and under 0.1 from the bias,
 27.8 in all. The model's settling times are whole tone periods, because the
 envelope is taken a period at a time.
 
-One run at ``slow_cold`` (commit b848a63) gave ``agree_db`` = +0.09 dB (403.8
-against 399.4 mVpp) in 163 s. Its ``model_err_40_db`` is -5.8 dB, because the
+One run at ``slow_cold`` (commit 21e379f) gave ``agree_db`` = +0.11 dB (404.6
+against 399.4 mVpp) in 152 s. Its ``model_err_40_db`` is -5.8 dB, because the
 detector deck there stores 18.5 mV too much at 40 mVpp (the trough after a
 reset, ``det_trough_reset`` in ``signoff/pending``), while the envelope bench
 read -0.90 dB at that corner (commit 668d512, as listed in
