@@ -15,6 +15,11 @@ VAMP AMP 0 200
 
 .save v(outp) v(outn) v(ready)
 .control
+* Fall back on a 1 us transient operating point in 1 ns steps where gmin and
+* source stepping fail, as they do at slow_cold with the two-stage trough
+* buffer powered down; ngspice's default 100 ns steps fail there too
+* (doc/failure_pd_operating_point.rst). PD holds the sequencer in reset.
+optran 1 1 1 1n 1u 0
 set wr_singlescale
 * Write times to 17 decimals: steps at a breakpoint can be under 1e-15 s,
 * and at the default 10 digits two of them print as one time.

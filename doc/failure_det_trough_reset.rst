@@ -114,3 +114,6 @@ Still open
   (``signoff sim signoff/harlev.toml stability --corner slow_cold``). The
   VRST loop gains: 68.2 to 84.9 degrees against 52.5 to 84.5.
 - ``det_hold_hot`` is unchanged (7.07 mV at ``fast`` and 85 C).
+- With the second stage, the macro's power-down operating point no longer
+  converges at ``slow_cold``; ``agc`` falls back on a transient operating
+  point (``failure_pd_operating_point.rst``).
