@@ -131,8 +131,8 @@ Parameter         Source                                            Typical
 gain law          ``vga.sp``, 25 inputs by 51 VCTRL points          main chain 20.0 dB at 0.745 V
 VCTRL at 40 mVpp  ``vga.sp``, auxiliary output 200 mV for 20 mV in  0.745 V
 r(VCTRL)          ``vga.sp``, .ac, 2 MHz against 10 kHz             1.080 at 0.1 V to 0.997 at 1.1 V
-capture error e   ``peakdet.sp``, one period after release          -0.15, -2.12, +1.80 mV
-growth in hold g  ``peakdet.sp``, over the last 370 ns of the hold  +1.56, +1.38, +0.34 mV/us
+capture error e   ``peakdet.sp``, one period after release          -0.80, +0.02, +2.97 mV
+growth in hold g  ``peakdet.sp``, over the last 370 ns of the hold  +2.10, +0.84, -0.14 mV/us
 hysteresis h      ``peakdet.sp``, slow ramp                         3.15 mV
 A0, f1, f2        ``erramp.sp``, 1 pF and 20 uA on VCTRL            83.6 dB, 122 Hz, 25.6 MHz
 Vos at Vq         ``erramp.sp``                                     +0.06 mV at 0.601 V
@@ -145,62 +145,59 @@ The typical column comes from the run below.
 Results
 -------
 
-Every figure below comes from one run of the bench,
-``signoff sim signoff/harlev.toml model --corner typ --out /tmp/model/typ``
-on commit 21e379f, with the VGA stages extracted and every other block its
-schematic, and from ``make model`` on that run's parameter file. The run took
-124 s with two ngspice runs at a time (227 CPU-seconds).
+Every figure below comes from the ``model`` bench at typ in the whole
+sign-off run of ``.ci/run`` on a clean clone of commit 9094a94 (146 s, beside
+the other benches), with the VGA stages extracted and every other block its
+schematic, and from ``make model`` on that run's parameter file.
 
 ==================================  =================  ========================================
 Figure                              Typical            Source
 ==================================  =================  ========================================
-regulated output at 200 mVpp        407.7 mVpp         whole macro, transistors
-regulated output at 200 mVpp        404.1 mVpp         model
-``agree_db`` (limit ±0.5 dB)        -0.08 dB           model against transistors
-``model_err_40_db``                 -0.06 dB           model
-``model_err_630_db``                +0.04 dB           model
-envelope error, 40 to 630 mVpp      -0.06 to +0.17 dB  model, ``make model``
-THD at the 40 mVpp gain             -72.3 dBc          model, ``make model``
+regulated output at 200 mVpp        397.8 mVpp         whole macro, transistors
+regulated output at 200 mVpp        396.4 mVpp         model
+``agree_db`` (limit ±0.5 dB)        -0.03 dB           model against transistors
+``model_err_40_db``                 +0.20 dB           model
+``model_err_630_db``                +0.01 dB           model
+envelope error, 40 to 630 mVpp      -0.08 to +0.20 dB  model, ``make model``
+THD at the 40 mVpp gain             -69.5 dBc          model, ``make model``
 THD at the 630 mVpp gain            -42.8 dBc          model, ``make model``
 settling after a -20 dB step        1.0 us             model, ``make model``
 settling after a +20 dB step        500 ns             model, ``make model``
 input-referred noise, 40 mVpp gain  27.8 nV/rtHz       model, ``make model``, a .noise estimate
 ==================================  =================  ========================================
 
-The ``thd`` bench at typ (``signoff sim signoff/harlev.toml thd --corner typ``,
-commit 3856515, whose cells and benches 21e379f leaves unchanged, transistors
-with extracted stages) gives -72.3 and -42.6 dBc, at VCTRL 0.745 and 0.279 V
-against the model's 0.745 and 0.277 V. The
-``envelope`` bench at typ (the same commit, transistors with extracted stages,
-the sequencer's RTL) and the model's sweep, each the worst period of the last
+The ``thd`` bench at typ in the same run (transistors with extracted stages)
+gives -72.3 and -42.6 dBc at the 40 and 630 mVpp gains. The ``envelope``
+bench at typ in the same run (transistors with extracted stages, the
+sequencer's RTL) and the model's sweep, each the worst period of the last
 1 us at each input, are:
 
 =================  ===============  =========
 Input, mVpp        Transistors, dB  Model, dB
 =================  ===============  =========
-40                 -0.08            -0.06
-63 (model 63.3)    +0.26            +0.12
-100 (model 100.3)  +0.18            +0.16
-160 (model 158.7)  +0.11            +0.16
-250 (model 251.3)  +0.31            +0.09
-400 (model 397.9)  +0.22            +0.08
-630                -0.00            +0.04
+40                 +0.21            +0.20
+63 (model 63.3)    +0.18            +0.04
+100 (model 100.3)  -0.10            -0.05
+160 (model 158.7)  -0.13            -0.08
+250 (model 251.3)  +0.14            -0.03
+400 (model 397.9)  +0.28            +0.01
+630                -0.03            +0.01
 =================  ===============  =========
 
-The model is within 0.22 dB of the transistors at every level.
+The model is within 0.27 dB of the transistors at every level.
 
 The noise budget at the 40 mVpp gain is 4.1 nV/rtHz from the 500 ohm
 sources, 27.1 from stage 1, 4.6 from stage 2 and under 0.1 from the bias,
 27.8 in all. The model's settling times are whole tone periods, because the
 envelope is taken a period at a time.
 
-One run at ``slow_cold`` (commit 21e379f) gave ``agree_db`` = +0.11 dB (404.6
-against 399.4 mVpp) in 152 s. Its ``model_err_40_db`` is -5.8 dB, because the
-detector deck there stores 18.5 mV too much at 40 mVpp (the trough after a
-reset, ``det_trough_reset`` in ``signoff/pending``), while the envelope bench
-read -0.90 dB at that corner (commit 668d512, as listed in
-``signoff/pending``). The model is no guide to the 40 mVpp envelope at
-``slow_cold``.
+The whole run takes the bench at typ only. One run at ``slow_cold``
+(``signoff sim signoff/harlev.toml model --corner slow_cold`` after the merge
+0caa603, whose cells 9094a94 leaves unchanged) gave ``agree_db`` = +0.05 dB
+and ``model_err_40_db`` = -1.50 dB, while the ``envelope`` bench of the whole
+run read +0.58 dB at 40 mVpp there: the detector deck's capture error at ``slow_cold`` (the
+``det_capture_40`` row in ``signoff/pending``) enters the model's 40 mVpp
+figure whole, so the model is no guide to the 40 mVpp envelope at that corner.
 
 .. image:: model_sweep.png
 
@@ -208,5 +205,6 @@ read -0.90 dB at that corner (commit 668d512, as listed in
 
 .. image:: model_noise.png
 
-``make model`` drew the three plots from the parameters of the typ run above.
+``make model`` drew the three plots from the parameters of the typ run above
+(commit 9094a94).
 They are model figures.

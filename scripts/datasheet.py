@@ -95,8 +95,9 @@ def read_values(path):
         if len(fields) != len(VALUE_COLUMNS) or not all(fields[index].strip() for index in (0, 1, 2, 4)):
             raise DatasheetError(f"{path}:{number}: cannot read '{line}'")
         row, where, text, unit, netlist = fields
-        if netlist not in ("schematic", "layout"):
-            raise DatasheetError(f"{path}:{number}: netlist '{netlist}' is neither schematic nor layout")
+        # signoff marks a command bench's figures "configured": taken as printed
+        if netlist not in ("schematic", "layout", "configured"):
+            raise DatasheetError(f"{path}:{number}: netlist '{netlist}' is not schematic, layout or configured")
         try:
             value = float(text)
         except ValueError:
@@ -143,7 +144,8 @@ def read_report(path, name):
         notes = list(spec.get("notes", []))
         verdict, version = str(report["verdict"]), str(report["version"])
         for item in items.values():
-            if item["status"] not in ("pass", "fail"):
+            # a bench that ran and gave no figure leaves its row in error
+            if item["status"] not in ("pass", "fail", "error"):
                 raise DatasheetError(f"{path}: item {item['name']} has status '{item['status']}'")
     except (KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: not a sign-off report with a spec check (no {error})") from None
@@ -332,7 +334,9 @@ def build_rows(config, values, report, pending, basis):
             elif reason:
                 row["status"] = "pending, not measured"
             else:
-                raise DatasheetError(f"row {name}: no figure in values.csv, and it is not pending")
+                item = report["items"].get(name, {})
+                said = " (its bench ended in error)" if item.get("status") == "error" else ""
+                raise DatasheetError(f"row {name}: no figure in values.csv{said}, and it is not pending")
             rows.append(row)
             continue
 

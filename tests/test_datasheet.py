@@ -238,6 +238,43 @@ def test_missing_summary_names_make_model(case, capsys):
     fails(case, capsys, "make model")
 
 
+def set_status(case, name, status):
+    path = case / "run" / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            item["status"] = status
+    path.write_text(json.dumps(report))
+
+
+def test_command_bench_figures_marked_configured(case, capsys):
+    path = case / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("seq_bench,typ,0,,schematic", "seq_bench,typ,0,,configured"))
+    assert "seq_bench,typ,0,,configured" in path.read_text()
+    rows, _ = made(case, capsys)
+    assert rows["seq_bench"]["Netlist"] == "RTL (Icarus)"
+    assert rows["seq_bench"]["Status"] == "met"
+
+
+def test_pending_row_whose_bench_ended_in_error(case, capsys):
+    set_status(case, "model_agreement", "error")
+    rows, _ = made(case, capsys)
+    assert rows["model_agreement"]["Status"] == "pending, not measured"
+
+
+def test_row_in_error_off_the_pending_list_fails(case, capsys):
+    set_status(case, "model_agreement", "error")
+    path = case / "pending"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("harlev:spec:model_agreement")))
+    fails(case, capsys, "row model_agreement: no figure in values.csv (its bench ended in error)")
+
+
+def test_unknown_item_status_fails(case, capsys):
+    set_status(case, "settle_up", "skipped")
+    fails(case, capsys, "status 'skipped'")
+
+
 def test_missing_pending_list_fails(case, capsys):
     (case / "pending").unlink()
     fails(case, capsys, "pending list")
@@ -269,6 +306,7 @@ def test_missing_corner_of_a_row_fails(case, capsys):
     ("thd_high_gain,typ,-50\n", "cannot read"),
     ("thd_high_gain,typ,-50,dB,schematic\n", "unit 'dB'"),
     ("unknown_row,typ,1,dB,schematic\n", "unknown_row"),
+    ("thd_high_gain,typ,-50,dBc,drawn\n", "netlist 'drawn'"),
 ])
 def test_garbled_values_fail(case, capsys, line, words):
     path = case / "run" / "spec" / "values.csv"

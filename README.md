@@ -30,57 +30,65 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit e4f86e7, with an empty HOME (the commits after it change only the README, `doc/` and the reasons in the pending list), whose `signoff run signoff/harlev.toml -j 8` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 9094a94, with an empty HOME (the commits after it change only the README, `doc/`, and the datasheet generator with its tests), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
 
-| Row | Bench | Limit | Typical | Worst corner, where missed |
+| Row | Bench | Limit | Typical | Worst corner |
 |---|---|---|---|---|
-| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 409.9 mVpp | met at all four (379.6 mVpp at fast) |
-| envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.08 to +0.31 dB | -1.13 dB at slow, 40 mVpp |
-| envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.05 to +0.27 dB | 3 of 40 values outside, 40 mVpp |
-| settle_down | steps | at most 2.5 us | 1.0 us | met at all four (1.5 us at slow and slow_cold) |
-| settle_up | steps | at most 600 ns | 500 ns | met at all four |
+| regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 400.0 mVpp | met at all four (374.7 mVpp at fast) |
+| envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.13 to +0.28 dB | met at all four (-0.92 dB at fast) |
+| envelope_mismatch | mismatch, 10 samples | ±2 dB | -1.97 to +0.57 dB | met (typ only) |
+| settle_down | steps | at most 2.5 us | 1.0 us | met at all four (1.0 us) |
+| settle_up | steps | at most 600 ns | 500 ns | met at all four (500 ns) |
 | thd_high_gain | thd | at most -40 dBc | -72.3 dBc | met (-47.2 dBc at slow) |
 | thd_low_gain | thd | at most -34 dBc | -42.6 dBc | met (-38.5 dBc at slow_cold) |
 | bandwidth | bw | at least 20 MHz | 25.0 MHz | met (22.7 MHz at slow) |
-| ready_envelope | wake | ±1 dB | -0.10 to +0.00 dB | -1.59 dB at slow and -1.21 dB at slow_cold, 40 mVpp |
+| ready_envelope | wake | ±1 dB | -0.03 to +0.21 dB | met at all four (+0.81 dB at slow_cold) |
 | ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at all four (2.78 us) |
 | pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.57 uA (fast, 85 C) | met |
-| active_current | active | at most 1.3 mA | 0.572 mA | met |
-| stage_span_low | stage, both cells | at most -4 dB | -9.47 and -5.57 dB | met (-5.53 dB at slow) |
+| active_current | active | at most 1.3 mA | 0.577 mA | met |
+| stage_span_low | stage, both cells | at most -4 dB | -9.47 and -5.57 dB | met (-5.52 dB at slow) |
 | stage_span_high | stage, both cells | at least 12 dB | 13.78 and 14.11 dB | met (12.78 dB at slow) |
 | noise (stretch) | noise, `.noise` estimate | at most 20 nV/rtHz | 27.8 nV/rtHz | 33.7 at slow_cold |
-| stability | stability | at least 45 degrees | not measured: the detector loops at 1 and 4 uA do not regulate | 28.2 degrees at slow_cold, detector trough loop at 1 nA |
+| stability | stability | at least 45 degrees | no figure: the detector loops at 1 and 4 uA do not regulate | 27.3 degrees at slow_cold, detector trough loop at 1 nA (commit 7e49696) |
+| model_agreement | model | ±0.5 dB | -0.03 dB (397.8 against 396.4 mVpp) | typ only |
+| seq_bench, seq_reset | seq, RTL in Icarus | 0 failures, 0 unknown outputs | 0 and 0 | no corners |
+| flow_setup, flow_hold | flow | at least 0 ns | 9.066 ns (slow), 0.128 ns (fast) | no corners |
+| flow_drc | flow | at most 0 | 0 detailed-route violations | no corners |
 | thd_400, thd_250 (project) | thd | at most -34 dBc | -48.9 and -41.9 dBc | met (-38.9 dBc at slow) |
-| envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -42.6 dBc | -34.0 dBc at slow |
-| envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -40.6 dBc | met (-36.9 dBc at slow and slow_cold) |
+| envelope_thd_high_gain (project) | envelope, closed loop | at most -40 dBc | -43.2 dBc | met (-41.3 dBc at slow) |
+| envelope_thd_low_gain (project) | envelope, closed loop | at most -34 dBc | -40.8 dBc | met (-36.8 dBc at slow_cold) |
 | erramp_pair_match (project) | erramp, 10 samples | 0.99 to 1.01 | 0.998 to 1.002 | met |
-| erramp_linear (project) | erramp | at least 0.8 | 0.962 | met at all four |
-| det_capture_40 (project) | peakdet | ±0.2 dB | -0.07 dB | typ only |
-| det_hold_40 (project) | peakdet | ±0.2 dB | +0.18 dB | typ only |
-| det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 3.35 mV (fast, 85 C) | missed |
+| erramp_linear (project) | erramp | at least 0.8 | 0.962 | met at all four (0.959 at slow) |
+| det_capture_40 (project) | peakdet | ±0.2 dB | -0.36 to +1.05 dB | missed at all four (+1.50 dB at slow) |
+| det_hold_40 (project) | peakdet | ±0.2 dB | -0.01 to +1.12 dB | missed at all four (+1.68 dB at slow) |
+| det_capture_160 (project) | peakdet | ±0.5 mV | +0.02 to +2.50 mV | missed at all four (+5.29 mV at slow) |
+| det_capture_630 (project) | peakdet | ±0.5 mV | +2.97 to +6.11 mV | missed at all four (-11.67 mV at slow) |
+| det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 7.07 mV (fast, 85 C) | missed |
 | det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
-The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same run) pass DRC, LVS and their top-gain rows, with 65,088 and 103,310 um2 and 3.65 and 3.85 pF of extracted wiring. Each stage is drawn as its core with the common-mode loop open and a Metal5 strap that closes it, so the stability bench opens the loops in the extracted cores (64.7 to 84.3 degrees). Stage 1's auxiliary unit is trimmed to the drawn main units' gain at 2 MHz, which couplings across their degeneration raise at low gain (`doc/failure_vga_envelope_slope.rst`). The error amplifier's offset is 1.49 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ --samples 10`), so that figure includes mismatch; the other offset figures include none. In the `mismatch` run the 40 mVpp samples average -1.2 dB, against -0.08 dB without mismatch, because the comparator picks the detector with the larger stored amplitude (`doc/offset_budget.rst`). The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop (`doc/failure_det_hold_coupling.rst`); the rebuilt detector of the plan, a slow integrating path and a wider-range OTA were tried and not taken (`doc/failure_det_loop_speed.rst`, `doc/failure_det_regulation.rst`), and a review of them closes `doc/design_review.rst`.
+The detector rows release the detector at a crest and at a zero crossing of the input; the whole-macro benches release every refresh at a crest (`release_phase` in `signoff/pending`). The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same CI run) pass DRC, LVS and their top-gain rows, with 65,088 and 103,310 um2 and 3.65 and 3.85 pF of extracted wiring. Each stage is drawn as its core with the common-mode loop open and a Metal5 strap that closes it. Stage 1's auxiliary unit is trimmed to the drawn main units' gain at 2 MHz, which couplings across their degeneration raise at low gain (`doc/failure_vga_envelope_slope.rst`). The error amplifier's offset is 1.49 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ --samples 10`), so that figure includes mismatch; the other offset figures include none. In the `mismatch` run the comparator picks the detector with the larger stored amplitude, so mismatch pulls the 40 mVpp envelope low (`doc/offset_budget.rst`). The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop, the trough's a two-stage amplifier (`doc/failure_det_trough_reset.rst`); the rebuilt detector of the plan, a slow integrating path and a wider-range OTA were tried and not taken (`doc/failure_det_loop_speed.rst`, `doc/failure_det_regulation.rst`), and a review of them closes `doc/design_review.rst`. With the two-stage trough buffer, `agc` reaches its power-down operating point at `slow_cold` only through ngspice's transient fallback, which the sign-off run notes (`doc/failure_pd_operating_point.rst`).
 
-Four planted faults, two in circuits, one in stage 1's layout and one in the sequencer's RTL, each fail a row that passes without them (`doc/faults.rst`): stage 2's lowest gain reads -0.42 to -0.76 dB under the first (limit -4 dB), the comparator's hysteresis 0.87 mV under the second (limit 1.5 mV), and LVS of stage 1 fails under the third. These come from planted copies outside the whole run above.
+Four planted faults, two in circuits, one in stage 1's layout and one in the sequencer's RTL, each fail a row that passes without them (`doc/faults.rst`). The same CI run reports all four caught: 3 of 3 in `signoff/harlev.toml` and 1 of 1 in `signoff/vga_stage1.toml`.
 
-The row `model_agreement` has no bench yet. It is listed in `signoff/pending`, with every missed row and its figure. `doc/design_review.rst` holds the review findings, the runs that cover them and the crossing runs, and `doc/` holds a note for each design failure.
+The rows still missed, with their figures and reasons, are in `signoff/pending`, which `.ci/run` prints. `doc/design_review.rst` holds the review findings, the runs that cover them and the crossing runs, and `doc/` holds a note for each design failure.
 
-The sequencer's RTL runs in Icarus against a reference model of the architecture's sequencer table and through a reset test (`doc/seq_bench.rst`), and goes through the stock OpenROAD flow to a routed layout (`doc/seq_flow.rst`), which the flow script times with its extracted parasitics at the slow and fast corners with a 5% derate. These figures come from `signoff sim signoff/harlev.toml seq --corner typ` and `signoff sim signoff/harlev.toml flow --corner typ` (56 s), outside the whole run above:
-
-| Row | Bench | Limit | Result |
-|---|---|---|---|
-| seq_bench | seq, RTL in Icarus | 0 failures | 0 |
-| seq_reset | seq, RTL in Icarus | 0 unknown outputs | 0 |
-| flow_setup | flow | at least 0 ns | 9.066 ns (slow) |
-| flow_hold | flow | at least 0 ns | 0.128 ns (fast) |
-| flow_drc | flow | at most 0 | 0 detailed-route violations |
+The sequencer's RTL runs in Icarus against a reference model of the architecture's sequencer table and through a reset test (`doc/seq_bench.rst`), and goes through the stock OpenROAD flow to a routed layout (`doc/seq_flow.rst`), which the flow script times with its extracted parasitics at the slow and fast corners with a 5% derate; both are command benches of the whole run. The behavioural model (`doc/model.rst`) takes its parameters from the `model` bench of the same run; its figures are model figures.
 
 ![VGA stage 1, drawn](doc/vga_stage1_layout.png)
 
 ![gm/ID of sg13_lv devices at typ](doc/gmid.png)
 
 `doc/gmid.png` is generated by `make doc/gmid.png` (`scripts/gmid_tables.py --plot`, which needs matplotlib: `pip install -e ".[plot]"`).
+
+## Views
+
+The project ships these views of HARLEV:
+
+- Schematics: one hand-written SPICE subcircuit a block in `cells/`.
+- The two drawn VGA stage cells: their drawing script `layout/vga_stage.py`, and the capacitance-only netlists that the sign-off run extracts from them (built, not committed), with a picture of each in `doc/`.
+- The behavioural model, `harlev/model.py`, its bench and its report (`doc/model.rst`).
+- The sequencer's RTL `rtl/harlev_seq.sv`, its kit-cell netlist from Yosys, and its routed layout from the OpenROAD flow (`doc/seq_flow.rst`, built, not committed).
+- The datasheet, `doc/datasheet.md`, which `make datasheet` writes from a whole sign-off run and the model.
 
 ## Using it
 
@@ -95,18 +103,19 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 | `make flow` | takes `rtl/harlev_seq.sv` through the stock OpenROAD flow to a routed layout in `build/flow/` and prints its worst setup and hold slack at the slow and fast corners and its detailed-route violations (`scripts/flow.py`, `flow/`) |
 | `make doc/harlev_seq_layout.png` | draws the routed sequencer's picture for `doc/` |
 | `make typ` | runs every bench of the whole macro at typ and prints the results |
+| `make model` | runs the behavioural model (`harlev/model.py`) from the parameters that the last sign-off run's `model` bench measured at typ: amplitude sweeps, output spectra at the 40 and 630 mVpp gains, step responses and a noise budget, into `build/model/`, and its plots into `doc/model_*.png` (`PARAMS=path` takes another parameter file; `doc/model.rst`) |
 | `make datasheet` | writes `doc/datasheet.md` and its five plots (`doc/datasheet_*.png`) from the last whole sign-off run in `build/signoff/harlev/` and the model's `build/model/summary.json` (`scripts/datasheet.py`, which needs matplotlib); `SIM="FOLDER ..."` makes a preview from `signoff sim` folders instead, which shows no row as met |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. The whole run of commit e4f86e7 took 1688 s (28 minutes) on 8 cores, under the 30 minutes that CI aims at: the `stability` bench now solves its operating point twice instead of three times, and it and three of the long transients factor with KLU (`doc/failure_macro_timestep.rst`). Its longest runs were `stability` at slow_cold (839 s) and `wake` (585 to 628 s a corner). The run of 382749a, with KLU in `wake` too, took 1512 s, but its power-down operating point at slow_cold then needed ngspice's transient fallback, so `wake` keeps Sparse 1.3.
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit 9094a94 took 1710 s (28.5 minutes) on 8 cores, under the 30 minutes that CI aims at. `make model` and `make datasheet` then took 8 s and under a minute on that clone's run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, leaf cells and the parents `harlev_vga` and `harlev_agc` |
-| `benches/` | one ngspice deck a bench; `fixture.inc` holds the whole-macro fixture with the kit-cell sequencer, `fixture_rtl.inc` the one with its RTL in co-simulation (`seq_rtl.inc`, `harlev_seq_bank.sv`); the sequencer's Icarus benches and reference model (`seq_tb.sv`, `seq_reset_tb.sv`, `seq_model.sv`) |
-| `harlev/` | envelope, THD and settling extractors and the benches' post scripts |
+| `benches/` | one ngspice deck a bench; `fixture.inc` holds the whole-macro fixture with the kit-cell sequencer, `fixture_rtl.inc` the one with its RTL in co-simulation (`seq_rtl.inc`, `harlev_seq_bank.sv`); the sequencer's Icarus benches and reference model (`seq_tb.sv`, `seq_reset_tb.sv`, `seq_model.sv`); `model/` the block decks that the model bench measures its parameters with |
+| `harlev/` | envelope, THD and settling extractors, the benches' post scripts, and the behavioural model with its bench and report (`model.py`, `modelbench.py`, `modelreport.py`) |
 | `layout/` | the drawing script of the two VGA stage cells |
 | `rtl/`, `synth/` | the sequencer and its Yosys script |
 | `flow/` | the sequencer's OpenROAD flow configuration, SDC, hooks and timing script |
