@@ -40,6 +40,15 @@ COMMAND_BASIS = {
     "model": "model against extracted stages",
 }
 
+# A met status narrowed to the one case that the benches test of a wider range
+MET_SCOPE = {
+    "envelope": "met at a crest release; missed at a zero-crossing release (release_phase)",
+    "ready_envelope": "met at a crest release; not run at a zero-crossing release, where envelope "
+                      "misses (release_phase)",
+    "settle_down": "met, counted in whole 500 ns periods, for a down step 275 ns after a detector reset "
+                   "ends only",
+}
+
 PLOTS = {
     "envelope": "datasheet_envelope.png",
     "steps": "datasheet_steps.png",
@@ -380,8 +389,10 @@ def build_rows(config, values, report, pending, basis):
                 status = "met"
             else:
                 status = "pending" if reason or item.get("pending") else "missed"
-        row["status"] = status
         judged = status.startswith("met") or outside
+        if status == "met":
+            status = MET_SCOPE.get(name, status)
+        row["status"] = status
 
         # each corner's span, marked against the limit
         for corner, cell in by_corner.items():
@@ -647,7 +658,7 @@ PORTS = """\
 | VREFP, VREFN | analog in | 200 mV apart about 0.80 V, the regulated output peak |
 | IBIAS | analog in | 10 uA into the pin; off while PD is high |
 | CLK | digital in | 4 MHz, VDDD levels |
-| PD | digital in | high for power-down; its falling edge is the release |
+| PD | digital in | high for power-down; its falling edge is the release. Hold it high while the supplies come up: READY is valid only after a release |
 | READY | digital out | high once the output is in regulation after a release; falls with PD |
 """
 

@@ -106,12 +106,25 @@ def test_rows_land_in_their_corner_columns(case, capsys):
 
 def test_status_follows_the_run_and_the_pending_list(case, capsys):
     rows, _ = made(case, capsys)
-    assert rows["settle_down"]["Status"] == "met"
+    assert rows["settle_down"]["Status"].startswith("met, counted in whole 500 ns periods")
+    assert rows["settle_up"]["Status"] == "met"
     assert rows["envelope"]["Status"] == "pending"
     assert rows["thd_low_gain"]["Status"] == "missed"
     assert rows["thd_low_gain"]["slow_cold"] == "-33.50, missed"
     assert rows["model_agreement"]["Status"] == "pending, not measured"
     assert rows["noise"]["Status"] == "missed (stretch)"
+
+
+def test_narrowed_status_only_where_met(case, capsys):
+    # a failed settle_down keeps its plain status, without the step phase
+    path = case / "run" / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "settle_down":
+            item["status"] = "fail"
+    path.write_text(json.dumps(report))
+    rows, _ = made(case, capsys)
+    assert rows["settle_down"]["Status"] == "missed"
 
 
 def test_missed_figure_is_never_met(case, capsys):

@@ -25,7 +25,7 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 | VREFP, VREFN | analog in | 200 mV apart about 0.80 V, the regulated output peak |
 | IBIAS | analog in | 10 uA into the pin, the bias tree's input; off while PD is high |
 | CLK | digital in | 4 MHz |
-| PD | digital in | high for power-down; its falling edge is the release |
+| PD | digital in | high for power-down; its falling edge is the release. Hold it high while the supplies come up: READY is valid only after a release |
 | READY | digital out | high once the output is in regulation after a release; falls with PD |
 
 ## Results at the typical corner
@@ -35,14 +35,14 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit 909
 | Row | Bench | Limit | Typical | Worst corner |
 |---|---|---|---|---|
 | regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 400.0 mVpp | met at all four (374.7 mVpp at fast) |
-| envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.13 to +0.28 dB | met at all four (-0.92 dB at fast) |
+| envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.13 to +0.28 dB | met at all four at a crest release (-0.92 dB at fast); missed at a zero-crossing release (release_phase) |
 | envelope_mismatch | mismatch, 10 samples | ±2 dB | -1.97 to +0.57 dB | met (typ only) |
-| settle_down | steps | at most 2.5 us | 1.0 us | met at all four (1.0 us) |
+| settle_down | steps | at most 2.5 us | 1.0 us, in whole 500 ns periods, for a down step 275 ns after a detector reset ends only | met at all four (1.0 us) |
 | settle_up | steps | at most 600 ns | 500 ns | met at all four (500 ns) |
 | thd_high_gain | thd | at most -40 dBc | -72.3 dBc | met (-47.2 dBc at slow) |
 | thd_low_gain | thd | at most -34 dBc | -42.6 dBc | met (-38.5 dBc at slow_cold) |
 | bandwidth | bw | at least 20 MHz | 25.0 MHz | met (22.7 MHz at slow) |
-| ready_envelope | wake | ±1 dB | -0.03 to +0.21 dB | met at all four (+0.81 dB at slow_cold) |
+| ready_envelope | wake | ±1 dB | -0.03 to +0.21 dB | met at all four at a crest release (+0.81 dB at slow_cold); not run at a zero-crossing release, where envelope misses (release_phase) |
 | ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at all four (2.78 us) |
 | pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.57 uA (fast, 85 C) | met |
 | active_current | active | at most 1.3 mA | 0.577 mA | met |

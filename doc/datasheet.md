@@ -30,7 +30,7 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 | VREFP, VREFN | analog in | 200 mV apart about 0.80 V, the regulated output peak |
 | IBIAS | analog in | 10 uA into the pin; off while PD is high |
 | CLK | digital in | 4 MHz, VDDD levels |
-| PD | digital in | high for power-down; its falling edge is the release |
+| PD | digital in | high for power-down; its falling edge is the release. Hold it high while the supplies come up: READY is valid only after a release |
 | READY | digital out | high once the output is in regulation after a release; falls with PD |
 
 ## Operating conditions
@@ -65,14 +65,14 @@ Each cell gives the least and greatest figure at that corner, and whether all of
 |---|---|---|---|---|---|---|---|---|
 | regulation_typ | agc | 356.5 to 448.8 mVpp | 400, met | not asked | not asked | not asked | met | extracted stages |
 | regulation | agc | 356.5 to 448.8 mVpp | 400, met | 420.6, met | 388.4, met | 374.7, met | met | extracted stages |
-| envelope | envelope | -1 to 1 dB | -0.13 to 0.28, met | -0.51 to 0.42, met | -0.64 to 0.58, met | -0.92 to 0.21, met | met | extracted stages |
+| envelope | envelope | -1 to 1 dB | -0.13 to 0.28, met | -0.51 to 0.42, met | -0.64 to 0.58, met | -0.92 to 0.21, met | met at a crest release; missed at a zero-crossing release (release_phase) | extracted stages |
 | envelope_mismatch | mismatch | -2 to 2 dB | -1.97 to 0.57 (10 samples), met | not asked | not asked | not asked | met | extracted stages |
-| settle_down | steps | at most 2.5 us | 1, met | 1, met | 1, met | 1, met | met | extracted stages |
+| settle_down | steps | at most 2.5 us | 1, met | 1, met | 1, met | 1, met | met, counted in whole 500 ns periods, for a down step 275 ns after a detector reset ends only | extracted stages |
 | settle_up | steps | at most 600 ns | 500, met | 500, met | 500, met | 500, met | met | extracted stages |
 | thd_high_gain | thd | at most -40 dBc | -72.27, met | -47.20, met | -64.80, met | -71.80, met | met | extracted stages |
 | thd_low_gain | thd | at most -34 dBc | -42.63, met | -42.72, met | -38.53, met | -39.91, met | met | extracted stages |
 | bandwidth | bw | at least 20 MHz | 25.04, met | 22.73, met | 24.36, met | 28.64, met | met | extracted stages |
-| ready_envelope | wake | -1 to 1 dB | -0.03 to 0.21, met | -0.53 to 0.43, met | -0.10 to 0.81, met | -0.21 to -0.09, met | met | extracted stages |
+| ready_envelope | wake | -1 to 1 dB | -0.03 to 0.21, met | -0.53 to 0.43, met | -0.10 to 0.81, met | -0.21 to -0.09, met | met at a crest release; not run at a zero-crossing release, where envelope misses (release_phase) | extracted stages |
 | ready_time | wake | at most 3 us | 2.627 to 2.777, met | 2.627 to 2.777, met | 2.627 to 2.777, met | 2.627 to 2.777, met | met | extracted stages |
 | pd_current | pd | at most 2 uA | not asked | not asked | not asked | 0.569 (temp=85), met | met | extracted stages |
 | active_current | active | at most 1.3 mA | 0.5768, met | not asked | not asked | not asked | met | extracted stages |
