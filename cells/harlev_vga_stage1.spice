@@ -7,8 +7,8 @@ XMIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XMIN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * main unit 0
-XM0P OUTN INP S0P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ weak inversion, gm/ID 25; 45 um2, short of 150 for the offset: its drains load the output pole
-XM0N OUTP INN S0N VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XM0P OUTN INP S0P VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u $ W/L 10 at 44 um2: sources 40 mV lower than at W/L 20, for the crest device at ff, 85 C; its drains load the output pole
+XM0N OUTP INN S0N VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 XRL0P VDDA OUTN VSS rppd w=0.5u l=94.30u $ 48 kohm, Is*RL 0.54 V: the bleed still sources at fast, 1.32 V
 XRL0N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB0P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ weak inversion, saturated at 0.13 V VSD; 32 um2 keeps the drain load down
@@ -31,13 +31,13 @@ XRD02B D02B S0N VSS rppd w=0.5u l=109.04u
 XRD03A S0P D03A VSS rppd w=0.5u l=57.76u
 XMD03 D03A G1 D03B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 4
 XRD03B D03B S0N VSS rppd w=0.5u l=57.76u
-XRD04A S0P D04A VSS rppd w=0.5u l=5.50u $ last branch, the top gain; short for +12 dB at slow with the 400 kohm sense load
+XRD04A S0P D04A VSS rppd w=0.5u l=4.00u $ last branch, the top gain; short for +12 dB at slow, 0.85 V, with the W/L 10 pair
 XMD04 D04A VCTRL D04B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u $ W/L 48
-XRD04B D04B S0N VSS rppd w=0.5u l=5.50u
+XRD04B D04B S0N VSS rppd w=0.5u l=4.00u
 
 * main unit 1
-XM1P OUTN INP S1P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XM1N OUTP INN S1N VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XM1P OUTN INP S1P VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
+XM1N OUTP INN S1N VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 XRL1P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL1N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB1P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
@@ -60,13 +60,13 @@ XRD12B D12B S1N VSS rppd w=0.5u l=109.04u
 XRD13A S1P D13A VSS rppd w=0.5u l=57.76u
 XMD13 D13A G1 D13B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRD13B D13B S1N VSS rppd w=0.5u l=57.76u
-XRD14A S1P D14A VSS rppd w=0.5u l=5.50u
+XRD14A S1P D14A VSS rppd w=0.5u l=4.00u
 XMD14 D14A VCTRL D14B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD14B D14B S1N VSS rppd w=0.5u l=5.50u
+XRD14B D14B S1N VSS rppd w=0.5u l=4.00u
 
 * main unit 2
-XM2P OUTN INP S2P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XM2N OUTP INN S2N VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XM2P OUTN INP S2P VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
+XM2N OUTP INN S2N VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 XRL2P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL2N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB2P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
@@ -89,13 +89,13 @@ XRD22B D22B S2N VSS rppd w=0.5u l=109.04u
 XRD23A S2P D23A VSS rppd w=0.5u l=57.76u
 XMD23 D23A G1 D23B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRD23B D23B S2N VSS rppd w=0.5u l=57.76u
-XRD24A S2P D24A VSS rppd w=0.5u l=5.50u
+XRD24A S2P D24A VSS rppd w=0.5u l=4.00u
 XMD24 D24A VCTRL D24B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD24B D24B S2N VSS rppd w=0.5u l=5.50u
+XRD24B D24B S2N VSS rppd w=0.5u l=4.00u
 
 * main unit 3
-XM3P OUTN INP S3P VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XM3N OUTP INN S3N VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XM3P OUTN INP S3P VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
+XM3N OUTP INN S3N VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 XRL3P VDDA OUTN VSS rppd w=0.5u l=94.30u
 XRL3N VDDA OUTP VSS rppd w=0.5u l=94.30u
 XMB3P OUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
@@ -118,13 +118,13 @@ XRD32B D32B S3N VSS rppd w=0.5u l=109.04u
 XRD33A S3P D33A VSS rppd w=0.5u l=57.76u
 XMD33 D33A G1 D33B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRD33B D33B S3N VSS rppd w=0.5u l=57.76u
-XRD34A S3P D34A VSS rppd w=0.5u l=5.50u
+XRD34A S3P D34A VSS rppd w=0.5u l=4.00u
 XMD34 D34A VCTRL D34B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRD34B D34B S3N VSS rppd w=0.5u l=5.50u
+XRD34B D34B S3N VSS rppd w=0.5u l=4.00u
 
 * auxiliary unit, a replica of one main unit
-XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=30u l=1.5u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+XMAP AOUTN AINP SAP VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
+XMAN AOUTP AINN SAN VSS sg13_lv_nmos w=21u l=2.1u ng=3 as=4.76p ad=4.76p ps=29.36u pd=29.36u
 XRLAP VDDA AOUTN VSS rppd w=0.5u l=94.30u
 XRLAN VDDA AOUTP VSS rppd w=0.5u l=94.30u
 XMBAP AOUTN BG VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
@@ -147,9 +147,9 @@ XRDA2B DA2B SAN VSS rppd w=0.5u l=109.04u
 XRDA3A SAP DA3A VSS rppd w=0.5u l=57.76u
 XMDA3 DA3A G1 DA3B VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRDA3B DA3B SAN VSS rppd w=0.5u l=57.76u
-XRDA4A SAP DA4A VSS rppd w=0.5u l=5.50u
+XRDA4A SAP DA4A VSS rppd w=0.5u l=4.00u
 XMDA4 DA4A VCTRL DA4B VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
-XRDA4B DA4B SAN VSS rppd w=0.5u l=5.50u
+XRDA4B DA4B SAN VSS rppd w=0.5u l=4.00u
 
 * sink bias, one sink finger as diode
 XMSB SB LPB VDDA VDDA sg13_lv_pmos w=2.25u l=2u as=0.765p ad=0.765p ps=5.18u pd=5.18u $ 2.81 uA from the ladder's PMOS line
@@ -159,6 +159,12 @@ XMSD SB SB VSS VSS sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u $
 XMCS CD CMS SA VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sense side, gate on the averaged outputs
 XMCR CMO VCM SB2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reference side, VCM0
 XRC0 SA SB2 VSS rppd w=0.5u l=117.9u $ 60 kohm lowers the loop's crossover to 2.8 to 4.3 MHz; 0.42 uA across it puts the outputs 25 mV above VCM0, 30 mV with the amplifier's own offset
+* Raise the outputs' step above VCM0 with the supply: XMCU conducts once VDDA - VCM0
+* passes its threshold, and its current through XRC0 adds 27 mV at ff, 1.32 V, 85 C,
+* where the pair's threshold is lowest, 6 mV at typ and 1 mV at slow, where the bleeds
+* and the sense device have no room for more.
+XRCU VDDA CU VSS rhigh w=0.5u l=73.53u $ 200 kohm
+XMCU SA VCM CU VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMTS SA NB VSS VSS sg13_lv_nmos w=0.67u l=2u as=0.2278p ad=0.2278p ps=2.02u pd=2.02u $ 3.33 uA
 XMTR SB2 NB VSS VSS sg13_lv_nmos w=0.83u l=2u as=0.2822p ad=0.2822p ps=2.34u pd=2.34u $ 4.17 uA
 XMCD CD CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ low VSG keeps the sense drain saturated at 1.08 V
@@ -170,10 +176,10 @@ XMLN LPB NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMLD LPB LPB VDDA VDDA sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLS G3 LPB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA down the tap string
 XMLT G4 LPB VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA, G4 string
-XRLAD0 VCTRL G1 VSS rppd w=0.5u l=31.43u $ 80 mV at 5 uA
+XRLAD0 VCTRL G1 VSS rppd w=0.5u l=15.72u $ 40 mV at 5 uA: the taps follow the pair's sources down
 XRLAD1 G1 G2 VSS rppd w=0.5u l=31.43u
 XRLAD2 G2 G3 VSS rppd w=0.5u l=31.43u
-XRLADT VCTRL G4 VSS rppd w=0.5u l=110.02u $ 280 mV at 5 uA
+XRLADT VCTRL G4 VSS rppd w=0.5u l=90.37u $ 230 mV at 5 uA
 
 * wire loads: none here, the drawn cell's wiring comes from extraction (layout/vga_stage.py)
 .ends harlev_vga_stage1_core
