@@ -185,4 +185,38 @@ more headroom in stage 2 or less swing at stage 1's output at the 630 mVpp gain,
 moves where VCTRL regulates and so the stage-1 ladder. The case stays listed as
 ``vga_ff_hot_low``.
 
-The whole sign-off run of the changed cells is in ``doc/datasheet.md``.
+Review
+------
+
+Because the output step now rises with the supply instead of sitting a fixed
+step from VCM0, the change was read by a reviewer who had no part in it, with
+three DC decks (schematic). No fatal or serious fault was shown. Its points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Finding
+     - Result
+   * - ff, 1.32 V, 85 C, 0.75 V common mode
+     - XMCU follows VDDA - VCM0, so the step grows to 62 mV and stage 2's
+       crest keeps least room at the 40 mVpp gain
+     - ``thd --corner fast --at temp=85 --at vcm=0.75`` (extracted):
+       -40.35 dBc at the 40 mVpp gain, met by 0.35 dB; -35.19 dBc at 630
+   * - ``slow_cold`` gain loop
+     - the law's top slope is 19% steeper, which costs phase margin
+     - ``stability`` in the CI run of a25598b (extracted stages): gain loop
+       47.6 degrees at 40 mVpp, ``slow_cold``, and 52.4 at ``fast``. The
+       deck's operating point at ``slow_cold`` now converges only through
+       ngspice's transient fallback, which takes the bench to 39 minutes
+       and leaves the detector loops at 1 to 100 nA unsettled (listed in
+       ``stability`` and ``ci_time``)
+   * - offset budget
+     - the W/L 10 pair has about 20% less gm at its current, so the
+       auxiliary unit's load terms rise about 1.25 times
+     - not recomputed; ``offset_budget`` stays listed
+   * - power-down
+     - XMCU is not gated; with the tails off SA has no DC path
+     - 25 nA at ff, 85 C (operating point); ``pd`` 0.570 uA
+
+The whole sign-off run of the changed cells, the CI run of a25598b, is in ``doc/datasheet.md``.
