@@ -81,6 +81,15 @@ def results(text):
     return rows
 
 
+def set_status(case, name, status):
+    path = case / "run" / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            item["status"] = status
+    path.write_text(json.dumps(report))
+
+
 def made(case, capsys):
     code, out = run(case)
     assert code == 0, capsys.readouterr().err
@@ -117,12 +126,7 @@ def test_status_follows_the_run_and_the_pending_list(case, capsys):
 
 def test_narrowed_status_only_where_met(case, capsys):
     # a failed settle_down keeps its plain status, without the step phase
-    path = case / "run" / "report.json"
-    report = json.loads(path.read_text())
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == "settle_down":
-            item["status"] = "fail"
-    path.write_text(json.dumps(report))
+    set_status(case, "settle_down", "fail")
     rows, _ = made(case, capsys)
     assert rows["settle_down"]["Status"] == "missed"
 
@@ -137,12 +141,7 @@ def test_missed_figure_is_never_met(case, capsys):
 
 def test_pass_with_a_figure_outside_fails(case, capsys):
     # a report that passes thd_low_gain cannot stand beside a figure of -33.5 dBc
-    path = case / "run" / "report.json"
-    report = json.loads(path.read_text())
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == "thd_low_gain":
-            item["status"] = "pass"
-    path.write_text(json.dumps(report))
+    set_status(case, "thd_low_gain", "pass")
     code, _ = run(case)
     assert code == 1
     assert "thd_low_gain" in capsys.readouterr().err
@@ -150,12 +149,7 @@ def test_pass_with_a_figure_outside_fails(case, capsys):
 
 def test_failed_row_within_limit_is_not_met(case, capsys):
     # signoff failed settle_up for another reason: its corners are only within the limit
-    path = case / "run" / "report.json"
-    report = json.loads(path.read_text())
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == "settle_up":
-            item["status"] = "fail"
-    path.write_text(json.dumps(report))
+    set_status(case, "settle_up", "fail")
     rows, _ = made(case, capsys)
     assert rows["settle_up"]["Status"] == "missed"
     assert rows["settle_up"]["typ"] == "500, within limit"
@@ -249,15 +243,6 @@ def test_missing_report_fails(case, capsys):
 def test_missing_summary_names_make_model(case, capsys):
     (case / "summary.json").unlink()
     fails(case, capsys, "make model")
-
-
-def set_status(case, name, status):
-    path = case / "run" / "report.json"
-    report = json.loads(path.read_text())
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == name:
-            item["status"] = status
-    path.write_text(json.dumps(report))
 
 
 def test_command_bench_figures_marked_configured(case, capsys):
