@@ -108,7 +108,7 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 | `make datasheet` | writes `doc/datasheet.md` and its five plots (`doc/datasheet_*.png`) from the last whole sign-off run in `build/signoff/harlev/` and the model's `build/model/summary.json` (`scripts/datasheet.py`, which needs matplotlib); `SIM="FOLDER ..."` makes a preview from `signoff sim` folders instead, which shows no row as met |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit a25598b took 3553 s (59 minutes) on 8 cores, over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`): since stage 1's W/L 10 pair, `stability` at `slow_cold` reaches its operating point only through ngspice's transient fallback and takes 39 minutes. `make model` and `make datasheet` then took 6 s and under a minute on that clone's run. `doc/model.rst` and its plots still come from the run of commit 9094a94, whose stage 1 had the W/L 20 pair; the datasheet's model figures come from the run of a25598b.
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit a25598b took 3553 s (59 minutes) on 8 cores, and 3500 s on one of c90e60f, over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`): since stage 1's W/L 10 pair, `stability` at `slow_cold` reaches its operating point only through ngspice's transient fallback and takes 39 minutes. `make model` and `make datasheet` then took 6 s and under a minute on that clone's run. `doc/model.rst` and its plots still come from the run of commit 9094a94, whose stage 1 had the W/L 20 pair; the datasheet's model figures come from the run of a25598b.
 
 ## Layout of the repository
 
