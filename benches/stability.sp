@@ -11,6 +11,10 @@ HARLEV loop stability: detector loops with their buffers, VRST follower and gain
 * again, and with 22 extracted VGA stages that solve is most of the run time.
 * Take KLU for the same reason; the bench has no .noise, which KLU breaks.
 .option klu
+* Take gmin down by 3 a step rather than 10: with 10 the dynamic gmin stepping fails at
+* slow_cold and ngspice falls back on a transient operating point, which leaves the
+* nanoampere detector loops unsettled and takes the bench to 40 minutes.
+.option gminfactor=3
 
 * the channel and follower subcircuits live in the cell files
 .include ../cells/harlev_peakdet.spice
