@@ -207,10 +207,12 @@ three DC decks (schematic). No fatal or serious fault was shown. Its points:
      - the law's top slope is 19% steeper, which costs phase margin
      - ``stability`` in the CI run of a25598b (extracted stages): gain loop
        47.6 degrees at 40 mVpp, ``slow_cold``, and 52.4 at ``fast``. The
-       deck's operating point at ``slow_cold`` now converges only through
-       ngspice's transient fallback, which takes the bench to 39 minutes
-       and leaves the detector loops at 1 to 100 nA unsettled (listed in
-       ``stability`` and ``ci_time``)
+       deck's dynamic gmin stepping then failed at ``slow_cold`` with
+       ngspice's default factor of 10, and the transient fallback left the
+       detector loops at 1 to 100 nA unsettled in 39 minutes; the deck now
+       steps gmin by 3 (``benches/stability.sp``), converges in 12 minutes,
+       and its trough loop reads 27.3 to 43.2 degrees there, as at commit
+       7e49696 (listed in ``stability``)
    * - offset budget
      - the W/L 10 pair has about 20% less gm at its current, so the
        auxiliary unit's load terms rise about 1.25 times
