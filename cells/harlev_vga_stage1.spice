@@ -159,15 +159,15 @@ XMSD SB SB VSS VSS sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u $
 XMCS CD CMS SA VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sense side, gate on the averaged outputs
 XMCR CMO VCM SB2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reference side, VCM0
 XRC0 SA SB2 VSS rppd w=0.5u l=117.9u $ 60 kohm lowers the loop's crossover to 2.8 to 4.3 MHz; 0.42 uA across it puts the outputs 25 mV above VCM0 (30 mV with the amplifier's own offset), and XMCV's current adds to it
-* Raise the outputs' step above VCM0 at low gain where the supply has room: XMCL caps
-* the current, XMCU conducts once VDDA - VCM0 passes its threshold (nearly off at slow,
-* where the bleeds and the sense device have no room), and XMCV lets it through only
-* while VCTRL sits low (the 630 and 400 mVpp gains), so that stage 2's crest keeps its
-* room at the 40 mVpp gain. At the 630 mVpp gain this adds 15 mV at ff, 85 C, at 1.08
-* and 1.32 V, and 3 mV at slow with 0.85 V.
-XMCL CU LPB VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.25 uA ceiling from the ladder's PMOS line: the step stays under 75 mV at 1.32 V
+* Raise the outputs' step above VCM0 at low gain where the supply has room: XMCU
+* conducts once VDDA - VCM0 passes its threshold (nearly off at slow, where the bleeds
+* and the sense device have no room), XMCV passes its current only while VCTRL sits low
+* (the 630 and 400 mVpp gains), so that stage 2's crest keeps its room at the 40 mVpp
+* gain when hot, and XMCL limits it at 1.32 V. The step at the 630 mVpp gain is about
+* 40 mV at slow with 0.85 V and 70 mV at ff, 85 C with 0.75 V (schematic).
+XMCL CU LPB VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.4 to 1.5 uA ceiling from the ladder's PMOS line at 1.32 V, in triode below
 XMCU CX VCM CU VDDA sg13_lv_pmos w=48u l=2u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u $ W/L 24: 0.65 uA at 1.08 V with 0.28 V of VSG; 90 nA at slow with 0.85 V
-XMCV SA VCTRL CX VDDA sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25: runs out of VSG once VCTRL passes about VCM0 - 0.3 V
+XMCV SA VCTRL CX VDDA sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25: its current halves at VCTRL 0.55 V at 1.08 V, 0.62 V at 1.2 V, 0.70 V at 1.32 V
 XMTS SA NB VSS VSS sg13_lv_nmos w=0.67u l=2u as=0.2278p ad=0.2278p ps=2.02u pd=2.02u $ 3.33 uA
 XMTR SB2 NB VSS VSS sg13_lv_nmos w=0.83u l=2u as=0.2822p ad=0.2822p ps=2.34u pd=2.34u $ 4.17 uA
 XMCD CD CD VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ low VSG keeps the sense drain saturated at 1.08 V

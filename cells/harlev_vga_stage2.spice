@@ -152,7 +152,7 @@ XMDA4 DA4A G0 DA4B VSS sg13_lv_nmos w=14.4u l=0.5u as=4.896p ad=4.896p ps=29.48u
 XRDA4B DA4B SAN VSS rppd w=0.5u l=6.70u
 
 * sink bias, one sink finger as diode
-XMSB SB LPB VDDA VDDA sg13_lv_pmos w=20.9u l=2u ng=2 as=7.106p ad=3.553p ps=43.16u pd=21.58u $ 3.44 uA from the ladder's PMOS line: 1.31 times XMLD rather than 1.375, for the diode's low VSG and XMLN's higher drain
+XMSB SB LPB VDDA VDDA sg13_lv_pmos w=20.9u l=2u ng=2 as=7.106p ad=3.553p ps=43.16u pd=21.58u $ 3.44 uA from the ladder's PMOS line: 1.31 times XMLD, for the diode's low VSG and XMLN's high drain
 XMSD SB SB VSS VSS sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one sink finger
 
 * common-mode amplifier
@@ -169,12 +169,12 @@ XMPU BG PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XRLADB VCTRL G0 VSS rppd w=0.5u l=115.00u $ 300 mV: this stage turns on first
 XMLN LPB NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 uA into the local PMOS diode
 XMLD LPB LPB VDDA VDDA sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ W/L 8: low VSG, so the string sources saturate at 0.1 V
-XMLS G3 LPB VDDA VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 5 uA down the tap string, saturated to 0.1 V of VSD, so that the taps hold at 1.08 V and low VCTRL and VCTRL regulates no higher there
+XMLS G3 LPB VDDA VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 5 uA down the tap string, saturated to 0.1 V of VSD, so that the taps hold at 1.08 V and low VCTRL
 XMLT G4 LPB VDDA VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 5 uA, G4 string, as stiff as XMLS
 XRLAD0 G0 G1 VSS rppd w=0.5u l=41.10u $ 107 mV at 5 uA: 80 mV steps let the switch two taps ahead conduct at the 630 mVpp gain
 XRLAD1 G1 G2 VSS rppd w=0.5u l=41.10u
 XRLAD2 G2 G3 VSS rppd w=0.5u l=41.10u
-XRLADT VCTRL G4 VSS rppd w=0.5u l=277.50u $ 720 mV at 5 uA: G4 at 0.77 V with VCTRL at 0 at slow, so that the first switch stays off on the floor
+XRLADT VCTRL G4 VSS rppd w=0.5u l=258.00u $ 670 mV at 5 uA: G4 near 0.72 V with VCTRL at 0 at slow, so that the first switch stays off on the floor down to 0.75 V common mode
 
 * wire loads: none here, the drawn cell's wiring comes from extraction (layout/vga_stage.py)
 .ends harlev_vga_stage2_core
