@@ -386,12 +386,13 @@ The macro figures come from the whole run named in ``README.md``.
        40 mVpp at slow still -1.08 dB from the detector, listed.
 
    * - 30
-     - Fast transistors, 85 C, 1.32 V: stage 1's crest device leaves
-       saturation, -30.66 dBc at the 630 mVpp gain.
+     - Fast, 85 C: stage 1's crest device leaves saturation, -30.66
+       (1.32 V) and -28.53 dBc (1.08 V) at the 630 mVpp gain.
      - serious
-     - W/L 10 pair, lower taps, shorter top branch, supply-raised output
-       step.
-     - ``thd_low_gain_hot`` (``failure_vga_stage1_hot_thd.rst``)
+     - W/L 10 pair, lower taps, shorter top branch; stiff stage-2 ladder
+       sources; step raised at low VCTRL.
+     - ``thd_low_gain_hot``; ``ff_hot_low`` crossing
+       (``failure_vga_stage1_hot_thd.rst``)
 
 Crossings
 ---------
@@ -403,8 +404,9 @@ includes ``signoff/harlev.toml`` and adds three corners: ``ff_hot_low`` (ff,
 passives) and ``ss_bcs`` (ss, 1.2 V, 27 C, ``bcs`` passives)
 (``signoff sim build/cross.toml BENCH --corner NAME [--at vcm=...]``).
 The VGA figures are on the extracted stage cells except the ``slow_cold``
-case at 0.75 V, which is schematic, and the ``slow`` case at 0.85 V and
-``ff_hot_low`` come from the cells with stage 1's W/L 10 pair
+case at 0.75 V, which is schematic, and the ``thd`` and span figures of the
+``slow`` case at 0.85 V and of ``ff_hot_low`` come from the cells of commit
+fe83844
 (``signoff sim signoff/harlev.toml BENCH --corner slow --at vcm=0.85`` and
 ``--corner fast --at vdd=1.08 --at temp=85``); the detector and error
 amplifier are schematic. The VGA's common-mode cases come from ``thd``, ``bw`` and
@@ -421,8 +423,9 @@ error amplifier's from ``erramp``, with 10 mismatch samples.
      - Detector (capture and growth, 40 / 630 mVpp, mV)
      - Error amplifier (offset, gain)
    * - ``slow``, 0.85 V
-     - -36.1 / -35.2 / -42.0 / -39.4, 23.3 MHz, stage 1 tops at 11.76 dB:
-       40 mVpp and span missed, listed as ``vga_slow_085``
+     - -45.9 / -36.4 / -42.2 / -39.4, 23.3 MHz (earlier cells), stage 1
+       tops at 11.78 dB: 40 mVpp and span missed, listed as
+       ``vga_slow_085``
      - +11.5 and -31.0, growth +0.9 and +15.3: missed (crest headroom
        and trough reset), listed. With the two-stage trough buffer:
        +1.2 and -27.4, growth +1.3 and +15.7
@@ -438,8 +441,8 @@ error amplifier's from ``erramp``, with 10 mismatch samples.
        nodes: 0.47 mV and 88.3 dB nominal, 86.4 to 90.2 dB over 10
        samples, no second state: met
    * - ``ff_hot_low``
-     - -31.1 / -35.0 / -41.2 / -41.7, 28.0 MHz, -6.71 and 12.15 dB:
-       630 mVpp missed, listed as ``vga_ff_hot_low``
+     - -34.2 / -36.0 / -41.4 / -41.9, 28.0 MHz (earlier cells), -6.73
+       and 12.19 dB: met
      - +7.5 and -22.8, growth +3.8 and +18.4: missed, listed. With the
        two-stage trough buffer: +7.6 and -21.5, growth +3.9 and +18.8
      - 0.52 mV, 65.3 dB: met

@@ -1,5 +1,5 @@
-VGA stage-1 distortion at ff and 85 C (fixed at 1.32 V, open at 1.08 V)
-=======================================================================
+VGA stage-1 distortion at ff and 85 C
+=====================================
 
 At the gain that regulates a 630 mVpp input, stage 1 rests on its floor resistor
 (-10.3 dB at ff, 85 C) and stage 2 supplies the rest. Each stage-1 pair source then
@@ -64,8 +64,8 @@ room, the step grows to 85 mV, stage 1's top falls to 8.3 dB and the 630 mVpp fi
 -23.3 dBc. At ff, 85 C and 1.08 V the stage-2 crest device at the 40 mVpp gain loses
 23 mV (VDS 145 to 122 mV) and that figure falls from -42.4 to -38.1 dBc.
 
-Fix
----
+First fix (commit a25598b)
+--------------------------
 
 Each change is made in the four main units and in the auxiliary unit alike.
 
@@ -123,8 +123,8 @@ Attempts 1 and 4 show the cost of a higher step: stage 2's gain falls with its i
 common mode, VCTRL regulates about as much higher (23 and 18 mV at ff85), and the
 first switches move that much closer to on.
 
-Results
--------
+Results of the first fix
+------------------------
 
 Extracted stages, ``signoff sim signoff/harlev.toml BENCH --corner CORNER`` with the
 ``--at`` settings named above, THD in dBc at 630 / 400 / 250 / 40 mVpp:
@@ -172,18 +172,116 @@ together from -3.9 to +20 dB, in dB/V, from the ``stage`` runs above) the highes
 the lowest slope is 3.11 at typ, 3.10 at ``slow``, 3.57 at ``slow_cold`` and 2.74 at
 ``fast``, against 2.64, 2.80, 2.91 and 2.32 before.
 
-Open at 1.08 V
---------------
+Second fix, at 1.08 V (commit fe83844)
+--------------------------------------
 
-At ff, 85 C and 1.08 V the 630 mVpp figure is -31.13 dBc on the extracted stages
-(-33.33 dBc schematic), against -34 dBc. Both crest devices have their lowest thresholds
-there (183 mV in stage 1, 240 mV in stage 2), and the output step of stage 1 sets the
-one against the other. Stage 1's crest needs the step higher; stage 2's crest device,
-near its top gain at the 400 and 40 mVpp gains, needs it lower; and at 1.08 V the
-bleeds and the sense device at ``slow`` with 0.85 V have no room for more. A mend needs
-more headroom in stage 2 or less swing at stage 1's output at the 630 mVpp gain, which
-moves where VCTRL regulates and so the stage-1 ladder. The case stays listed as
-``vga_ff_hot_low``.
+After the first fix, ff, 85 C and 1.08 V read -31.13 dBc at the 630 mVpp gain (extracted
+stages). A higher stage-1 step alone cannot mend it. A step scan there (attempt 8) peaks
+at -33.5 dBc near +15 mV, because a higher step lowers stage 2's gain, VCTRL regulates
+about 1.3 mV higher per mV of step, and stage 1's first switches turn on. With VCTRL
+held at 0.354 V, +35 mV of step gives stage 1 alone -37.7 dBc, but at the 0.400 V where
+the loop then regulates it gives -31.4 dBc (scratch deck, schematic).
+
+The lever is stage 2's gate ladder. Its PMOS string sources (``XMLS``, ``XMLT``, 4/2 um
+from the 2/2 diode ``XMLD``) lose current at 1.08 V and low VCTRL, so the taps sag: at
+VCTRL 0.35 V stage 2's G0 sits 28 mV lower at 1.08 V than at 1.32 V, and VCTRL regulates
+35 to 55 mV higher at 1.08 V. Once VCTRL regulates lower, a step that rises only at low
+VCTRL helps again.
+
+The change, main and auxiliary units alike (the auxiliary outputs' common mode follows
+the shared bleed gate):
+
+* Stage 2: ``XMLD`` becomes 16/2 um and ``XMLS`` and ``XMLT`` 32/2 um, the same ratios,
+  so that the string sources stay saturated to 0.1 V of VSD. The G4 string had relied on
+  ``XMLT``'s compression at VCTRL 0: with a stiff source and 301 um, G4 sat 65 mV higher
+  at ``slow`` (0.833 against 0.768 V) and stage 2's floor rose to -3.82 dB, against -4 dB.
+  ``XRLADT`` shortens to 258 um (670 mV), which keeps the floor down to 0.75 V common
+  mode at ``slow`` (commit 28f5fa3; 277.5 um in fe83844 held it at 0.80 V only). ``XMSB``
+  becomes 20.9/2 um, which keeps the sink current where it was (22 um gave 5.4% more and
+  moved the 40 mVpp figure at ``slow`` with 0.85 V).
+* Stage 1: ``XRCU`` and the 4/2 ``XMCU`` become three PMOS in series from VDDA into the
+  sense source SA: ``XMCL`` (1/2, gate LPB) caps the current at 1.4 to 1.5 uA at 1.32 V, ``XMCU`` (48/2,
+  gate VCM0) conducts once VDDA - VCM0 passes its threshold, and ``XMCV`` (1/4, gate
+  VCTRL) passes it only while VCTRL sits low. At the 630 mVpp gain the step rises 15 mV
+  at ff, 85 C (1.08 and 1.32 V) and 3 mV at ``slow`` with 0.85 V.
+
+Attempts, schematic unless marked, dBc at 630 / 400 / 250 / 40 mVpp:
+
+===  ====================================  ==========  ==================================
+No.  Change                                Case        Figures
+===  ====================================  ==========  ==================================
+7    VCTRL-gated step alone (``XMCL``,     ff85 1.08   -33.73 / -36.05 / -44.80 / -41.86
+     48/2 ``XMCU``, ``XMCV``)              slow 0.85   -33.50 / -35.32 / -44.77 / -39.22
+8    uniform step at ff85 1.08, ``XRC0``   ff85 1.08   630 mVpp: -33.53 (+15 mV), -31.80
+     96, 132, 168 kohm                                 (+30 mV), -29.02 (+45 mV)
+9    stage-2 string sources 4 times        ff85 1.08   -34.85 / -39.19 / -44.98 / -41.23;
+     wider, stage 1 as it was                          extracted -32.29 / -36.52 / -41.35
+                                                       / -41.28
+10   attempts 7 and 9                      ff85 1.08   extracted -33.46 / -35.61 / -41.31
+                                                       / -41.43
+11   attempt 7, sources 8 times wider      ff85 1.08   extracted -34.12 / -36.13 / -41.22
+                                                       / -41.33; stage 2's floor at
+                                                       ``slow`` -3.82 dB
+12   attempt 11 with a 1.5/2 ceiling and   ff85 0.75   extracted -33.64 at 630 mVpp,
+     64/2 ``XMCU``                                     rejected
+13   attempt 11, ``XRLADT`` 277.5 um       slow        stage 2's floor -5.34 dB
+14   attempt 13, ``XMSB`` 20.9 um          all         the table below
+15   attempt 14, ``XRLADT`` 258 um         slow 0.75   extracted: stage 2's floor -4.82 dB
+     (670 mV, kept)                                    (-3.64 with attempt 14, schematic)
+===  ====================================  ==========  ==================================
+
+"ff85 0.75" is ``--corner fast --at temp=85 --at vcm=0.75``. Extracted figures here read
+2 to 3.7 dB worse than the schematic at ff85 1.08, so the margin work used extracted runs.
+
+Results of the second fix, extracted stages, ``signoff sim signoff/harlev.toml thd`` and
+``stage`` at each case alone, with the cells of a25598b and of fe83844. Attempt 15 moves
+none of the ``thd`` figures by more than 0.12 dB (slow_cold at 630 mVpp, -40.82 dBc) and
+only the floor of stage 2: -6.26 dB at ``slow``, -6.38 at typ, -4.82 at ``slow`` with
+0.75 V.
+
+===========  ==================================  ==================================
+Case         ``thd``, a25598b                    ``thd``, fe83844
+===========  ==================================  ==================================
+typ          -42.61 / -49.71 / -41.74 / -72.87   -46.44 / -54.33 / -42.76 / -73.59
+slow         -43.79 / -38.88 / -40.77 / -47.05   -47.69 / -42.19 / -40.79 / -47.03
+slow_cold    -38.83 / -50.80 / -45.74 / -66.97   -40.94 / -55.36 / -54.06 / -67.16
+fast         -39.51 / -48.25 / -44.19 / -66.66   -41.94 / -52.80 / -45.18 / -66.59
+ff85         -35.87 / -38.07 / -42.72 / -43.01   -36.94 / -38.02 / -41.93 / -44.38
+ff85 1.08    -31.13 / -34.96 / -41.25 / -41.73   -34.16 / -36.02 / -41.38 / -41.85
+slow 0.85    -36.09 / -35.22 / -41.99 / -39.40   -45.94 / -36.39 / -42.21 / -39.37
+ff85 0.75    -35.19 at 630, -40.35 at 40          -35.89 / -37.42 / -40.96 / -42.06
+===========  ==================================  ==================================
+
+===========  ==================  ==================
+Case         stage 1, fe83844    stage 2, fe83844
+===========  ==================  ==================
+typ          -9.44 to 14.09      -5.98 to 13.78
+slow         -10.10 to 12.81     -5.45 to 12.79
+slow_cold    -8.82 to 15.13      -5.77 to 15.06
+fast         -8.96 to 15.29      -6.03 to 14.90
+ff85         -10.24 to 12.82     -6.41 to 12.54
+ff85 1.08    -10.79 to 12.25     -6.73 to 12.19
+slow 0.85    -11.42 to 11.78     -6.87 to 12.45
+===========  ==================  ==================
+
+In the same cells ``bw --corner slow`` reads 23.09 MHz, ``pd`` at ``fast`` and 85 C 0.578
+uA (0.570 before), ``steps`` at ``slow``, ``slow_cold`` and ``fast`` 1 us down and 500 ns
+up, and ``agc`` 401.7 mVpp at typ and 376.6 mVpp at ``fast``. ``signoff run
+signoff/vga_stage1.toml`` and ``vga_stage2.toml`` pass (DRC, LVS, extraction, the planted
+layout fault caught). At ff, 1.08 V, 85 C the 630 mVpp figure is met by 0.16 dB.
+
+What moved the wrong way: ff85 at 250 mVpp by 0.79 dB (-41.93 dBc, 7.9 dB inside its
+limit), and the gain law's lowest slope, where the stages hand over between the 630 and
+400 mVpp gains. Stage 2 now flattens before stage 1 starts; from ladder probes
+(schematic) the lowest slope falls from 35.3 to 33.2 dB/V at typ, 32.6 to 25.4 at
+``slow``, 35.5 to 27.0 at ``slow_cold`` and 43.1 to 37.9 at ``fast``, and the gain loop's
+lowest crossover with it. The input-referred noise at the 40 mVpp gain grew from 27.42 to
+27.56 nV/rtHz at typ and from 33.23 to 33.39 at ``slow_cold`` (CI runs of 86e23d6 and
+28f5fa3), a listed miss (``vga_noise``). The stage-2 ladder sets it: ``noise --corner
+typ`` with only stage 2 changed reads 27.56, with only stage 1 changed 27.42. The stiff
+string sources move stage 2's taps at the VCTRL of the 40 mVpp gain and so, likely, the
+share of that gain each stage carries; the split was not measured. This growth is not
+mended. ``doc/datasheet.md`` gives the CI run of 28f5fa3.
 
 Review
 ------
@@ -221,4 +319,39 @@ three DC decks (schematic). No fatal or serious fault was shown. Its points:
      - XMCU is not gated; with the tails off SA has no DC path
      - 25 nA at ff, 85 C (operating point); ``pd`` 0.570 uA
 
-The whole sign-off run of the changed cells, the CI run of a25598b, is in ``doc/datasheet.md``.
+A second reviewer with no part in the change read fe83844, with DC decks on the
+schematic. It found no fatal fault:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Finding
+     - Result
+   * - stage 2's floor at ``slow``, 0.75 V
+     - -3.64 dB against -4 dB (-3.88 before fe83844); the crossing had not
+       been run
+     - attempt 15: -4.82 dB (extracted)
+   * - gain law
+     - monotonic at every case swept; its lowest slope falls 25 to 30% at
+       ``slow`` and ``slow_cold``, between the 630 and 250 mVpp gains
+     - CI run of 59ff1a2: gain loop 48.8 to 89.6 degrees (47.6 to 88.7
+       before), ``steps`` 1 us and 500 ns at every corner
+   * - wake
+     - stage 2's LPB carries 1.28 pF of gate (0.21 pF before), so its
+       taps come up about 0.2 us later after a release
+     - CI run of 59ff1a2: ``ready_envelope`` +0.82 dB at ``slow_cold``, as
+       before; READY at 2.78 us
+   * - power-down, auxiliary unit, CM loop
+     - every new path off in power-down (VGA and bias 205 nA at ff, 85 C,
+       1.32 V); the auxiliary outputs' common mode tracks the main's; the
+       new path adds a doublet near 90 MHz to the stage-1 CM loop
+     - no change needed
+   * - comments
+     - ``XMCV``'s and ``XMCL``'s comments did not state what they do
+     - mended in 28f5fa3
+
+The new devices of fe83844 changed every sample's mismatch draw. In the CI run of
+59ff1a2, ``envelope_mismatch`` read -2.27 dB at 40 mVpp in sample 4 of 10, against -1.86
+dB for the draw before. The detector's stored-amplitude offset sets that figure
+(``doc/offset_budget.rst``), and the row is listed as ``envelope_mismatch``.
