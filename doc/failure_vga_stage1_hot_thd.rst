@@ -281,7 +281,7 @@ lowest crossover with it. The input-referred noise at the 40 mVpp gain grew from
 typ`` with only stage 2 changed reads 27.56, with only stage 1 changed 27.42. The stiff
 string sources move stage 2's taps at the VCTRL of the 40 mVpp gain and so, likely, the
 share of that gain each stage carries; the split was not measured. This growth is not
-mended. ``doc/datasheet.md`` gives the CI run of 28f5fa3.
+mended. ``doc/datasheet.md`` gives the CI run of d44fd36 (the same figures as that of 28f5fa3).
 
 Review
 ------

@@ -1,6 +1,6 @@
 # HARLEV datasheet
 
-This file was made by `make datasheet` (`scripts/datasheet.py`) at commit 28f5fa3, from the sign-off run in `build/signoff/harlev` of 2026-12-25 09:06 UTC (signoff 1.6c, verdict OPEN). The 41 inputs that the run's report lists equal that commit's files. Model figures come from `build/model/summary.json` (model, typ corner, parameters from `build/signoff/harlev/spec/model/typ/model_params.json`). Edit the generator, not this file.
+This file was made by `make datasheet` (`scripts/datasheet.py`) at commit d44fd36, from the sign-off run in `build/signoff/harlev` of 2026-12-25 09:43 UTC (signoff 1.6c, verdict OPEN). The 41 inputs that the run's report lists equal that commit's files. Model figures come from `build/model/summary.json` (model, typ corner, parameters from `build/signoff/harlev/spec/model/typ/model_params.json`). Edit the generator, not this file.
 
 ## Design
 
@@ -160,23 +160,23 @@ These come from the model at the typ corner, not from transistors.
 
 ![Envelope error against input level](datasheet_envelope.png)
 
-Envelope error against input level at typ, slow, slow_cold, fast, each level's worst period over its last 1 us (extracted stages), with the model's sweep. Made by `make datasheet`, run of 2026-12-25 09:06 UTC, commit 28f5fa3.
+Envelope error against input level at typ, slow, slow_cold, fast, each level's worst period over its last 1 us (extracted stages), with the model's sweep. Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
 
 ![Step responses](datasheet_steps.png)
 
-Output after -20 and +20 dB steps at typ, slow, slow_cold, fast, from the steps bench's waveforms (extracted stages). Made by `make datasheet`, run of 2026-12-25 09:06 UTC, commit 28f5fa3.
+Output after -20 and +20 dB steps at typ, slow, slow_cold, fast, from the steps bench's waveforms (extracted stages). Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
 
 ![Stage gain law](datasheet_gain_law.png)
 
-Gain of each VGA stage over VCTRL at typ, slow, slow_cold, fast, from the stage bench (extracted stages). Made by `make datasheet`, run of 2026-12-25 09:06 UTC, commit 28f5fa3.
+Gain of each VGA stage over VCTRL at typ, slow, slow_cold, fast, from the stage bench (extracted stages). Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
 
 ![Distortion against input level](datasheet_thd.png)
 
-Main VGA THD at 400 mVpp out at the gain that regulates each input level, at typ, slow, slow_cold, fast (extracted stages), the envelope bench's closed-loop THD, and the model's spectra. Made by `make datasheet`, run of 2026-12-25 09:06 UTC, commit 28f5fa3.
+Main VGA THD at 400 mVpp out at the gain that regulates each input level, at typ, slow, slow_cold, fast (extracted stages), the envelope bench's closed-loop THD, and the model's spectra. Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
 
 ![VGA stage cells](datasheet_layout.png)
 
-The two VGA stage cells as drawn (layout), which every bench simulates extracted, from `doc/vga_stage1_layout.png` and `doc/vga_stage2_layout.png`. Made by `make datasheet`, run of 2026-12-25 09:06 UTC, commit 28f5fa3.
+The two VGA stage cells as drawn (layout), which every bench simulates extracted, from `doc/vga_stage1_layout.png` and `doc/vga_stage2_layout.png`. Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
 
 ## Open items
 
@@ -193,7 +193,7 @@ These are the rows of `signoff/pending` when the datasheet was made.
 | harlev:spec:det_capture_630 | released at a crest and at a zero crossing: typ +2.97 and +6.11 mV, slow -11.67 and -7.25, slow_cold +10.31 and +11.11, fast +2.32 and +5.45 mV (limit 0.5 mV): peaking at 0.1 to 1 uA, the crest pair's headroom and the trough's range at slow (signoff sim signoff/harlev.toml peakdet at each corner, schematic detector, commit 7e49696; doc/design_review.rst, review of the detector's slow integrating path) |
 | detector_rebuild | design-review findings 9, 12, 19 and 22: the rebuilt detector (voltage-output OTAs, buffers inside the loop) captures 3.8 to 137 mV short in one period and read 607 mVpp in agc, so it is not in the macro; its charger needs a bounded gm, which goes to review (doc/failure_det_loop_speed.rst) |
 | offset_budget | stored-amplitude sigma at 40 mVpp: auxiliary unit about 1.8 mV and rebuilt detector 1.74 mV, against 0.8 mV for the whole path; not recomputed for stage 1's W/L 10 pair, whose lower gm raises the auxiliary unit's load terms about 1.25 times (doc/offset_budget.rst, doc/failure_vga_stage1_hot_thd.rst) |
-| vga_noise | input-referred noise 27.56 nV/rtHz at typ and 33.39 at slow_cold, .noise estimate on the extracted stages (CI run of commit 28f5fa3) (stretch row 20, target 15): the bleeds and the smaller stage-1 pair. It was 27.42 and 33.23 before fe83844: the stiff stage-2 string sources move the split of the 40 mVpp gain between the stages (noise --corner typ with only stage 2 changed 27.56, with only stage 1 changed 27.42) (doc/failure_vga_noise.rst, doc/failure_vga_stage1_hot_thd.rst) |
+| vga_noise | input-referred noise 27.56 nV/rtHz at typ and 33.39 at slow_cold, .noise estimate on the extracted stages (CI run of commit 28f5fa3) (stretch row 20, target 15): the bleeds and the smaller stage-1 pair. It was 27.42 and 33.23 before fe83844: the stiff stage-2 string sources set the growth (noise --corner typ with only stage 2 changed 27.56, with only stage 1 changed 27.42); how they move the noise was not measured (doc/failure_vga_noise.rst, doc/failure_vga_stage1_hot_thd.rst) |
 | vga_current | stage 1 90 uA and stage 2 110 uA in the main units against the 80 and 90 uA budgets: at the budgets the loads must rise 12 and 22% for the bleed range at fast, 1.32 V, and the slow_cold bandwidth falls from 23.3 to 21.8 and 21.5 MHz, stage by stage (doc/failure_vga_bandwidth.rst) |
 | vga_slow_085 | slow corner at 0.85 V input common mode (thd and stage crossing runs, extracted stages): -39.37 dBc at the 40 mVpp gain (limit -40) and stage 1 tops at 11.78 dB (limit 12); the 630 mVpp gain reads -45.94 dBc: stage 1 loses 1.1 dB at the higher common mode and the stage-2 bleeds sit at the top of the swing (signoff sim thd and stage --corner slow --at vcm=0.85, commit fe83844; doc/failure_vga_low_gain_thd.rst, doc/failure_vga_stage1_hot_thd.rst) |
 | erramp_fold_margin | at slow, with the auxiliary differential forced to -0.3 V or +0.5 V (0.5 and 0.3 V from the reference), the pairs on the starved fold node keep only 0.07 and 0.06 V although both fold nodes now have a booster; 0.11 V or more at the other corners, and 0.13 V or more at every corner with 0 V (doc/failure_erramp_fold_margin.rst) |
