@@ -5,9 +5,11 @@
 * Release between clock edges puts the start S at 1.0 us, so detector 0 resets from
 * 2.0 us on every whole microsecond and detector 1 half a microsecond later. Each step
 * down comes 275 ns after a detector-0 reset ends, just after that capacitor has captured
-* the old crest, so the stale amplitude is held for the longest time.
-VAMP AMP 0 PWL(0 400 5.4u 400 5.401u 40 8.4u 40 8.401u 400 9.4u 400 9.401u 630
-+ 11.4u 630 11.401u 63 14.4u 63 14.401u 630)
+* the old crest, so the stale amplitude is held for the longest time. Each step up comes
+* at a zero crossing as a detector-1 reset starts, so that the loop waits longest for
+* a fresh capacitor.
+VAMP AMP 0 PWL(0 400 5.4u 400 5.401u 40 8.5u 40 8.501u 400 9.5u 400 9.501u 630
++ 11.4u 630 11.401u 63 14.5u 63 14.501u 630)
 
 * Take ngspice's default charge and relative tolerances: only the kit-cell
 * flip-flops need a charge tolerance of 1e-16 (doc/failure_macro_timestep.rst),
@@ -26,7 +28,7 @@ set wr_singlescale
 * and at the default 10 digits two of them print as one time.
 set numdgt=17
 set wr_vecnames
-tran 1n 15.5u 0 5n
+tran 1n 16u 0 5n
 let vd = v(outp) - v(outn)
 wrdata steps.txt vd v(rst0) v(rst1)
 .endc

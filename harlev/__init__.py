@@ -6,7 +6,7 @@ and return the figures that the benches print. Every function raises a
 """
 
 from .envelope import PERIOD, TARGET_VPP, WindowError, envelope, error_db, last_vpp, mean_vpp
-from .settling import BAND, SettlingError, settling_time, worst_settling
+from .settling import BAND, SettlingError, crest_envelope, crest_settling_time, settling_time, worst_settling
 from .thd import F0, HARMONICS, harmonic_amplitudes, harmonics_dbc, thd_dbc
 from .waveform import MeasurementError, Waveform, WaveformError, load
 
@@ -21,6 +21,8 @@ __all__ = [
     "Waveform",
     "WaveformError",
     "WindowError",
+    "crest_envelope",
+    "crest_settling_time",
     "envelope",
     "error_db",
     "harmonic_amplitudes",

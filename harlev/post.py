@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .envelope import envelope, error_db, last_vpp
-from .settling import SettlingError, settling_time
+from .settling import SettlingError, crest_settling_time, settling_time
 from .thd import thd_dbc
 from .waveform import MeasurementError, load
 
@@ -114,10 +114,10 @@ def mismatch(folder):
         emit(f"err_{level}mvpp_db", level_errors(wave, end * US)[1])
 
 
-def step_settling(time, vd, step, stop, name, scale):
+def step_settling(time, vd, step, stop, name, scale, timer=settling_time):
     """Print one step's settling time; an unsettled step prints its window as a lower bound."""
     try:
-        emit(name, settling_time(time, vd, step * US, stop * US) / scale)
+        emit(name, timer(time, vd, step * US, stop * US) / scale)
     except SettlingError as error:
         print(f"harlev.post steps: {error}; {name} printed as the whole window, a lower bound",
               file=sys.stderr, flush=True)
@@ -125,7 +125,7 @@ def step_settling(time, vd, step, stop, name, scale):
 
 
 def steps(folder):
-    # down at 5.4 and 11.4 us, up at 8.4 and 14.4 us, end at 15.5 us
+    # down at 5.4 and 11.4 us, up at 8.5 and 14.5 us, end at 16.0 us
     check_cosim(folder)
     wave = load(folder / "steps.txt")
     time, vd = wave.time, wave["vd"]
@@ -139,11 +139,20 @@ def steps(folder):
                 f"no detector-0 reset ended 200 to 350 ns before the step at {step / US:.3g} us "
                 f"(reset ends: {', '.join(f'{t / US:.3f}' for t in resets)} us)")
 
+    # check that each step up comes within 5 ns of a detector-1 reset's start
+    starts = rising_edges(time, wave["v(rst1)"], supply() / 2)
+    for step in (8.5 * US, 14.5 * US):
+        if not np.any(np.abs(starts - step) <= 5e-9):
+            raise MeasurementError(
+                f"no detector-1 reset started within 5 ns of the step at {step / US:.3g} us "
+                f"(reset starts: {', '.join(f'{t / US:.3f}' for t in starts)} us)")
+
     # time each step on its own, so that one unsettled step hides no other
-    for step, stop in ((5.4, 8.4), (11.4, 14.4)):
+    for step, stop in ((5.4, 8.5), (11.4, 14.5)):
         step_settling(time, vd, step, stop, "down_settle_us", US)
-    for step, stop in ((8.4, 9.4), (14.4, 15.4)):
+    for step, stop in ((8.5, 9.5), (14.5, 16.0)):
         step_settling(time, vd, step, stop, "up_settle_ns", 1e-9)
+        step_settling(time, vd, step, stop, "up_crest_settle_ns", 1e-9, crest_settling_time)
 
 
 def wake(folder):

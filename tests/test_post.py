@@ -172,12 +172,20 @@ def test_envelope_without_the_log_fails(tmp_path, monkeypatch, capsys):
 
 # ---- steps
 
-def write_steps(folder, reset_lead, periods=(0.4,)):
-    time = tones.sim_time(15.5 * US)
+def write_steps(folder, reset_lead, periods=(0.4,), up_lead=0.0, crests=()):
+    """Steps down 5.4 and 11.4 us, each ``reset_lead`` after a detector-0 reset ends,
+    and steps up at 8.5 and 14.5 us, each ``up_lead`` after a detector-1 reset starts.
+    ``crests`` replaces the crests from 14.5 us on, one a half period."""
+    time = tones.sim_time(16.0 * US)
     resets = [5.4 * US - reset_lead - 125e-9, 11.4 * US - reset_lead - 125e-9]
+    starts = [8.5 * US - up_lead, 14.5 * US - up_lead]
+    vd = tones.stepped_tone(time, list(periods))
+    if crests:
+        after = time >= 14.5 * US
+        vd[after] = tones.half_stepped_tone(time, list(crests), start=14.5 * US)[after]
     tones.write_wrdata(folder / "steps.txt", {
-        "time": time, "vd": tones.stepped_tone(time, list(periods)),
-        "v(rst0)": pulse(time, resets, 125e-9), "v(rst1)": 0 * time})
+        "time": time, "vd": vd,
+        "v(rst0)": pulse(time, resets, 125e-9), "v(rst1)": pulse(time, starts, 125e-9)})
     clean_log(folder)
 
 
@@ -186,22 +194,33 @@ def test_steps_after_a_reset_are_timed(tmp_path, monkeypatch, capsys):
     code, found, err = run(monkeypatch, capsys, tmp_path, "steps")
     assert code == 0, err
     assert len(found["down_settle_us"]) == 2 and len(found["up_settle_ns"]) == 2
+    assert len(found["up_crest_settle_ns"]) == 2
     assert max(found["down_settle_us"]) < 0.6
 
 
 def test_an_unsettled_step_hides_no_other(tmp_path, monkeypatch, capsys):
-    # out of band from the first step down (5.4 us, period 10) to the step up at 8.4 us;
+    # out of band from the first step down (5.4 us, period 10) to the step up at 8.5 us;
     # after the step down at 11.4 us, tone periods 22 to 24 (11.0 to 12.5 us) are out,
     # which leaves two whole periods out from the step: settled at 1.0 us
-    periods = [0.4] * 31
+    periods = [0.4] * 33
     periods[10:17] = [0.3] * 7
     periods[22:25] = [0.3] * 3
     write_steps(tmp_path, 0.25 * US, periods)
     code, found, err = run(monkeypatch, capsys, tmp_path, "steps")
     assert code == 0, err
-    assert found["down_settle_us"] == pytest.approx([3.0, 1.0], abs=1e-6)
+    assert found["down_settle_us"] == pytest.approx([3.1, 1.0], abs=1e-6)
     assert found["up_settle_ns"] == pytest.approx([0, 0], abs=1e-3)
     assert "lower bound" in err
+
+
+def test_a_step_up_is_timed_by_period_and_by_crest(tmp_path, monkeypatch, capsys):
+    # crests 125 ns apart from 14.5 us: the 0.46 at 625 ns is the last out of band
+    write_steps(tmp_path, 0.25 * US, crests=[1.2, 0.6, 0.46, 0.43, 0.4])
+    code, found, err = run(monkeypatch, capsys, tmp_path, "steps")
+    assert code == 0, err
+    assert found["up_settle_ns"] == pytest.approx([0, 500], abs=1e-3)
+    entry = 625 + 250 * (0.46 - 0.4488) / (0.46 - 0.43)
+    assert found["up_crest_settle_ns"] == pytest.approx([0, entry], abs=2)
 
 
 def test_steps_far_from_a_reset_fail(tmp_path, monkeypatch, capsys):
@@ -209,6 +228,13 @@ def test_steps_far_from_a_reset_fail(tmp_path, monkeypatch, capsys):
     code, found, err = run(monkeypatch, capsys, tmp_path, "steps")
     assert code == 1 and not found
     assert "reset" in err
+
+
+def test_steps_up_off_a_reset_start_fail(tmp_path, monkeypatch, capsys):
+    write_steps(tmp_path, 0.25 * US, up_lead=0.1 * US)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "steps")
+    assert code == 1 and not found
+    assert "detector-1 reset" in err
 
 
 # ---- wake

@@ -102,3 +102,75 @@ def test_periods_follow_the_step_not_the_tone():
     assert settling_time(time, signal, 1.9 * US) == pytest.approx(1.5 * US, rel=1e-9)
     assert settling_time(time, signal, 2.1 * US) == pytest.approx(1.5 * US, rel=1e-9)
     assert settling_time(time, signal, 1.4 * US) == pytest.approx(2.0 * US, rel=1e-9)
+
+
+# Crest-by-crest settling: crests at 125, 375, 625, 875 ns ... after a step at 1 us
+
+from harlev import crest_envelope, crest_settling_time  # noqa: E402
+
+
+def crest_case(crests, offset=0.0, stop=3 * US):
+    time = tones.sim_time(stop)
+    return time, offset + tones.half_stepped_tone(time, [0.4] * 2 + list(crests), start=0.5 * US)
+
+
+def test_crest_envelope_reads_each_crest_peak_to_peak():
+    time, signal = crest_case([1.2, 0.6, 0.46, 0.43])
+    times, values = crest_envelope(time, signal, 1 * US)
+    assert times[:4] == pytest.approx([1.125 * US, 1.375 * US, 1.625 * US, 1.875 * US], abs=2e-9)
+    assert values[:5] == pytest.approx([1.2, 0.6, 0.46, 0.43, 0.43], rel=1e-4)
+
+
+@pytest.mark.parametrize("crests, expected_ns", [
+    # high: leaves 0.4488 between 0.46 at 625 ns and 0.43 at 875 ns
+    ([1.2, 0.6, 0.46, 0.43], 625 + 250 * (0.46 - 0.4488) / (0.46 - 0.43)),
+    # low: reaches 0.3565 between 0.34 at 625 ns and 0.38 at 875 ns
+    ([0.04, 0.2, 0.34, 0.38], 625 + 250 * (0.34 - 0.3565) / (0.34 - 0.38)),
+    # one crest out: entry between 125 and 375 ns
+    ([0.5, 0.4], 125 + 250 * (0.5 - 0.4488) / (0.5 - 0.4)),
+])
+def test_crest_settling_interpolates_the_entry(crests, expected_ns):
+    time, signal = crest_case(crests)
+    assert crest_settling_time(time, signal, 1 * US) == pytest.approx(expected_ns * 1e-9, abs=2e-9)
+
+
+def test_crest_settling_takes_out_the_offset():
+    crests = [1.2, 0.6, 0.46, 0.43]
+    time, signal = crest_case(crests, offset=0.03)
+    expected = (625 + 250 * (0.46 - 0.4488) / (0.46 - 0.43)) * 1e-9
+    assert crest_settling_time(time, signal, 1 * US) == pytest.approx(expected, abs=2e-9)
+
+
+def test_crest_settling_counts_the_last_crest_out():
+    # out at 125 ns, in at 375 ns, out again at 625 ns
+    time, signal = crest_case([0.5, 0.4, 0.46, 0.42])
+    expected = (625 + 250 * (0.46 - 0.4488) / (0.46 - 0.42)) * 1e-9
+    assert crest_settling_time(time, signal, 1 * US) == pytest.approx(expected, abs=2e-9)
+
+
+def test_crest_settling_in_band_is_zero():
+    time, signal = crest_case([0.44, 0.36, 0.4])
+    assert crest_settling_time(time, signal, 1 * US) == 0.0
+
+
+def test_crest_settling_that_never_settles_fails():
+    time, signal = crest_case([1.2] * 8)
+    with pytest.raises(SettlingError, match="still outside"):
+        crest_settling_time(time, signal, 1 * US, stop=2.5 * US)
+
+
+def test_crest_settling_refuses_a_step_off_a_zero_crossing():
+    time, signal = crest_case([1.2, 0.6, 0.46, 0.43])
+    with pytest.raises(MeasurementError, match="not at a zero crossing"):
+        crest_settling_time(time, signal, 1.125 * US)
+
+
+def test_crest_settling_refuses_a_garbled_waveform():
+    time, signal = crest_case([1.2, 0.6, 0.46, 0.43])
+    with pytest.raises(WindowError, match="before the window end"):
+        crest_settling_time(time, signal, 1 * US, stop=4 * US)
+    with pytest.raises(MeasurementError):
+        crest_settling_time(time[:1], signal[:1], 1 * US)
+    signal[len(signal) // 2] = float("nan")
+    with pytest.raises(MeasurementError, match="NaN"):
+        crest_settling_time(time, signal, 1 * US)

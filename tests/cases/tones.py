@@ -36,6 +36,17 @@ def stepped_tone(time, amplitudes_vpp, start=0.0, period=PERIOD):
     return amplitude * np.sin(2 * np.pi * (time - start) / period)
 
 
+def half_stepped_tone(time, crests_vpp, start=0.0, period=PERIOD):
+    """Sine whose crest in half period k after ``start`` is ``crests_vpp[k]`` peak to peak.
+
+    The amplitude changes at zero crossings, every half period, and holds its
+    last value to the end; before ``start`` it holds the first value.
+    """
+    index = np.clip(np.floor(2 * (time - start) / period).astype(int), 0, len(crests_vpp) - 1)
+    amplitude = 0.5 * np.asarray(crests_vpp, dtype=float)[index]
+    return amplitude * np.sin(2 * np.pi * (time - start) / period)
+
+
 def distorted_tone(time, amplitude, harmonics_dbc, f0=F0):
     """Sine of peak ``amplitude`` with harmonics given as ``{order: dBc}``, each at its own phase."""
     signal = amplitude * np.sin(2 * np.pi * f0 * time)
