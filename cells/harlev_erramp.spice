@@ -26,7 +26,7 @@ XMTB TB TD VSS VSS sg13_lv_nmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u p
 
 * auxiliary pair and reference pair, one unit device, interleaved A B B A in layout
 * The reference pair is crossed, so the output follows (AUXP - AUXN) - (VREFP - VREFN).
-XMA1 F1 AUXP SA1 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ 36 um2: 0.65 mV a device, 68% of the offset variance; the gain loop keeps 61.9 degrees
+XMA1 F1 AUXP SA1 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ 36 um2: 0.65 mV a device, 68% of the offset variance
 XMA2 F2 AUXN SA2 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XMB1 F1 VREFN SB1 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XMB2 F2 VREFP SB2 VSS sg13_lv_nmos w=12u l=3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
@@ -73,8 +73,8 @@ XMS VCTRL O1 VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XML VCTRL PB VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ four PB units, 20 uA, for gm2
 
 * Miller compensation with a nulling resistor
-XRZ O1 Z VSS rppd w=1u l=135.4u $ 35 kohm: the zero near 3.6 MHz offsets the auxiliary VGA's poles
-XCC Z VCTRL cap_cmim w=29.2u l=29.2u $ 1.27 pF: crossovers 1.8 to 5.3 MHz over the gain law at typ
+XRZ O1 Z VSS rppd w=1u l=85u $ 22 kohm: with XCS in, 35 kohm ran the 40 mVpp crossover at fast to 13.5 MHz
+XCC Z VCTRL cap_cmim w=25.6u l=25.6u $ 0.98 pF: lowest crossover 1.13 MHz (slow, 400 mVpp), least margin 49.4 degrees (fast, 630 mVpp)
 
 * power-down: VCTRL to VSS (lowest gain), fold and tail references off
 XMPD VCTRL PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -127,4 +127,12 @@ CW13 D1 VSS 5f
 CW14 D2 VSS 5f
 CW15 Q1 VSS 5f
 CW16 Q2 VSS 5f
+
+* auxiliary pair's lead
+* Bypass the auxiliary pair's degeneration above about 10 MHz: the zero cancels the fold
+* nodes' pole (a cascode's 1/gm at 0.83 uA on the fold node, near 10 MHz at fast), and the
+* pole follows at 1 + gm R times the zero. The capacitor carries no DC, so the offset, the
+* Gm ratio and the linear range stay as they were; the reference pair, whose inputs are DC,
+* needs none.
+XCS SA1 SA2 cap_cmim w=13.4u l=13.4u $ 0.27 pF: 2 x 30 kohm, zero near 10 MHz
 .ends harlev_erramp

@@ -393,6 +393,13 @@ The macro figures come from the whole run named in ``README.md``.
        sources; step raised at low VCTRL.
      - ``thd_low_gain_hot``; ``ff_hot_low`` crossing
        (``failure_vga_stage1_hot_thd.rst``)
+   * - 31
+     - Slow: a +20 dB step at a detector reset's start settled in 712 ns;
+       the gain loop crossed over at 0.89 MHz (400 mVpp).
+     - serious
+     - Lead capacitor across the auxiliary pair's degeneration; Miller
+       capacitor 0.98 pF.
+     - ``settle_up_crest`` (``failure_settle_up_phase.rst``)
 
 Crossings
 ---------

@@ -72,3 +72,7 @@ The 36 um2 pairs halve the slow_cold crossover (1.88 MHz at 100 mVpp with
 16 um2 pairs, 73.97 degrees worst), so the kept cut is 1.27 pF with the
 16 um2 pairs: typ 78.6 degrees, 2.02 MHz; fast 63.7 degrees, 2.77 MHz;
 slow_cold 74.0 degrees, 1.88 MHz; slow 92.1 degrees, 1.91 MHz.
+
+The Miller capacitor is now 0.98 pF, with a 22 kohm zero resistor and a lead
+capacitor across the auxiliary pair's degeneration, so that the +20 dB step
+settles at ``slow`` (``failure_settle_up_phase.rst``).
