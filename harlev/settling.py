@@ -30,20 +30,36 @@ def settling_time(time, signal, step, stop=None, band=BAND, period=PERIOD):
     window is still outside the band, because the settling time is then
     unknown, and :class:`WindowError` when the window holds no whole period.
     """
+    _check_band(band)
+    ends, values = envelope(time, signal, step, stop, period)
+    last = _last_outside(ends, values, band, step, "envelope")
+    if last is None:
+        return 0.0
+    return float(ends[last] - step)
+
+
+def _check_band(band):
     low, high = band
     if not low < high:
         raise MeasurementError(f"band {low:g} to {high:g} is empty")
-    ends, values = envelope(time, signal, step, stop, period)
+
+
+def _last_outside(times, values, band, step, what):
+    """Index of the last value outside the band, or None when none is.
+
+    Raises :class:`SettlingError` when the window's last value is outside,
+    because the settling time is then unknown.
+    """
+    low, high = band
     outside = (values < low) | (values > high)
     if not outside.any():
-        return 0.0
+        return None
     if outside[-1]:
         raise SettlingError(
-            f"envelope is {values[-1]:.4g} at {ends[-1]:.6g} s, still outside "
+            f"{what} is {values[-1]:.4g} at {times[-1]:.6g} s, still outside "
             f"{low:.4g} to {high:.4g} when the window after the step at {step:.6g} s ends"
         )
-    last = int(np.flatnonzero(outside)[-1])
-    return float(ends[last] - step)
+    return int(np.flatnonzero(outside)[-1])
 
 
 def worst_settling(time, signal, steps, stop=None, band=BAND, period=PERIOD):
@@ -110,19 +126,12 @@ def crest_settling_time(time, signal, step, stop=None, band=BAND, period=PERIOD)
     next one. Returns exactly 0.0 when no crest leaves the band, and raises
     :class:`SettlingError` when the last crest of the window is outside.
     """
-    low, high = band
-    if not low < high:
-        raise MeasurementError(f"band {low:g} to {high:g} is empty")
+    _check_band(band)
     times, values = crest_envelope(time, signal, step, stop, period)
-    outside = (values < low) | (values > high)
-    if not outside.any():
+    last = _last_outside(times, values, band, step, "crest envelope")
+    if last is None:
         return 0.0
-    if outside[-1]:
-        raise SettlingError(
-            f"crest envelope is {values[-1]:.4g} at {times[-1]:.6g} s, still outside "
-            f"{low:.4g} to {high:.4g} when the window after the step at {step:.6g} s ends"
-        )
-    last = int(np.flatnonzero(outside)[-1])
+    low, high = band
     edge = high if values[last] > high else low
     fraction = (values[last] - edge) / (values[last] - values[last + 1])
     return float(times[last] + fraction * (times[last + 1] - times[last]) - step)
