@@ -114,6 +114,10 @@ capacitor comes down to 0.98 pF (25.6 um square) and XRZ to 22 kohm; at
 35 kohm the 40 mVpp crossover at ``fast`` ran to 13.5 MHz. XCS is the last
 device of the cell, so every other device keeps its mismatch draw.
 
+Gain-loop figures from the copy of the gain-loop section (``stability`` at
+``fast`` and ``slow_cold`` prints the same), and the scratch step deck's
+crest nearest 605 ns, extracted stages:
+
 .. list-table::
    :header-rows: 1
 
@@ -137,3 +141,28 @@ device of the cell, so every other device keeps its mismatch draw.
      - 49.4 degrees (630 mVpp)
      - 2.75 MHz (400 mVpp)
      - -0.19 dB
+
+In the CI run of commit 9e12840 (``.ci/run`` on a clean clone, extracted
+stages) ``settle_up_crest`` reads 316.9 to 328.8 ns at typ, 351.5 to
+572.0 ns at ``slow``, 426.4 to 477.3 ns at ``slow_cold`` and 339.5 to
+393.0 ns at ``fast``; the 63 to 630 mVpp step is the longer one except at typ
+(316.9 ns, against 328.8 ns for 40 to 400 mVpp).
+
+What the faster loop costs, from the same run against the run of commit
+d44fd36, whose other cells are the same:
+
+- ``envelope_thd_high_gain`` at ``slow`` reads -40.33 dBc (limit -40), from
+  -41.28, which fits a loop that passes more of the detectors' hand-over to
+  the gain (not run further).
+- ``envelope_mismatch`` reads -2.29 dB in sample 4, from -2.27. With the
+  same draws side by side (``signoff sim signoff/harlev.toml mismatch
+  --corner typ --samples 4``), sample 4's two periods read -2.27 and
+  -2.24 dB with the old cell and -2.29 and -2.22 dB with the new one: the
+  mean stays at -2.26 dB, and the periods spread apart.
+- ``release_phase`` (the tone shifted 90 degrees, ``signoff sim
+  signoff/harlev.toml envelope --corner typ`` and ``slow``) reads -1.1858 and
+  -1.5214 dB at 40 mVpp, against -1.1830 and -1.5153 dB with the old cell
+  side by side.
+- ``thd`` at ff, 1.08 V, 85 C reads -34.152 dBc at the 630 mVpp gain with
+  either cell (``signoff sim signoff/harlev.toml thd --corner fast --at
+  vdd=1.08 --at temp=85``).

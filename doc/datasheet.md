@@ -1,6 +1,6 @@
 # HARLEV datasheet
 
-This file was made by `make datasheet` (`scripts/datasheet.py`) at commit d44fd36, from the sign-off run in `build/signoff/harlev` of 2026-12-25 09:43 UTC (signoff 1.6c, verdict OPEN). The 41 inputs that the run's report lists equal that commit's files. Model figures come from `build/model/summary.json` (model, typ corner, parameters from `build/signoff/harlev/spec/model/typ/model_params.json`). Edit the generator, not this file.
+This file was made by `make datasheet` (`scripts/datasheet.py`) at commit 9e12840, from the sign-off run in `build/signoff/harlev` of 2026-12-25 16:27 UTC (signoff 1.6c, verdict OPEN). The 41 inputs that the run's report lists equal that commit's files. Model figures come from `build/model/summary.json` (model, typ corner, parameters from `build/signoff/harlev/spec/model/typ/model_params.json`). Edit the generator, not this file.
 
 ## Design
 
@@ -63,16 +63,16 @@ Each cell gives the least and greatest figure at that corner, and whether all of
 
 | Row | Bench | Limit | typ | slow | slow_cold | fast | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| regulation_typ | agc | 356.5 to 448.8 mVpp | 401.7, met | not asked | not asked | not asked | met | extracted stages |
-| regulation | agc | 356.5 to 448.8 mVpp | 401.7, met | 422.7, met | 394, met | 376.6, met | met | extracted stages |
-| envelope | envelope | -1 to 1 dB | -0.11 to 0.37, met | -0.50 to 0.56, met | -0.63 to 0.58, met | -0.92 to 0.28, met | met at a crest release; missed at a zero-crossing release (release_phase) | extracted stages |
-| envelope_mismatch | mismatch | -2 to 2 dB | -2.27 to 0.76 (10 samples), missed | not asked | not asked | not asked | pending | extracted stages |
+| regulation_typ | agc | 356.5 to 448.8 mVpp | 401.1, met | not asked | not asked | not asked | met | extracted stages |
+| regulation | agc | 356.5 to 448.8 mVpp | 401.1, met | 422, met | 393.9, met | 376.1, met | met | extracted stages |
+| envelope | envelope | -1 to 1 dB | -0.12 to 0.38, met | -0.49 to 0.56, met | -0.63 to 0.57, met | -0.92 to 0.27, met | met at a crest release; missed at a zero-crossing release (release_phase) | extracted stages |
+| envelope_mismatch | mismatch | -2 to 2 dB | -2.29 to 0.75 (10 samples), missed | not asked | not asked | not asked | pending | extracted stages |
 | settle_down | steps | at most 2.5 us | 1, met | 1, met | 1, met | 1, met | met, counted in whole 500 ns periods, for a down step 275 ns after a detector reset ends only | extracted stages |
 | settle_up | steps | at most 600 ns | 500, met | 500, met | 500, met | 500, met | met | extracted stages |
 | thd_high_gain | thd | at most -40 dBc | -73.59, met | -47.03, met | -67.16, met | -66.58, met | met | extracted stages |
 | thd_low_gain | thd | at most -34 dBc | -46.44, met | -47.76, met | -40.82, met | -41.92, met | met | extracted stages |
 | bandwidth | bw | at least 20 MHz | 25.96, met | 23.09, met | 25.89, met | 30.51, met | met | extracted stages |
-| ready_envelope | wake | -1 to 1 dB | 0.07 to 0.26, met | -0.51 to 0.57, met | 0.00 to 0.82, met | -0.13 to -0.00, met | met at a crest release; not run at a zero-crossing release, where envelope misses (release_phase) | extracted stages |
+| ready_envelope | wake | -1 to 1 dB | 0.07 to 0.23, met | -0.51 to 0.57, met | 0.00 to 0.81, met | -0.13 to 0.00, met | met at a crest release; not run at a zero-crossing release, where envelope misses (release_phase) | extracted stages |
 | ready_time | wake | at most 3 us | 2.627 to 2.777, met | 2.627 to 2.777, met | 2.627 to 2.777, met | 2.627 to 2.777, met | met | extracted stages |
 | pd_current | pd | at most 2 uA | not asked | not asked | not asked | 0.5781 (temp=85), met | met | extracted stages |
 | active_current | active | at most 1.3 mA | 0.5782, met | not asked | not asked | not asked | met | extracted stages |
@@ -80,7 +80,7 @@ Each cell gives the least and greatest figure at that corner, and whether all of
 | stage_span_high | stage | at least 12 dB | 13.78 to 14.09, met | 12.79 to 12.81, met | 15.06 to 15.13, met | 14.90 to 15.29, met | met | extracted stages |
 | noise | noise | at most 20 nV/rtHz | 27.56, missed | 26.87, missed | 33.39, missed | 26.25, missed | missed (stretch) | extracted stages |
 | stability | stability | at least 45 deg | not measured | not measured | not measured | not measured | pending, not measured | extracted stages |
-| model_agreement | model | -0.5 to 0.5 dB | -0.01, met | not asked | not asked | not asked | met | model against extracted stages |
+| model_agreement | model | -0.5 to 0.5 dB | 0.01, met | not asked | not asked | not asked | met | model against extracted stages |
 | seq_bench | seq | at most 0 | 0, met | not asked | not asked | not asked | met | RTL (Icarus) |
 | seq_reset | seq | at most 0 | 0, met | not asked | not asked | not asked | met | RTL (Icarus) |
 | flow_setup | flow | at least 0 ns | 9.066, met | not asked | not asked | not asked | met | RTL, routed (OpenROAD) |
@@ -92,10 +92,11 @@ Each cell gives the least and greatest figure at that corner, and whether all of
 | det_capture_630 | peakdet | -0.5 to 0.5 mV | 2.971 to 6.11, missed | -11.67 to -7.249, missed | 10.31 to 11.11, missed | 2.318 to 5.453, missed | pending | schematic |
 | det_hold_hot | peakdet | -0.5 to 0.5 mV | not asked | not asked | not asked | 7.068 (temp=85), missed | pending | schematic |
 | det_comp_hysteresis | detsel | 1.5 to 6 mV | 3.148, met | not asked | not asked | not asked | met | schematic |
-| envelope_thd_high_gain | envelope | at most -40 dBc | -43.03, met | -41.28, met | -54.02, met | -51.76, met | met | extracted stages |
-| envelope_thd_low_gain | envelope | at most -34 dBc | -43.58, met | -39.02, met | -37.88, met | -40.17, met | met | extracted stages |
+| envelope_thd_high_gain | envelope | at most -40 dBc | -42.51, met | -40.33, met | -55.76, met | -52.29, met | met | extracted stages |
+| envelope_thd_low_gain | envelope | at most -34 dBc | -45.27, met | -39.61, met | -38.25, met | -41.18, met | met | extracted stages |
+| settle_up_crest | steps | at most 600 ns | 316.9 to 328.8, met | 351.5 to 572, met | 426.4 to 477.3, met | 339.5 to 393, met | met | extracted stages |
 | erramp_pair_match | erramp | 0.99 to 1.01 | 0.998 to 1.002 (10 samples), met | not asked | not asked | not asked | met | schematic |
-| erramp_linear | erramp | at least 0.8 ratio | 0.9622, met | 0.9594, met | 0.9768, met | 0.9657, met | met | schematic |
+| erramp_linear | erramp | at least 0.8 ratio | 0.9622, met | 0.9594, met | 0.977, met | 0.9658, met | met | schematic |
 | thd_400 | thd | at most -34 dBc | -54.33, met | -42.18, met | -55.43, met | -52.76, met | met | extracted stages |
 | thd_250 | thd | at most -34 dBc | -42.76, met | -40.79, met | -54.05, met | -45.17, met | met | extracted stages |
 | thd_low_gain_hot | thd | at most -34 dBc | not asked | not asked | not asked | -36.93 (temp=85), met | met | extracted stages |
@@ -133,6 +134,7 @@ Each cell gives the least and greatest figure at that corner, and whether all of
 | det_comp_hysteresis | detsel.comp_hyst_mv | comparator hysteresis in stored-amplitude difference |
 | envelope_thd_high_gain | envelope.thd_40mvpp_dbc | whole-macro output THD over the last 1 us at 40 mVpp in, closed loop |
 | envelope_thd_low_gain | envelope.thd_630mvpp_dbc | whole-macro output THD over the last 1 us at 630 mVpp in, closed loop |
+| settle_up_crest | steps.up_crest_settle_ns | output envelope within 1 dB of 400 mVpp after a +20 dB step made as a detector reset starts, read at each crest and interpolated between crests |
 | erramp_pair_match | erramp.erramp_gm_ratio | auxiliary-pair Gm over reference-pair Gm at regulation, 10 mismatch samples |
 | erramp_linear | erramp.erramp_gm_rel_250 | auxiliary-pair Gm with 250 mV on each pair against its Gm at 0 mV |
 | thd_400 | thd.hd_400mvpp_dbc | main VGA THD at 400 mVpp output, 2 MHz, at the gain that regulates a 400 mVpp input |
@@ -160,23 +162,23 @@ These come from the model at the typ corner, not from transistors.
 
 ![Envelope error against input level](datasheet_envelope.png)
 
-Envelope error against input level at typ, slow, slow_cold, fast, each level's worst period over its last 1 us (extracted stages), with the model's sweep. Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
+Envelope error against input level at typ, slow, slow_cold, fast, each level's worst period over its last 1 us (extracted stages), with the model's sweep. Made by `make datasheet`, run of 2026-12-25 16:27 UTC, commit 9e12840.
 
 ![Step responses](datasheet_steps.png)
 
-Output after -20 and +20 dB steps at typ, slow, slow_cold, fast, from the steps bench's waveforms (extracted stages). Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
+Output after -20 and +20 dB steps at typ, slow, slow_cold, fast, from the steps bench's waveforms (extracted stages). Made by `make datasheet`, run of 2026-12-25 16:27 UTC, commit 9e12840.
 
 ![Stage gain law](datasheet_gain_law.png)
 
-Gain of each VGA stage over VCTRL at typ, slow, slow_cold, fast, from the stage bench (extracted stages). Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
+Gain of each VGA stage over VCTRL at typ, slow, slow_cold, fast, from the stage bench (extracted stages). Made by `make datasheet`, run of 2026-12-25 16:27 UTC, commit 9e12840.
 
 ![Distortion against input level](datasheet_thd.png)
 
-Main VGA THD at 400 mVpp out at the gain that regulates each input level, at typ, slow, slow_cold, fast (extracted stages), the envelope bench's closed-loop THD, and the model's spectra. Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
+Main VGA THD at 400 mVpp out at the gain that regulates each input level, at typ, slow, slow_cold, fast (extracted stages), the envelope bench's closed-loop THD, and the model's spectra. Made by `make datasheet`, run of 2026-12-25 16:27 UTC, commit 9e12840.
 
 ![VGA stage cells](datasheet_layout.png)
 
-The two VGA stage cells as drawn (layout), which every bench simulates extracted, from `doc/vga_stage1_layout.png` and `doc/vga_stage2_layout.png`. Made by `make datasheet`, run of 2026-12-25 09:43 UTC, commit d44fd36.
+The two VGA stage cells as drawn (layout), which every bench simulates extracted, from `doc/vga_stage1_layout.png` and `doc/vga_stage2_layout.png`. Made by `make datasheet`, run of 2026-12-25 16:27 UTC, commit 9e12840.
 
 ## Open items
 
@@ -184,8 +186,8 @@ These are the rows of `signoff/pending` when the datasheet was made.
 
 | Item | Reason |
 |---|---|
-| harlev:spec:stability | the bench fails where a detector loop does not regulate: the crest and trough loops at 1 uA and 4 uA do not hold PK and TR within the bench's bound of IN at any corner, nor the crest loop at 1 nA at slow (the current-output loop's static error; a slow integrating path regulated within 0.1 mV but broke agc's power-down operating point and the 40 mVpp THD, doc/failure_det_regulation.rst, and the review in doc/design_review.rst finds that the rows need slew and a flat response at 2 MHz rather than static regulation at 4 uA). Of the loops that regulate, these keep less than 45 degrees: at slow_cold the crest loop at 10 and 100 nA (36.9, 41.9) and the trough loop at 1, 10 and 100 nA and 1 uA (27.3, 35.7, 34.9, 43.2); at fast the crest loop at 100 nA (44.5) and the trough loop at 10 nA (36.9); at typ the trough loop at 100 nA (44.1). The gain loop keeps 48.8 degrees (40 mVpp, slow_cold) to 89.6, VRST 62.8 to 85.1, the common-mode loops on the extracted cores 65.4 to 84.1 (CI runs of commits 59ff1a2 and 28f5fa3, extracted stages; doc/failure_det_trough_reset.rst) |
-| harlev:spec:envelope_mismatch | -2.27 dB at 40 mVpp in sample 4 of 10 (limit ±2 dB; 40 values from -2.27 to +0.76 dB, CI runs of commits 59ff1a2 and 28f5fa3): a detector's stored-amplitude offset sets the gain at 40 mVpp, and the offset budget finds about 1.8 mV sigma in that path against 0.8 mV (offset_budget). Stage 1's step devices of commit fe83844 changed every sample's draw; the samples before it read -1.86 to +0.78 dB (doc/offset_budget.rst, doc/failure_vga_stage1_hot_thd.rst) |
+| harlev:spec:stability | the bench fails where a detector loop does not regulate: the crest and trough loops at 1 uA and 4 uA do not hold PK and TR within the bench's bound of IN at any corner, nor the crest loop at 1 nA at slow (the current-output loop's static error; a slow integrating path regulated within 0.1 mV but broke agc's power-down operating point and the 40 mVpp THD, doc/failure_det_regulation.rst, and the review in doc/design_review.rst finds that the rows need slew and a flat response at 2 MHz rather than static regulation at 4 uA). Of the loops that regulate, these keep less than 45 degrees: at slow_cold the crest loop at 10 and 100 nA (36.9, 41.9) and the trough loop at 1, 10 and 100 nA and 1 uA (27.3, 35.7, 34.9, 43.2); at fast the crest loop at 100 nA (44.5) and the trough loop at 10 nA (36.9); at typ the trough loop at 100 nA (44.1). The gain loop keeps 49.4 degrees (630 mVpp, fast) to 82.9 (signoff sim stability and a copy of its gain-loop section at the four corners, commit ee62e16), VRST 62.8 to 85.1, the common-mode loops on the extracted cores 65.4 to 84.1 (CI runs of commits 59ff1a2 and 28f5fa3, extracted stages; doc/failure_det_trough_reset.rst) |
+| harlev:spec:envelope_mismatch | -2.29 dB at 40 mVpp in sample 4 of 10 (limit ±2 dB; 40 values from -2.29 to +0.75 dB, CI run of commit 9e12840): a detector's stored-amplitude offset sets the gain at 40 mVpp, and the offset budget finds about 1.8 mV sigma in that path against 0.8 mV (offset_budget). Sample 4's two periods read -2.27 and -2.24 dB with the error amplifier of f1503a9 and -2.29 and -2.22 dB with that of ee62e16 (signoff sim mismatch --samples 4, side by side): their mean stays at -2.26 dB while they spread apart, which fits a faster gain loop that follows each detector's stored amplitude more closely. Stage 1's step devices of commit fe83844 changed every sample's draw; the samples before it read -1.86 to +0.78 dB (doc/offset_budget.rst, doc/failure_vga_stage1_hot_thd.rst, doc/failure_settle_up_phase.rst) |
 | harlev:spec:det_hold_hot | 7.07 mV over the whole 875 ns hold at fast and 85 C (limit 0.5 mV), 40 mVpp stepped down 10% after the capture: the chargers pass 8 to 9 nA in hold, as neither loop turns off (3.56 mV at typ and 85 C; signoff sim peakdet at each corner, schematic, commit 7e49696; doc/failure_det_hold_hot.rst) |
 | harlev:spec:det_capture_40 | released at a crest and at a zero crossing: typ -0.36 and +1.05 dB, slow +0.34 and +1.50, slow_cold +1.45 and +0.18, fast +0.01 and +0.42 dB (limit 0.2 dB): the loop's peaking and slew after the release (signoff sim signoff/harlev.toml peakdet at each corner, schematic detector, commit 7e49696; doc/failure_det_trough_reset.rst) |
 | harlev:spec:det_hold_40 | released at a crest and at a zero crossing: typ -0.01 and +1.12 dB, slow +0.86 and +1.68, slow_cold +1.46 and +0.16, fast +0.05 and +0.43 dB (limit 0.2 dB), the capture error of det_capture_40 and the growth in hold (signoff sim signoff/harlev.toml peakdet at each corner, schematic detector, commit 7e49696) |
@@ -199,5 +201,5 @@ These are the rows of `signoff/pending` when the datasheet was made.
 | erramp_fold_margin | at slow, with the auxiliary differential forced to -0.3 V or +0.5 V (0.5 and 0.3 V from the reference), the pairs on the starved fold node keep only 0.07 and 0.06 V although both fold nodes now have a booster; 0.11 V or more at the other corners, and 0.13 V or more at every corner with 0 V (doc/failure_erramp_fold_margin.rst) |
 | vga_ff_wcs | fast process with wcs passives, 1.2 V, 27 C (stage crossing run, extracted): stage 2's lowest gain is -1.61 dB (limit -4) (doc/design_review.rst, crossings) |
 | det_crossings | peakdet at the crossings (schematic detector, commit 7e49696): capture at 40 mVpp +1.2 mV at slow with 0.85 V, +8.1 mV at slow_cold with 0.75 V (TR 1.9 mV under VRST after the reset) and +7.6 mV at fast, 85 C, 1.08 V; hold growth up to 18.8 mV at 630 mVpp (doc/design_review.rst, crossings) |
-| release_phase | the macro benches release every refresh at a crest of the input, because benches/sources.inc locks the 2 MHz tone to the 4 MHz clock; with the tone shifted 90 degrees, so that each refresh ends at a zero crossing, envelope reads -1.18 dB at typ and -1.52 dB at slow at 40 mVpp against +0.21 and -0.51 dB (limit 1 dB; signoff sim envelope --corner typ and slow on commit cba3e9e with that one change, extracted stages): the detector loop's peaking stores 2.5 mV too much after a zero-crossing release (det_capture_40); peakdet releases at both phases, the macro benches do not yet |
-| ci_time | .ci/run took 1918 s on a clean clone of commit 28f5fa3 and 1634 s on one of 59ff1a2, on 8 cores, against the 30 minutes that CI aims at: the spec benches take 1749 s there, with wake (11 to 17 minutes a corner) and stability (5 to 14) the longest runs |
+| release_phase | the macro benches release every refresh at a crest of the input, because benches/sources.inc locks the 2 MHz tone to the 4 MHz clock; with the tone shifted 90 degrees, so that each refresh ends at a zero crossing, envelope reads -1.19 dB at typ and -1.52 dB at slow at 40 mVpp against +0.23 and -0.49 dB (limit 1 dB; signoff sim envelope --corner typ and slow on commit 9e12840 with that one change, extracted stages; -1.1858 and -1.5214 dB, where the error amplifier of f1503a9 gives -1.1830 and -1.5153 side by side, so the faster gain loop adds 0.003 and 0.006 dB): the detector loop's peaking stores 2.5 mV too much after a zero-crossing release (det_capture_40); peakdet releases at both phases, the macro benches do not yet |
+| ci_time | .ci/run took 3068 s on a clean clone of commit 9e12840 (1952 s on one of d44fd36, 1918 s on one of 28f5fa3), on 8 cores, against the 30 minutes that CI aims at: the spec benches take 2806 s, with wake (18 to 30 minutes a corner) and stability (9 to 19) the longest runs. agc at typ took 551 s with the error amplifier of f1503a9 and 541 s with that of 9e12840, run side by side, so the new cell does not slow the benches |
