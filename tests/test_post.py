@@ -182,7 +182,7 @@ def write_steps(folder, reset_lead, periods=(0.4,), up_lead=0.0, crests=()):
     vd = tones.stepped_tone(time, list(periods))
     if crests:
         after = time >= 14.5 * US
-        vd[after] = tones.half_stepped_tone(time, list(crests), start=14.5 * US)[after]
+        vd[after] = tones.stepped_tone(time, list(crests), start=14.5 * US, changes=2)[after]
     tones.write_wrdata(folder / "steps.txt", {
         "time": time, "vd": vd,
         "v(rst0)": pulse(time, resets, 125e-9), "v(rst1)": pulse(time, starts, 125e-9)})

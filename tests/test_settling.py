@@ -111,7 +111,7 @@ from harlev import crest_envelope, crest_settling_time  # noqa: E402
 
 def crest_case(crests, offset=0.0, stop=3 * US):
     time = tones.sim_time(stop)
-    return time, offset + tones.half_stepped_tone(time, [0.4] * 2 + list(crests), start=0.5 * US)
+    return time, offset + tones.stepped_tone(time, [0.4] * 2 + list(crests), start=0.5 * US, changes=2)
 
 
 def test_crest_envelope_reads_each_crest_peak_to_peak():

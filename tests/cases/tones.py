@@ -26,24 +26,16 @@ def sim_time(stop, step=STEP, seed=1):
     return np.append(time, stop)
 
 
-def stepped_tone(time, amplitudes_vpp, start=0.0, period=PERIOD):
-    """Sine whose peak-to-peak value is ``amplitudes_vpp[k]`` in period k after ``start``.
+def stepped_tone(time, amplitudes_vpp, start=0.0, period=PERIOD, changes=1):
+    """Sine whose peak-to-peak value is ``amplitudes_vpp[k]`` in step k after ``start``.
 
-    The amplitude changes at zero crossings, and holds its last value to the end.
+    The amplitude changes at zero crossings, ``changes`` times a period (1: each
+    period, 2: each half period, so that each value is one crest), and holds
+    its last value to the end; before ``start`` it holds the first value.
     """
-    index = np.clip(np.floor((time - start) / period).astype(int), 0, len(amplitudes_vpp) - 1)
+    index = np.floor(changes * (time - start) / period).astype(int)
+    index = np.clip(index, 0, len(amplitudes_vpp) - 1)
     amplitude = 0.5 * np.asarray(amplitudes_vpp, dtype=float)[index]
-    return amplitude * np.sin(2 * np.pi * (time - start) / period)
-
-
-def half_stepped_tone(time, crests_vpp, start=0.0, period=PERIOD):
-    """Sine whose crest in half period k after ``start`` is ``crests_vpp[k]`` peak to peak.
-
-    The amplitude changes at zero crossings, every half period, and holds its
-    last value to the end; before ``start`` it holds the first value.
-    """
-    index = np.clip(np.floor(2 * (time - start) / period).astype(int), 0, len(crests_vpp) - 1)
-    amplitude = 0.5 * np.asarray(crests_vpp, dtype=float)[index]
     return amplitude * np.sin(2 * np.pi * (time - start) / period)
 
 
