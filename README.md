@@ -109,7 +109,7 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 | `make datasheet` | writes `doc/datasheet.md` and its five plots (`doc/datasheet_*.png`) from the last whole sign-off run in `build/signoff/harlev/` and the model's `build/model/summary.json` (`scripts/datasheet.py`, which needs matplotlib); `SIM="FOLDER ..."` makes a preview from `signoff sim` folders instead, which shows no row as met |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit 9e12840 took 3068 s (51 minutes) on 8 cores, over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`); one of d44fd36 took 1952 s. `make model` and `make datasheet` then took under a minute each on that clone's run. `doc/model.rst` and its plots still come from the run of commit 9094a94, with earlier VGA cells and error amplifier; the datasheet's model figures come from the run of 9e12840.
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit 518f9da, which changes only a test helper after 9e12840, took 3076 s (51 minutes) on 8 cores and passed, over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`); the run of 9e12840 that the figures above come from took 3068 s, and one of d44fd36 1952 s. `make model` and `make datasheet` then took under a minute each on that clone's run. `doc/model.rst` and its plots still come from the run of commit 9094a94, with earlier VGA cells and error amplifier; the datasheet's model figures come from the run of 9e12840.
 
 ## Layout of the repository
 
