@@ -106,6 +106,13 @@ def envelope_levels(folder):
             emit(f"thd_{level}mvpp_dbc", thd_dbc(wave.time, wave["vd"], (end - 1.0) * US, end * US))
 
 
+def hold40(folder):
+    # 40 mVpp from release at 0.5 us to 4.5 us
+    check_cosim(folder)
+    wave = load(folder / "hold40.txt")
+    level_errors(wave, 4.5 * US)
+
+
 def mismatch(folder):
     # 40 mVpp until 4.0 us, then 630 mVpp until 5.5 us
     check_cosim(folder)
@@ -190,6 +197,7 @@ BENCHES = {
     "agc": agc,
     "agc_rtl": agc_rtl,
     "envelope": envelope_levels,
+    "hold40": hold40,
     "mismatch": mismatch,
     "steps": steps,
     "wake": wake,

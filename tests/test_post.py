@@ -170,6 +170,42 @@ def test_envelope_without_the_log_fails(tmp_path, monkeypatch, capsys):
     assert "run.log" in err
 
 
+# ---- hold40
+
+def write_hold40(folder, periods):
+    time = tones.sim_time(4.5 * US)
+    tones.write_wrdata(folder / "hold40.txt", {"time": time, "vd": tones.stepped_tone(time, periods)})
+    clean_log(folder)
+
+
+@pytest.mark.parametrize("pair", [(0.32, 0.40), (0.40, 0.32)])
+def test_hold40_prints_both_periods_of_the_last_microsecond(tmp_path, monkeypatch, capsys, pair):
+    # periods 7 and 8 end at 4.5 us; period 6 at 200 mVpp lies before the window
+    periods = [0.4] * 9
+    periods[6] = 0.2
+    periods[7:9] = pair
+    write_hold40(tmp_path, periods)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "hold40")
+    assert code == 0, err
+    assert found["err_db"] == pytest.approx([20 * np.log10(vpp / 0.4) for vpp in pair], abs=0.02)
+
+
+def test_hold40_refuses_an_unconnected_sequencer(tmp_path, monkeypatch, capsys):
+    write_hold40(tmp_path, [0.4] * 9)
+    (tmp_path / "run.log").write_text(
+        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
+    code, found, err = run(monkeypatch, capsys, tmp_path, "hold40")
+    assert code == 1 and not found
+    assert "co-simulation" in err
+
+
+def test_hold40_without_its_file_fails(tmp_path, monkeypatch, capsys):
+    clean_log(tmp_path)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "hold40")
+    assert code == 1 and not found
+    assert "hold40.txt" in err
+
+
 # ---- steps
 
 def write_steps(folder, reset_lead, periods=(0.4,), up_lead=0.0, crests=()):
