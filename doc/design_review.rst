@@ -400,6 +400,13 @@ The macro figures come from the whole run named in ``README.md``.
      - Lead capacitor across the auxiliary pair's degeneration; Miller
        capacitor 0.98 pF.
      - ``settle_up_crest`` (``failure_settle_up_phase.rst``)
+   * - 32
+     - Typ and fast at 85 C, 40 mVpp: the stored amplitude grows through
+       each hold and the macro reads -1.33 and -2.80 dB.
+     - serious
+     - Open: hard-off cuts slowed the return at each crest
+       (``failure_det_hold_hot.rst``).
+     - ``envelope_40_hot``, listed
 
 Crossings
 ---------

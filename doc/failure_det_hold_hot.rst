@@ -120,3 +120,103 @@ bench of commit 88fb07f:
 
 The row ``det_hold_hot`` (fast, 85 C) reads 6.82 mV against 3.35 mV on the
 old window, because the window was less than half of the hold.
+
+Whole macro at 85 C
+-------------------
+
+The project row ``envelope_40_hot`` runs the whole macro at 40 mVpp for
+4 us (``hold40``, extracted stages, sequencer RTL) at typ and fast, 85 C,
+1.08 to 1.32 V. On the circuit of this note it reads -1.33 to -1.18 dB at
+typ and -2.80 to -2.58 dB at fast, the worst at fast and 1.08 V (limit
+±1 dB). The comparator passes the larger stored amplitude, which is always
+the detector that has held longer, so the hold growth sets the gain. At
+fast and -40 C the same bench reads -0.17 dB, at typ and 27 C +0.23 dB, and
+at slow (85 C, 1.08 V) -0.49 dB.
+
+A DC run of single devices at fast and 85 C (a scratch deck, not kept)
+gives the floor that a hard-off can reach: a 2u/1u ``sg13_lv_pmos`` at
+VSG = 0 passes 0.30 nA, and a 1u/1u ``sg13_lv_nmos`` 4.0 nA at VGS = 0,
+1.05 nA at -50 mV and 0.28 nA at -100 mV.
+
+Cause, in more detail
+~~~~~~~~~~~~~~~~~~~~~
+
+Crest: the standing-current mirror's XSM (0.5u/2u, about 0.3 V of
+saturation voltage) runs in triode with the charger gate 0.2 to 0.3 V under
+VDDA. At 85 C the diode then takes the part of the standing current that
+XSM no longer supplies, 50 to 100 nA at zero error, and the stored crest
+settles 5 to 7 mV above the input's. XSM's triode conductance on the gate is
+also what gives the crest loop its margin at 1 and 10 nA.
+
+Trough: the transconductor's wide-swing cascoded mirror stops sinking
+cleanly under about 0.4 V, so in hold the trough gate rests only 7 to 22 mV
+under SN.
+
+Attempts
+~~~~~~~~
+
+Figures from ``signoff sim signoff/harlev.toml peakdet`` (schematic
+detector), a scratch copy of the detector loops of ``stability``, and
+``hold40``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Why not taken
+   * - Crest: split the output cascode into XNC and a sense twin whose
+       share of the cascode current is compared with a unit of an 8-unit
+       PMOS mirror (XSM 7 units, saturated); when the transconductor
+       sources a quarter to two fifths of the standing current the release
+       pulls the gate to VDDA (c1 to c3)
+     - Hot hold current at fast and 85 C from 9.2/8.2 to 3.0/2.0 nA
+       (released at a crest/at a zero crossing); ``droop_40_mv`` 7.07 to
+       3.95 mV
+     - With XSM saturated nothing loads the gate: crest margins fall to
+       31.7 degrees (slow_cold, 10 nA) and 23 of the 32 capture figures
+       grow. A twin on one 4u cascode took 13% of the current, not 20%,
+       and stayed tripped while the transconductor still sank 0.9 uA (c1)
+   * - c3 with long 0.5u/16u mirror units (c4), or with 140 kohm in series
+       with XSM (c5)
+     - c4: hold current 9.1/5.4 nA; c5: 8.1/4.9 nA
+     - The triode load comes back and the creep with it
+   * - c3 with the crest shunt at 3:1 (c6)
+     - Hold current 4.1/2.3 nA at fast and 2.6/0.7 nA at typ, 85 C;
+       ``hold40`` at 85 C +0.04 dB (typ) and -1.12 dB (fast); margins kept
+     - 20 of 32 capture figures grow: slow 630 mVpp from -11.7 to
+       -20.8 mV, slow 160 mVpp from -4.1 to -7.9 mV. With the gate parked
+       at VDDA each crest waits for the twin to release, on tens of
+       nanoamperes, and for the gate to slew about 0.3 V
+   * - Trough: a simple long NMOS mirror on the transconductor's output and
+       a follower clamp 3 n·UT under SN, referred to a replica of the
+       discharger diode (cut 1)
+     - Hold current 6.9/3.7 nA
+     - The weak-inversion mirror leaves the transconductor a gain of about
+       22; its offset moves from -1 to -9 mV over the gate's range, and TR
+       settles 4 to 12 mV above the trough
+   * - Trough: a transconductor of its own with a regulated-cascode mirror
+       (0.2 uA boosters, the output booster bounded in hold), the gate 50 to
+       95 mV under SN in hold; trough shunt 3:1 (cut 2) and 11:1 (cut 3)
+     - Cut 3: hold current at fast and 85 C from 7.5/4.4 to 1.3/0.8 nA;
+       ``hold40`` -0.04 dB (typ) and -1.39 dB (fast)
+     - Cut 2's margins at 1 nA fall from 84 to 14 degrees (typ). Cut 3
+       grows 9 of 32 capture figures (p0 at typ, slow and fast; slow
+       630 mVpp to -12.9 mV) and the slow_cold trough margin at 1 uA from
+       43.2 to 41.7 degrees
+   * - c6 and cut 3 together
+     - ``hold40`` at fast and 85 C +0.10 to +0.15 dB: met
+     - Typ at 85 C reads +1.23 to +1.30 dB, typ at 27 C +1.40 dB and slow
+       +1.90 dB (limit ±1 dB; +0.23 and -0.49 dB before): both detectors
+       now capture short at 40 mVpp, as each crest and trough first waits
+       for its gate to leave the rail (``peakdet`` at typ, released at a
+       crest: -3.2 mV)
+
+Every hard-off tried so far trades the hold at 85 C against the return at
+the next crest: a gate parked far enough from the threshold to leak under
+1 nA hot must slew 0.3 V or more on the transconductor's small-error
+current before the charger conducts. The next cut must park each gate a
+fixed few n·UT from its charger's turn-on at every temperature, or return
+it faster than the crest passes. Not fixed; ``envelope_40_hot`` and
+``det_hold_hot`` stay in ``signoff/pending``.

@@ -30,12 +30,13 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 9e12840, with an empty HOME (the commit after it changes only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 9e12840, with an empty HOME (the commit after it changes only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
 
 | Row | Bench | Limit | Typical | Worst corner |
 |---|---|---|---|---|
 | regulation_typ, regulation | agc | 356.5 to 448.8 mVpp | 401.1 mVpp | met at all four (376.1 mVpp at fast) |
 | envelope | envelope | ±1 dB, 40 to 630 mVpp | -0.12 to +0.38 dB | met at all four at a crest release (-0.92 dB at fast); missed at a zero-crossing release (release_phase) |
+| envelope_40_hot (project) | hold40, 40 mVpp at typ and fast, 85 C, 1.08 to 1.32 V | ±1 dB | -1.33 to -1.18 dB (typ, 85 C) | missed: -2.80 dB at fast, 85 C, 1.08 V; the detectors' hold growth (listed) |
 | envelope_mismatch | mismatch, 10 samples | ±2 dB | -2.29 to +0.75 dB | missed (typ only): sample 4 at 40 mVpp, a detector's stored-amplitude offset (listed) |
 | settle_down | steps | at most 2.5 us | 1.0 us, in whole 500 ns periods, for a down step 275 ns after a detector reset ends only | met at all four (1.0 us) |
 | settle_up | steps | at most 600 ns | 500 ns, in whole 500 ns periods | met at all four (500 ns) |
