@@ -153,15 +153,6 @@ def test_envelope_reads_closed_loop_distortion(tmp_path, monkeypatch, capsys):
     assert found["thd_630mvpp_dbc"] == pytest.approx([-45], abs=0.1)
 
 
-def test_envelope_refuses_an_unconnected_sequencer(tmp_path, monkeypatch, capsys):
-    write_envelope(tmp_path, [0.4] * 33)
-    (tmp_path / "run.log").write_text(
-        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
-    code, found, err = run(monkeypatch, capsys, tmp_path, "envelope")
-    assert code == 1 and not found
-    assert "co-simulation" in err
-
-
 def test_envelope_without_the_log_fails(tmp_path, monkeypatch, capsys):
     write_envelope(tmp_path, [0.4] * 33)
     (tmp_path / "run.log").unlink()
@@ -190,11 +181,13 @@ def test_hold40_prints_both_periods_of_the_last_microsecond(tmp_path, monkeypatc
     assert found["err_db"] == pytest.approx([20 * np.log10(vpp / 0.4) for vpp in pair], abs=0.02)
 
 
-def test_hold40_refuses_an_unconnected_sequencer(tmp_path, monkeypatch, capsys):
-    write_hold40(tmp_path, [0.4] * 9)
+@pytest.mark.parametrize("bench, write, periods", [
+    ("envelope", write_envelope, 33), ("hold40", write_hold40, 9)])
+def test_rtl_benches_refuse_an_unconnected_sequencer(tmp_path, monkeypatch, capsys, bench, write, periods):
+    write(tmp_path, [0.4] * periods)
     (tmp_path / "run.log").write_text(
         "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
-    code, found, err = run(monkeypatch, capsys, tmp_path, "hold40")
+    code, found, err = run(monkeypatch, capsys, tmp_path, bench)
     assert code == 1 and not found
     assert "co-simulation" in err
 
