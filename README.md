@@ -30,7 +30,7 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 9e12840, with an empty HOME (the commit after it changes only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 942ede9, with an empty HOME (the commit after it changes only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
 
 | Row | Bench | Limit | Typical | Worst corner |
 |---|---|---|---|---|
