@@ -189,6 +189,23 @@ detector), a scratch copy of the detector loops of ``stability``, and
        -20.8 mV, slow 160 mVpp from -4.1 to -7.9 mV. With the gate parked
        at VDDA each crest waits for the twin to release, on tens of
        nanoamperes, and for the gate to slew about 0.3 V
+   * - Crest without the trip: XSM and its diode as eight 0.75u/1u units, so
+       that XSM stays saturated to about 0.1 V of VDDA; a follower XK that
+       parks the gate, once it rises, where a short replica diode at about
+       0.12 uA puts the charger at 25 to 50 nA, opened in reset; a 120u/0.13u
+       off PMOS on the replica node that turns the park off at fast and 85 C,
+       where its leakage matches the replica's sink; the mirror at 0.8 um and
+       the shunt's source resistor a PMOS driven from NB (x16)
+     - Crest hold current at fast and 85 C 4.05/2.95 nA; largest magnitude
+       of each capture row 1.12 dB, 1.29 dB, 4.72 mV, 11.25 mV against
+       1.50 dB, 1.68 dB, 5.29 mV, 11.67 mV; every crest margin 45.4 degrees
+       or more (36.9 at the least before). ``hold40`` alone: -0.49 dB at typ
+       and 85 C, -1.34 dB at fast at worst
+     - Best crest cut, not yet run with cand2 nor in the macro at 27 C and
+       at slow. Its park turns off by a balance of leakage against a sink
+       (135 and 137 nA at fast and 85 C): at half the leakage it would stay
+       partly on. 10 of the 32 corner values grow at 27 C, all under the
+       rows' largest magnitudes; 0.42 mV of slack on slow 630 mVpp
    * - Trough: a simple long NMOS mirror on the transconductor's output and
        a follower clamp 3 n·UT under SN, referred to a replica of the
        discharger diode (cut 1)
@@ -226,11 +243,13 @@ detector), a scratch copy of the detector loops of ``stability``, and
        for its gate to leave the rail (``peakdet`` at typ, released at a
        crest: -3.2 mV)
 
-Every crest cut tried so far trades the hold at 85 C against the return
-at the next crest: a gate parked far enough from the threshold to leak
-under 1 nA hot must slew 0.3 V or more on the transconductor's small-error
-current before the charger conducts. Park the crest gate a fixed few n·UT
-from the charger's turn-on at every temperature, or return it faster than
-the crest passes, then run it with cand2 through ``peakdet``, the loops and
-the macro benches at every corner. Not fixed; ``envelope_40_hot`` and
-``det_hold_hot`` stay in ``signoff/pending``.
+The crest cuts with the gate parked at VDDA trade the hold at 85 C against
+the return at the next crest: a gate parked far enough from the threshold
+to leak under 1 nA hot must slew 0.3 V or more on the transconductor's
+small-error current before the charger conducts. x16 parks the gate near
+the charger's turn-on instead and turns the park off hot by a leakage
+balance, which a design should not rest on. Next, run x16 and cand2
+together through ``peakdet``, the loops and the macro benches at every
+corner, and replace x16's leakage switch with a park whose distance from
+the turn-on is a fixed few n·UT at every temperature. Not fixed;
+``envelope_40_hot`` and ``det_hold_hot`` stay in ``signoff/pending``.
