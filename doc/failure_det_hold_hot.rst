@@ -243,6 +243,18 @@ detector), a scratch copy of the detector loops of ``stability``, and
        for its gate to leave the rail (``peakdet`` at typ, released at a
        crest: -3.2 mV)
 
+x16 and cand2 together (``signoff sim signoff/harlev.toml hold40``, with
+``--corner C --at temp=T`` for the other corners, extracted stages, each
+at 1.08, 1.2 and 1.32 V) meet ``envelope_40_hot``: typ and 85 C +0.62 to
++0.77 dB, fast and 85 C -0.18 to -0.07 dB. The same bench then reads
++0.63 to +0.75 dB at typ and 27 C, +0.14 to +0.28 dB at fast and -40 C,
++0.89 to +1.11 dB at slow and +0.94 to +1.07 dB at slow_cold (before:
++0.23 dB at typ, 1.2 V, and -0.49 dB at slow, 1.08 V): at each sign-off
+corner's own supply it stays within ±1 dB, by 0.06 dB at slow_cold, and
+at slow and slow_cold with 1.2 and 1.32 V it misses. The detectors now
+store short at 40 mVpp when cold. ``peakdet``, the loops and the other
+macro benches were not run on the pair, and neither is taken.
+
 The crest cuts with the gate parked at VDDA trade the hold at 85 C against
 the return at the next crest: a gate parked far enough from the threshold
 to leak under 1 nA hot must slew 0.3 V or more on the transconductor's
