@@ -155,9 +155,10 @@ under SN.
 Attempts
 ~~~~~~~~
 
+Each attempt is the detector of commit 518f9da with the change named.
 Figures from ``signoff sim signoff/harlev.toml peakdet`` (schematic
-detector), a scratch copy of the detector loops of ``stability``, and
-``hold40``.
+detector), a scratch copy of the detector loops of ``stability``
+(schematic), and ``hold40`` (extracted VGA stages, schematic detector).
 
 .. list-table::
    :header-rows: 1
