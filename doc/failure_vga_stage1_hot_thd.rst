@@ -355,3 +355,50 @@ The new devices of fe83844 changed every sample's mismatch draw. In the CI run o
 59ff1a2, ``envelope_mismatch`` read -2.27 dB at 40 mVpp in sample 4 of 10, against -1.86
 dB for the draw before. The detector's stored-amplitude offset sets that figure
 (``doc/offset_budget.rst``), and the row is listed as ``envelope_mismatch``.
+
+Whole macro at ff, 1.08 V, 85 C
+-------------------------------
+
+The project row ``envelope_thd_low_gain_hot`` runs the whole macro at 630 mVpp, closed
+loop, for 4 us (``thd630``, extracted stages, sequencer RTL) at ``fast`` with 1.08 V
+and 85 C, and reads -30.86 dBc against -34 dBc. The ``thd`` bench drives the main VGA
+alone from the 500 ohm source at a VCTRL that the error amplifier sets from fixed
+auxiliary inputs, and reads -34.15 dBc there. Scratch copies of ``thd630`` (same
+corner, circuit of commit 518f9da, not kept) split the difference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - THD
+     - Output
+   * - ``thd630`` as built
+     - -30.86 dBc
+     - +0.33 dB
+   * - both detectors fed from an ideal copy of the source, not from INP and INN
+     - -31.54 dBc
+     - +0.29 dB
+   * - the same with the common-mode reference fed from it too
+     - -31.38 dBc
+     - +0.33 dB
+   * - main VGA's VCTRL held at the closed-loop mean, 0.336 V
+     - -32.29 dBc
+     - +0.28 dB
+   * - main VGA's VCTRL held at 0.330 V
+     - -32.76 dBc
+     - +0.05 dB
+
+At the pins the detectors add 2nd and 3rd harmonics of -72 and -56 dBc to the
+differential input (-96 and -82 dBc when the detectors and the common-mode
+reference are fed apart). Closed loop, VCTRL
+ripples 14.5 mV peak to peak, 5.3 mV at 2 MHz and 2.8 mV at 4 MHz, and the output's 2nd
+harmonic is -38.8 dBc against -51.4 dBc at stage 1's output: the ripple modulates the
+gain. Its source is the crest capture at 630 mVpp. After each reset the detector
+charges its hold node over about four crests, 1 us, because the transconductor's
+output bottoms near 0.41 V and the charger gate reaches only 0.5 to 0.8 V at 1.08 V
+(``det_capture_630``). The mux, forced to the other detector during each reset, then
+passes a stored amplitude that climbs from 285 to 310 mV between resets.
+
+Not fixed. Closing the row needs all three parts: the VGA's own margin at this
+corner, a crest capture that completes in one crest at 630 mVpp, and a lighter
+detector load on the input. The row stays in ``signoff/pending``.

@@ -113,6 +113,14 @@ def hold40(folder):
     level_errors(wave, 4.5 * US)
 
 
+def thd630(folder):
+    # 630 mVpp from release at 0.5 us to 4.5 us
+    check_cosim(folder)
+    wave = load(folder / "thd630.txt")
+    level_errors(wave, 4.5 * US)
+    emit("thd_dbc", thd_dbc(wave.time, wave["vd"], 3.5 * US, 4.5 * US))
+
+
 def mismatch(folder):
     # 40 mVpp until 4.0 us, then 630 mVpp until 5.5 us
     check_cosim(folder)
@@ -162,28 +170,39 @@ def steps(folder):
         step_settling(time, vd, step, stop, "up_crest_settle_ns", 1e-9, crest_settling_time)
 
 
+def wake_file(folder, amplitude, release):
+    """Print READY's delay after the release and the envelope errors from READY on."""
+    wave = load(folder / f"wake_{amplitude}_{release}.txt")
+    time, vd = wave.time, wave["vd"]
+    edges = rising_edges(time, wave["ready"], supply() / 2)
+    if len(edges) != 1:
+        raise MeasurementError(
+            f"READY rose {len(edges)} times after the release at {release} s, not once")
+    ready = edges[0]
+    tag = f"{amplitude}mvpp_{'edge' if release == '0.5e-6' else 'mid'}"
+    emit(f"ready_{tag}_us", (ready - float(release)) / US)
+    emit("ready_us", (ready - float(release)) / US)
+    _, values = envelope(time, vd, ready)
+    errors = [error_db(vpp) for vpp in values]
+    emit(f"err_{tag}_min_db", min(errors))
+    emit(f"err_{tag}_max_db", max(errors))
+    emit("err_db", min(errors))
+    emit("err_db", max(errors))
+
+
 def wake(folder):
     # release at 0.5 us (on a rising clock edge) and 0.6 us (between edges); runs end at 4.2 us
     check_cosim(folder)
-    level = supply() / 2
     for amplitude in (40, 630):
         for release in ("0.5e-6", "0.6e-6"):
-            wave = load(folder / f"wake_{amplitude}_{release}.txt")
-            time, vd = wave.time, wave["vd"]
-            edges = rising_edges(time, wave["ready"], level)
-            if len(edges) != 1:
-                raise MeasurementError(
-                    f"READY rose {len(edges)} times after the release at {release} s, not once")
-            ready = edges[0]
-            tag = f"{amplitude}mvpp_{'edge' if release == '0.5e-6' else 'mid'}"
-            emit(f"ready_{tag}_us", (ready - float(release)) / US)
-            emit("ready_us", (ready - float(release)) / US)
-            _, values = envelope(time, vd, ready)
-            errors = [error_db(vpp) for vpp in values]
-            emit(f"err_{tag}_min_db", min(errors))
-            emit(f"err_{tag}_max_db", max(errors))
-            emit("err_db", min(errors))
-            emit("err_db", max(errors))
+            wake_file(folder, amplitude, release)
+
+
+def wake63(folder):
+    # the same releases at 63 mVpp
+    check_cosim(folder)
+    for release in ("0.5e-6", "0.6e-6"):
+        wake_file(folder, 63, release)
 
 
 def thd(folder):
@@ -199,8 +218,10 @@ BENCHES = {
     "envelope": envelope_levels,
     "hold40": hold40,
     "mismatch": mismatch,
+    "thd630": thd630,
     "steps": steps,
     "wake": wake,
+    "wake63": wake63,
     "thd": thd,
 }
 

@@ -266,6 +266,42 @@ def test_steps_up_off_a_reset_start_fail(tmp_path, monkeypatch, capsys):
     assert "detector-1 reset" in err
 
 
+# ---- thd630
+
+def write_thd630(folder, log=True):
+    # HD3 at -20 dBc until 3.5 us and -36 dBc in the last 1 us
+    time = tones.sim_time(4.5 * US)
+    early = tones.distorted_tone(time, 0.2, {3: -20})
+    late = tones.distorted_tone(time, 0.2, {3: -36})
+    tones.write_wrdata(folder / "thd630.txt", {"time": time, "vd": np.where(time < 3.5 * US, early, late)})
+    if log:
+        clean_log(folder)
+
+
+def test_thd630_reads_the_last_microsecond(tmp_path, monkeypatch, capsys):
+    write_thd630(tmp_path)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "thd630")
+    assert code == 0, err
+    assert found["thd_dbc"] == pytest.approx([-36], abs=0.05)
+    assert len(found["err_db"]) == 2
+
+
+def test_thd630_refuses_an_unconnected_sequencer(tmp_path, monkeypatch, capsys):
+    write_thd630(tmp_path, log=False)
+    (tmp_path / "run.log").write_text(
+        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
+    code, found, err = run(monkeypatch, capsys, tmp_path, "thd630")
+    assert code == 1 and not found
+    assert "co-simulation" in err
+
+
+def test_thd630_without_its_file_fails(tmp_path, monkeypatch, capsys):
+    clean_log(tmp_path)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "thd630")
+    assert code == 1 and not found
+    assert "thd630.txt" in err
+
+
 # ---- wake
 
 def write_wake(folder, ready_count):
@@ -294,6 +330,61 @@ def test_wake_with_a_second_ready_edge_fails(tmp_path, monkeypatch, capsys):
     code, found, err = run(monkeypatch, capsys, tmp_path, "wake")
     assert code == 1
     assert "2 times" in err
+
+
+def write_wake63(folder, ready_count=1, log=True, releases=("0.5e-6", "0.6e-6")):
+    # 200 mVpp until 3.0 us, then 360 mVpp after the first release and 440 after the second;
+    # READY rises 2.75 us after each release
+    time = tones.sim_time(4.2 * US)
+    for release, vpp in zip(releases, (0.36, 0.44)):
+        starts = [float(release) + 2.75 * US + k * 0.3 * US for k in range(ready_count)]
+        width = 0.1 * US if ready_count > 1 else 4.2 * US
+        tones.write_wrdata(folder / f"wake_63_{release}.txt", {
+            "time": time, "vd": tones.stepped_tone(time, [0.2] * 6 + [vpp]),
+            "ready": pulse(time, starts, width)})
+    if log:
+        clean_log(folder)
+
+
+def test_wake63_reads_the_envelope_from_ready_on(tmp_path, monkeypatch, capsys):
+    write_wake63(tmp_path)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "wake63")
+    assert code == 0, err
+    assert found["ready_63mvpp_edge_us"] == pytest.approx([2.7505], abs=2e-3)
+    assert found["ready_63mvpp_mid_us"] == pytest.approx([2.7505], abs=2e-3)
+    assert found["err_63mvpp_edge_min_db"] == pytest.approx([20 * np.log10(0.36 / 0.4)], abs=0.02)
+    assert found["err_63mvpp_mid_max_db"] == pytest.approx([20 * np.log10(0.44 / 0.4)], abs=0.02)
+    assert len(found["err_db"]) == 4
+
+
+def test_wake63_with_a_second_ready_edge_fails(tmp_path, monkeypatch, capsys):
+    write_wake63(tmp_path, ready_count=2)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "wake63")
+    assert code == 1
+    assert "2 times" in err
+
+
+def test_wake63_refuses_an_unconnected_sequencer(tmp_path, monkeypatch, capsys):
+    write_wake63(tmp_path, log=False)
+    (tmp_path / "run.log").write_text(
+        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
+    code, found, err = run(monkeypatch, capsys, tmp_path, "wake63")
+    assert code == 1 and not found
+    assert "co-simulation" in err
+
+
+def test_wake63_without_its_file_fails(tmp_path, monkeypatch, capsys):
+    clean_log(tmp_path)
+    code, found, err = run(monkeypatch, capsys, tmp_path, "wake63")
+    assert code == 1 and not found
+    assert "wake_63_0.5e-6.txt" in err
+
+
+def test_wake63_without_the_second_release_fails(tmp_path, monkeypatch, capsys):
+    write_wake63(tmp_path, releases=("0.5e-6",))
+    code, found, err = run(monkeypatch, capsys, tmp_path, "wake63")
+    assert code == 1
+    assert "wake_63_0.6e-6.txt" in err
 
 
 def test_wake_without_a_supply_fails(tmp_path, monkeypatch, capsys):

@@ -30,7 +30,7 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 942ede9, with an empty HOME (the commits after it change only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `mismatch`, `steps` and `wake` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 942ede9, with an empty HOME (the commits after it change only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `thd630`, `mismatch`, `steps`, `wake` and `wake63` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
 
 | Row | Bench | Limit | Typical | Worst corner |
 |---|---|---|---|---|
@@ -44,8 +44,10 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit 942
 | thd_high_gain | thd | at most -40 dBc | -73.6 dBc | met (-47.0 dBc at slow) |
 | thd_low_gain | thd | at most -34 dBc | -46.4 dBc | met (-40.8 dBc at slow_cold) |
 | thd_low_gain_hot (project) | thd at fast, 85 C | at most -34 dBc | -36.93 dBc (fast, 85 C) | met; -34.15 dBc at ff, 1.08 V, 85 C, outside the run (`signoff sim signoff/harlev.toml thd --corner fast --at vdd=1.08 --at temp=85` on commit 9e12840; `doc/failure_vga_stage1_hot_thd.rst`) |
+| envelope_thd_low_gain_hot (project) | thd630, whole macro at 630 mVpp, fast, 1.08 V, 85 C | at most -34 dBc | -30.86 dBc (fast, 1.08 V, 85 C) | missed: the VGA's own margin, VCTRL ripple from the crest captures and the detectors' load on the input (listed; `signoff sim signoff/harlev.toml thd630 --corner fast --at vdd=1.08 --at temp=85`, not yet in a CI run) |
 | bandwidth | bw | at least 20 MHz | 26.0 MHz | met (23.1 MHz at slow) |
 | ready_envelope | wake | ±1 dB | +0.07 to +0.23 dB | met at all four at a crest release (+0.81 dB at slow_cold); not run at a zero-crossing release, where envelope misses (release_phase) |
+| ready_envelope_63 (project) | wake63, 63 mVpp, released on and between clock edges | ±1 dB | +0.19 to +0.20 dB | met at all four (-0.68 dB at fast; `signoff sim signoff/harlev.toml wake63`, not yet in a CI run) |
 | ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at all four (2.78 us) |
 | pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.578 uA (fast, 85 C) | met |
 | active_current | active | at most 1.3 mA | 0.578 mA | met |
