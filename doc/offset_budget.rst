@@ -25,9 +25,10 @@ notes named.
        0.36 mV; buffers about 0
      - ``failure_det_offset.rst``
    * - detector, first cut (in the macro)
-     - not swept device by device
+     - 2.46 mV over 40 mismatch samples (``det_offset_40``); not swept
+       device by device
      - the mux followers carried about 70% of a 4.0 mV sigma in the first
-       whole-macro review
+       whole-macro review; the mux is now transmission gates alone
      - finding 10 in ``design_review.rst``
    * - auxiliary VGA unit, both stages
      - about 1.8 mV (1.34 mV simulated before the bandwidth resize, then
@@ -45,6 +46,15 @@ notes named.
 Without the detector the path already comes to about 1.8 mV sigma, more
 than twice the 0.8 mV budget, so the budget is not met and stays listed in
 ``signoff/pending``.
+
+The project row ``det_offset_40`` gives the detector a share of 0.5 mV, which
+leaves 0.62 mV for the auxiliary unit and the error amplifier. The
+``detoff`` bench puts two detectors on one input and one VRST, as in the
+macro, releases both at a crest of 40 mVpp and reads each stored amplitude
+against the pin amplitude one period later. Over 40 mismatch samples at typ
+(``signoff sim signoff/harlev.toml detoff --corner typ``, schematic)
+detector 0 reads 2.46 mV sigma and detector 1 2.14 mV, from -3.45 to
++6.74 mV: the detector as built is the largest share of the path.
 
 The 10-sample ``mismatch`` run of the macro as built (``signoff sim
 signoff/harlev.toml mismatch --corner typ``, commit 668d512, extracted

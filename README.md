@@ -69,6 +69,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit 942
 | det_capture_160 (project) | peakdet | ±0.5 mV | +0.02 to +2.50 mV | missed at all four (+5.29 mV at slow) |
 | det_capture_630 (project) | peakdet | ±0.5 mV | +2.97 to +6.11 mV | missed at all four (-11.67 mV at slow) |
 | det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 7.07 mV (fast, 85 C) | missed |
+| det_offset_40 (project) | detoff, 40 mismatch samples | at most 0.5 mV sigma | 2.46 mV sigma | missed (typ only; `signoff sim signoff/harlev.toml detoff --corner typ`, not yet in a CI run) |
 | det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
 The detector rows release the detector at a crest and at a zero crossing of the input; the whole-macro benches release every refresh at a crest (`release_phase` in `signoff/pending`). The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same CI run) pass DRC, LVS and their top-gain rows, with 66,604 and 111,270 um2 and 3.79 and 3.84 pF of extracted wiring. Each stage is drawn as its core with the common-mode loop open and a Metal5 strap that closes it. Stage 1's auxiliary unit is trimmed to the drawn main units' gain at 2 MHz, which couplings across their degeneration raise at low gain (`doc/failure_vga_envelope_slope.rst`). The error amplifier's offset is 1.49 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ --samples 10`), so that figure includes mismatch; the other offset figures include none. In the `mismatch` run the comparator picks the detector with the larger stored amplitude, so mismatch pulls the 40 mVpp envelope low (`doc/offset_budget.rst`). The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop, the trough's a two-stage amplifier (`doc/failure_det_trough_reset.rst`); the rebuilt detector of the plan, a slow integrating path and a wider-range OTA were tried and not taken (`doc/failure_det_loop_speed.rst`, `doc/failure_det_regulation.rst`), and a review of them closes `doc/design_review.rst`. With the two-stage trough buffer, `agc` reaches its power-down operating point at `slow_cold` only through ngspice's transient fallback, as does `wake`, which the sign-off run notes (`doc/failure_pd_operating_point.rst`).
