@@ -181,24 +181,6 @@ def test_hold40_prints_both_periods_of_the_last_microsecond(tmp_path, monkeypatc
     assert found["err_db"] == pytest.approx([20 * np.log10(vpp / 0.4) for vpp in pair], abs=0.02)
 
 
-@pytest.mark.parametrize("bench, write, periods", [
-    ("envelope", write_envelope, 33), ("hold40", write_hold40, 9)])
-def test_rtl_benches_refuse_an_unconnected_sequencer(tmp_path, monkeypatch, capsys, bench, write, periods):
-    write(tmp_path, [0.4] * periods)
-    (tmp_path / "run.log").write_text(
-        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
-    code, found, err = run(monkeypatch, capsys, tmp_path, bench)
-    assert code == 1 and not found
-    assert "co-simulation" in err
-
-
-def test_hold40_without_its_file_fails(tmp_path, monkeypatch, capsys):
-    clean_log(tmp_path)
-    code, found, err = run(monkeypatch, capsys, tmp_path, "hold40")
-    assert code == 1 and not found
-    assert "hold40.txt" in err
-
-
 # ---- steps
 
 def write_steps(folder, reset_lead, periods=(0.4,), up_lead=0.0, crests=()):
@@ -268,14 +250,13 @@ def test_steps_up_off_a_reset_start_fail(tmp_path, monkeypatch, capsys):
 
 # ---- thd630
 
-def write_thd630(folder, log=True):
+def write_thd630(folder):
     # HD3 at -20 dBc until 3.5 us and -36 dBc in the last 1 us
     time = tones.sim_time(4.5 * US)
     early = tones.distorted_tone(time, 0.2, {3: -20})
     late = tones.distorted_tone(time, 0.2, {3: -36})
     tones.write_wrdata(folder / "thd630.txt", {"time": time, "vd": np.where(time < 3.5 * US, early, late)})
-    if log:
-        clean_log(folder)
+    clean_log(folder)
 
 
 def test_thd630_reads_the_last_microsecond(tmp_path, monkeypatch, capsys):
@@ -286,33 +267,20 @@ def test_thd630_reads_the_last_microsecond(tmp_path, monkeypatch, capsys):
     assert len(found["err_db"]) == 2
 
 
-def test_thd630_refuses_an_unconnected_sequencer(tmp_path, monkeypatch, capsys):
-    write_thd630(tmp_path, log=False)
-    (tmp_path / "run.log").write_text(
-        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
-    code, found, err = run(monkeypatch, capsys, tmp_path, "thd630")
-    assert code == 1 and not found
-    assert "co-simulation" in err
-
-
-def test_thd630_without_its_file_fails(tmp_path, monkeypatch, capsys):
-    clean_log(tmp_path)
-    code, found, err = run(monkeypatch, capsys, tmp_path, "thd630")
-    assert code == 1 and not found
-    assert "thd630.txt" in err
-
-
 # ---- wake
+
+def ready(time, release, count):
+    """READY rising 2.75 us after ``release`` and staying high, or ``count`` short pulses 0.3 us apart."""
+    starts = [float(release) + 2.75 * US + k * 0.3 * US for k in range(count)]
+    return pulse(time, starts, 0.1 * US if count > 1 else 4.2 * US)
+
 
 def write_wake(folder, ready_count):
     time = tones.sim_time(4.2 * US)
     for amplitude in (40, 630):
         for release in ("0.5e-6", "0.6e-6"):
-            starts = [float(release) + 2.75 * US + k * 0.3 * US for k in range(ready_count)]
-            width = 0.1 * US if ready_count > 1 else 4.2 * US
             tones.write_wrdata(folder / f"wake_{amplitude}_{release}.txt", {
-                "time": time, "vd": tones.stepped_tone(time, [0.4]),
-                "ready": pulse(time, starts, width)})
+                "time": time, "vd": tones.stepped_tone(time, [0.4]), "ready": ready(time, release, ready_count)})
     clean_log(folder)
 
 
@@ -332,18 +300,14 @@ def test_wake_with_a_second_ready_edge_fails(tmp_path, monkeypatch, capsys):
     assert "2 times" in err
 
 
-def write_wake63(folder, ready_count=1, log=True, releases=("0.5e-6", "0.6e-6")):
-    # 200 mVpp until 3.0 us, then 360 mVpp after the first release and 440 after the second;
-    # READY rises 2.75 us after each release
+def write_wake63(folder, ready_count=1, releases=("0.5e-6", "0.6e-6")):
+    # 200 mVpp until 3.0 us, then 360 mVpp for the first release and 440 for the second
     time = tones.sim_time(4.2 * US)
     for release, vpp in zip(releases, (0.36, 0.44)):
-        starts = [float(release) + 2.75 * US + k * 0.3 * US for k in range(ready_count)]
-        width = 0.1 * US if ready_count > 1 else 4.2 * US
         tones.write_wrdata(folder / f"wake_63_{release}.txt", {
             "time": time, "vd": tones.stepped_tone(time, [0.2] * 6 + [vpp]),
-            "ready": pulse(time, starts, width)})
-    if log:
-        clean_log(folder)
+            "ready": ready(time, release, ready_count)})
+    clean_log(folder)
 
 
 def test_wake63_reads_the_envelope_from_ready_on(tmp_path, monkeypatch, capsys):
@@ -364,27 +328,34 @@ def test_wake63_with_a_second_ready_edge_fails(tmp_path, monkeypatch, capsys):
     assert "2 times" in err
 
 
-def test_wake63_refuses_an_unconnected_sequencer(tmp_path, monkeypatch, capsys):
-    write_wake63(tmp_path, log=False)
-    (tmp_path / "run.log").write_text(
-        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
-    code, found, err = run(monkeypatch, capsys, tmp_path, "wake63")
-    assert code == 1 and not found
-    assert "co-simulation" in err
-
-
-def test_wake63_without_its_file_fails(tmp_path, monkeypatch, capsys):
-    clean_log(tmp_path)
-    code, found, err = run(monkeypatch, capsys, tmp_path, "wake63")
-    assert code == 1 and not found
-    assert "wake_63_0.5e-6.txt" in err
-
-
 def test_wake63_without_the_second_release_fails(tmp_path, monkeypatch, capsys):
     write_wake63(tmp_path, releases=("0.5e-6",))
     code, found, err = run(monkeypatch, capsys, tmp_path, "wake63")
     assert code == 1
     assert "wake_63_0.6e-6.txt" in err
+
+
+@pytest.mark.parametrize("bench, write", [
+    ("envelope", lambda folder: write_envelope(folder, [0.4] * 33)),
+    ("hold40", lambda folder: write_hold40(folder, [0.4] * 9)),
+    ("thd630", write_thd630),
+    ("wake63", write_wake63)])
+def test_rtl_benches_refuse_an_unconnected_sequencer(tmp_path, monkeypatch, capsys, bench, write):
+    write(tmp_path)
+    (tmp_path / "run.log").write_text(
+        "Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
+    code, found, err = run(monkeypatch, capsys, tmp_path, bench)
+    assert code == 1 and not found
+    assert "co-simulation" in err
+
+
+@pytest.mark.parametrize("bench, name", [
+    ("hold40", "hold40.txt"), ("thd630", "thd630.txt"), ("wake63", "wake_63_0.5e-6.txt")])
+def test_rtl_benches_without_their_file_fail(tmp_path, monkeypatch, capsys, bench, name):
+    clean_log(tmp_path)
+    code, found, err = run(monkeypatch, capsys, tmp_path, bench)
+    assert code == 1 and not found
+    assert name in err
 
 
 def test_wake_without_a_supply_fails(tmp_path, monkeypatch, capsys):
