@@ -399,6 +399,47 @@ output bottoms near 0.41 V and the charger gate reaches only 0.5 to 0.8 V at 1.0
 (``det_capture_630``). The mux, forced to the other detector during each reset, then
 passes a stored amplitude that climbs from 285 to 310 mV between resets.
 
+Crest capture attempts
+~~~~~~~~~~~~~~~~~~~~~~
+
+The output floor of the crest transconductor is not what limits the capture.
+At the second crest after a reset (ff, 1.08 V, 85 C) the crest tail sits at
+0.766 V and the fold node at 0.775 V, so the input device on IN has 9 mV
+across it and passes 0.57 uA at a 44 mV error: the cascode gate PC holds the
+fold nodes 0.25 to 0.31 V under VDDA, and a 0.956 V crest lifts the tail to
+the same level. Figures from ``signoff sim signoff/harlev.toml peakdet``
+(schematic detector, four sign-off corners and typ and fast at 85 C), a
+scratch copy of the detector loops of ``stability``, and ``thd630``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Why not taken
+   * - Output cascode XNC's gate 0.10 to 0.25 V above NC (ideal source)
+     - OP rises from 0.41 to 0.54 V; stored amplitude at 630 mVpp one period
+       after release -17.8 to -9.6 mV (-21.55 before), but +2.4 to +14.6 mV
+       at the end of the hold (-2.77 before)
+     - The mirror still sinks 3.47 uA; the floor was not the limit
+   * - The crest transconductors' PMOS cascodes on a local gate, a diode at
+       the cascodes' density under 130 kohm of ``rppd``, so that the fold
+       nodes sit 0.12 to 0.19 V under VDDA (0.8 to 1.4 uA a channel)
+     - The capture at 1.08 V completes in two crests; ``thd630`` -33.50 dBc
+       and VCTRL ripple 6.42 mV peak to peak (-30.86 dBc and 14.45 mV
+       before); largest ``det_capture_630`` 8.79 mV (11.67), crest margins
+       up 1 to 14 degrees where they cross
+     - ``det_capture_40`` grows from 1.50 to 2.18 dB at worst and
+       ``det_hold_40`` from 1.68 to 2.19 dB (slow_cold: the trough starts each
+       capture lower once the crest no longer overshoots), ``det_hold_hot``
+       from 7.07 to 7.71 mV, and the crest loop at 4 uA loses its crossover
+       at ``slow``
+   * - The same with 320 um of ``rppd`` (0.15 to 0.23 V under VDDA), screened
+       on a detector deck only
+     - 630 mVpp at ff, 1.08 V, 85 C -6.65 mV one period after release
+     - 40 mVpp at ``slow_cold`` +5.03 mV (about 1.95 dB), as above
+
 Not fixed. Closing the row needs all three parts: the VGA's own margin at this
 corner, a crest capture that completes in one crest at 630 mVpp, and a lighter
 detector load on the input. The row stays in ``signoff/pending``.
