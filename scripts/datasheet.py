@@ -6,6 +6,7 @@
 """
 
 import argparse
+import csv
 import datetime
 import fnmatch
 import hashlib
@@ -98,8 +99,8 @@ def read_values(path):
     if not lines or lines[0].split(",") != VALUE_COLUMNS:
         raise DatasheetError(f"{path}: first line is not '{','.join(VALUE_COLUMNS)}'")
     values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
+    # a statistic row's place is quoted: "typ, sigma of 40 samples"
+    for number, (line, fields) in enumerate(zip(lines[1:], csv.reader(lines[1:])), start=2):
         # a row with no unit leaves its field empty
         if len(fields) != len(VALUE_COLUMNS) or not all(fields[index].strip() for index in (0, 1, 2, 4)):
             raise DatasheetError(f"{path}:{number}: cannot read '{line}'")
@@ -120,11 +121,16 @@ def read_values(path):
 
 
 def parse_where(where, corners):
-    """Split 'typ', 'typ sample 3' or 'fast temp=85' into corner, sample and conditions."""
-    words = where.split()
+    """Split 'typ', 'typ sample 3', 'fast temp=85' or 'typ, sigma of 40 samples' into corner,
+    sample and conditions; a statistic over samples is a condition."""
+    head, comma, statistic = where.partition(",")
+    statistic = statistic.strip()
+    if comma and not re.fullmatch(r"(mean|sigma|sigma/mean|3sigma) of \d+ samples", statistic):
+        raise DatasheetError(f"cannot read '{statistic}' in '{where}' as a statistic over samples")
+    words = head.split()
     if not words or words[0] not in corners:
         raise DatasheetError(f"'{where}' names no corner of the configuration ({', '.join(corners)})")
-    sample, conditions, rest = None, [], words[1:]
+    sample, conditions, rest = None, [statistic] if comma else [], words[1:]
     while rest:
         word = rest.pop(0)
         if word == "sample" and rest and rest[0].isdigit():

@@ -220,6 +220,25 @@ def test_where_reads_corner_sample_and_conditions():
         datasheet.parse_where("typ sample", corners)
 
 
+def test_where_reads_a_statistic_over_samples():
+    corners = list(CORNERS)
+    assert datasheet.parse_where("typ, sigma of 40 samples", corners) == ("typ", None, "sigma of 40 samples")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_where("typ, median of 40 samples", corners)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_where("typ,", corners)
+
+
+def test_values_read_a_quoted_statistic_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(",".join(datasheet.VALUE_COLUMNS) + "\n"
+                    'det_offset_40,"typ, sigma of 40 samples",2.46,mV,schematic\n'
+                    "settle_up,fast,400,ns,schematic\n")
+    values = datasheet.read_values(path)
+    assert values["det_offset_40"] == [("typ, sigma of 40 samples", 2.46, "mV", "schematic")]
+    assert values["settle_up"] == [("fast", 400.0, "ns", "schematic")]
+
+
 # ---- Missing and garbled inputs
 
 def fails(case, capsys, words):

@@ -30,7 +30,7 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 942ede9, with an empty HOME (the commits after it change only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `thd630`, `mismatch`, `steps`, `wake` and `wake63` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit b74fef9, with an empty HOME (the commits after it change only the README, `doc/`, the datasheet script's reading of a statistic row and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `thd630`, `mismatch`, `steps`, `wake` and `wake63` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
 
 | Row | Bench | Limit | Typical | Worst corner |
 |---|---|---|---|---|
@@ -44,10 +44,10 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit 942
 | thd_high_gain | thd | at most -40 dBc | -73.6 dBc | met (-47.0 dBc at slow) |
 | thd_low_gain | thd | at most -34 dBc | -46.4 dBc | met (-40.8 dBc at slow_cold) |
 | thd_low_gain_hot (project) | thd at fast, 85 C | at most -34 dBc | -36.93 dBc (fast, 85 C) | met; -34.15 dBc at ff, 1.08 V, 85 C, outside the run (`signoff sim signoff/harlev.toml thd --corner fast --at vdd=1.08 --at temp=85` on commit 9e12840; `doc/failure_vga_stage1_hot_thd.rst`) |
-| envelope_thd_low_gain_hot (project) | thd630, whole macro at 630 mVpp, fast, 1.08 V, 85 C | at most -34 dBc | -30.86 dBc (fast, 1.08 V, 85 C) | missed: the VGA's own margin, VCTRL ripple from the crest captures and the detectors' load on the input (listed; `signoff sim signoff/harlev.toml thd630 --corner fast --at vdd=1.08 --at temp=85`, not yet in a CI run) |
+| envelope_thd_low_gain_hot (project) | thd630, whole macro at 630 mVpp, fast, 1.08 V, 85 C | at most -34 dBc | -30.86 dBc (fast, 1.08 V, 85 C) | missed: the VGA's own margin, VCTRL ripple from the crest captures and the detectors' load on the input (listed; `doc/failure_vga_stage1_hot_thd.rst`) |
 | bandwidth | bw | at least 20 MHz | 26.0 MHz | met (23.1 MHz at slow) |
 | ready_envelope | wake | ±1 dB | +0.07 to +0.23 dB | met at all four at a crest release (+0.81 dB at slow_cold); not run at a zero-crossing release, where envelope misses (release_phase) |
-| ready_envelope_63 (project) | wake63, 63 mVpp, released on and between clock edges | ±1 dB | +0.19 to +0.20 dB | met at all four (-0.68 dB at fast; `signoff sim signoff/harlev.toml wake63`, not yet in a CI run) |
+| ready_envelope_63 (project) | wake63, 63 mVpp, released on and between clock edges | ±1 dB | +0.19 to +0.20 dB | met at all four (-0.68 dB at fast) |
 | ready_time | wake | at most 3.0 us | 2.63 to 2.78 us | met at all four (2.78 us) |
 | pd_current | pd, fast corner and 85 C, 630 mVpp at the inputs | at most 2 uA | 0.578 uA (fast, 85 C) | met |
 | active_current | active | at most 1.3 mA | 0.578 mA | met |
@@ -69,7 +69,7 @@ Every figure below comes from one whole `.ci/run` on a clean clone of commit 942
 | det_capture_160 (project) | peakdet | ±0.5 mV | +0.02 to +2.50 mV | missed at all four (+5.29 mV at slow) |
 | det_capture_630 (project) | peakdet | ±0.5 mV | +2.97 to +6.11 mV | missed at all four (-11.67 mV at slow) |
 | det_hold_hot (project) | peakdet at fast, 85 C | ±0.5 mV | 7.07 mV (fast, 85 C) | missed |
-| det_offset_40 (project) | detoff, 40 mismatch samples | at most 0.5 mV sigma | 2.46 mV sigma | missed (typ only; `signoff sim signoff/harlev.toml detoff --corner typ`, not yet in a CI run) |
+| det_offset_40 (project) | detoff, 40 mismatch samples | at most 0.5 mV sigma | 2.46 mV sigma | missed (typ only): the transconductors' mirrors and fold sources (listed; `doc/offset_budget.rst`) |
 | det_comp_hysteresis (project) | detsel | 1.5 to 6 mV | 3.15 mV | typ only |
 
 The detector rows release the detector at a crest and at a zero crossing of the input; the whole-macro benches release every refresh at a crest (`release_phase` in `signoff/pending`). The drawn cells' own configurations (`signoff run signoff/vga_stage1.toml` and `vga_stage2.toml`, the same CI run) pass DRC, LVS and their top-gain rows, with 66,604 and 111,270 um2 and 3.79 and 3.84 pF of extracted wiring. Each stage is drawn as its core with the common-mode loop open and a Metal5 strap that closes it. Stage 1's auxiliary unit is trimmed to the drawn main units' gain at 2 MHz, which couplings across their degeneration raise at low gain (`doc/failure_vga_envelope_slope.rst`). The error amplifier's offset is 1.49 mV sigma over 10 mismatch samples (`signoff sim signoff/harlev.toml erramp --corner typ --samples 10`), so that figure includes mismatch; the other offset figures include none. In the `mismatch` run the comparator picks the detector with the larger stored amplitude, so mismatch pulls the 40 mVpp envelope low (`doc/offset_budget.rst`). The detectors are the first cut's chargers with a unity buffer on every hold capacitor inside the loop, the trough's a two-stage amplifier (`doc/failure_det_trough_reset.rst`); the rebuilt detector of the plan, a slow integrating path and a wider-range OTA were tried and not taken (`doc/failure_det_loop_speed.rst`, `doc/failure_det_regulation.rst`), and a review of them closes `doc/design_review.rst`. With the two-stage trough buffer, `agc` reaches its power-down operating point at `slow_cold` only through ngspice's transient fallback, as does `wake`, which the sign-off run notes (`doc/failure_pd_operating_point.rst`).
@@ -113,7 +113,7 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 | `make datasheet` | writes `doc/datasheet.md` and its five plots (`doc/datasheet_*.png`) from the last whole sign-off run in `build/signoff/harlev/` and the model's `build/model/summary.json` (`scripts/datasheet.py`, which needs matplotlib); `SIM="FOLDER ..."` makes a preview from `signoff sim` folders instead, which shows no row as met |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit 942ede9, which the figures above come from, took 3651 s (61 minutes) on 8 cores and passed, while design simulations shared the machine, over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`); runs of 518f9da and 9e12840 took 3076 and 3068 s, and one of d44fd36 1952 s. `make model` and `make datasheet` then took under a minute each on that clone's run. `doc/model.rst` and its plots still come from the run of commit 9094a94, with earlier VGA cells and error amplifier; the datasheet's model figures come from the run of 942ede9.
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit b74fef9, which the figures above come from, took 3100 s (52 minutes) on 8 cores and passed, while two other workers' design simulations shared the machine, over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`); runs of 942ede9, 518f9da and 9e12840 took 3651, 3076 and 3068 s, and one of d44fd36 1952 s. `make model` and `make datasheet` then took under a minute each on that clone's run. `doc/model.rst` and its plots still come from the run of commit 9094a94, with earlier VGA cells and error amplifier; the datasheet's model figures come from the run of b74fef9.
 
 ## Layout of the repository
 
