@@ -62,3 +62,51 @@ Not built. The fold and mirror currents must fall towards the tail current
 and the mirror devices need about ten times their area, which puts a doublet
 near 0.4 MHz into the loop. Both wait on a compensation that does not use the
 cascode source.
+
+First-cut detector in the macro
+-------------------------------
+
+The detector in the macro stores A with 2.46 mV sigma over 40 mismatch samples
+(``det_offset_40``); its device-by-device shares are in ``offset_budget.rst``.
+There the transconductors' mirrors and fold sources run at 3 to 5 uA with a
+gm/ID near 8, the pair at 1.8 uA and 31, so their gm is 0.53 and 0.68 of the
+pair's. Source degeneration has no room: the fold sources keep about 0.30 V
+and the mirror 0.16 to 0.34 V at typ. The attempts below raise the tail, and
+with it the pair's gm, while the folds stay just above it. Figures from
+``signoff sim signoff/harlev.toml detoff --corner typ`` and ``peakdet`` at the
+four sign-off corners and at 85 C, and a scratch copy of the detector loops of
+``stability``, schematic, on the circuit of commit b74fef9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Why not taken
+   * - Every transconductor at a 5 uA tail and 6 uA folds, the charger and
+       discharger diodes and shunts narrowed to keep the loop gain (A1)
+     - ``det_offset_40`` 1.91 mV
+     - Crest margins fall (``slow_cold`` 10 nA 36.9 to 34.8 degrees, ``fast``
+       100 nA 44.5 to 42.3): at 1 to 10 nA the crest loop gain is the
+       transconductance over XSM's triode conductance, so a narrower diode
+       does not restore it. Trough margins fall at 100 nA too
+   * - The trough transconductors alone at a 5 uA tail and 6 uA folds
+       (fold/pair gm 0.58, mirror/pair 0.39), trough diode 0.8u and shunt
+       2.4u (C)
+     - ``det_offset_40`` 2.12 mV; every trough margin under 45 degrees rises
+       (``slow_cold`` 1 nA 27.3 to 33.7); ``det_hold_hot`` 7.07 to 6.75 mV
+     - ``det_capture_630`` at ``slow`` grows from -11.67 to -15.29 mV, as the
+       narrower diode gives the discharger less full-scale drive, and
+       ``det_capture_40`` at ``slow_cold`` from 1.450 to 1.528 dB
+   * - C with the diode at 0.7u, restoring the drive, and the shunt 2.7u (D)
+     - ``det_capture_630`` at ``slow`` -12.43 mV
+     - Trough margin at ``fast``, 100 nA, 42.3 to 40.3 degrees; ``slow_cold``
+       40 mVpp still 1.529 dB; ``fast`` 160 mVpp 5.12 to 5.91 mV
+
+Raising the tail 1.43 times and narrowing the diode by as much still raised
+the trough crossovers 12 to 17%; the cause was not found. Not fixed: the
+trough needs more large-signal drive without more loop gain at 100 nA, and
+the crest a transconductance that rises with XSM's gate conductance. A larger
+pair current alone, at the sizes that fit, takes the detector to about 1.9 mV,
+and ``det_offset_40`` stays in ``signoff/pending``.
