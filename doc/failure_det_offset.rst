@@ -69,7 +69,7 @@ First-cut detector in the macro
 The detector in the macro stores A with 2.46 mV sigma over 40 mismatch samples
 (``det_offset_40``); its device-by-device shares are in ``offset_budget.rst``.
 There the transconductors' mirrors and fold sources run at 3 to 5 uA with a
-gm/ID near 8, the pair at 1.8 uA and 31, so their gm is 0.53 and 0.68 of the
+gm/ID near 8, the pair at 1.8 uA and 31, so their gm is 0.54 and 0.68 of the
 pair's. Source degeneration has no room: the fold sources keep about 0.30 V
 and the mirror 0.16 to 0.34 V at typ. The attempts below raise the tail, and
 with it the pair's gm, while the folds stay just above it. Figures from
