@@ -33,7 +33,7 @@ bottom, are:
 Row    Devices                                                Beside the row
 =====  =====================================================  =====================
 1      power-down footers ``XMF*``                            --
-2      sinks ``XMS*``, turned by 90 degrees                   --
+2      sinks ``XMS*``, turned by 90 degrees                   a ptap strip above
 3      degeneration switches ``XMD*``                         --
 4      degeneration resistors ``XRD*``                        --
 5      floor resistors ``XRF*``                               ladder and common-mode
@@ -51,7 +51,14 @@ so the main and auxiliary halves share one centroid. The switch and degeneration
 groups keep each unit's branches together and mirror them for units 2 and 3. Each group has
 a dummy at both ends: one finger of the row's device on VSS (VDDA in the bleed row), or a
 copy of the end resistor with both ends on VSS. A ptap strip runs under every NMOS row, and
-an ntap strip lies in the bleed row's NWell; both go to their rail trunk at the left edge.
+an ntap strip lies in the bleed row's NWell; all go to their rail trunk at the left edge.
+
+The kit's latch-up rules (LU.a and LU.b) hold every part of a MOS's Activ within 20 um of a
+tie. The sinks, turned, stand 34 um tall, so their row has a second ptap strip between the
+devices and their channel, and no part of their Activ lies more than 18.5 um from a strip.
+The script adds such a strip to any NMOS row whose devices stand more than ``TAP_REACH``
+(19 um) above the strip under them, and stops if a row is too tall for two strips or is a
+PMOS row out of its ntap's reach.
 
 The degeneration nets (each unit's two source nets and the two ends of every switch) keep
 two empty tracks and two empty columns from any degeneration net of the other side (P or N)

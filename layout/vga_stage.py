@@ -35,6 +35,7 @@ BEND_TOLERANCE = 0.009  # Magic's length against the schematic's, under signoff'
 JOG = 0.90              # room beside a straight resistor for its far end's stub
 RES_PS = 0.18           # PCell poly space between legs
 TAP_H = 0.50
+TAP_REACH = 19.0        # tap to farthest device edge: the kit's latch-up rules allow 20 um
 ROW_GAP = 1.2           # between a channel and the tap or devices above it
 MIN_LENGTH = 0.50       # of a wire with its ends, for the 0.144 um2 metal area
 
@@ -550,11 +551,17 @@ def build(cell):
     row_y, track_y, taps = [], [], []
     for (kind, items, _), (spans, assign, count) in zip(placed, channels):
         if kind in "np":
-            taps.append((kind, y + (1.0 if kind == "p" else 0.0)))
+            taps.append((kind, y + (1.0 if kind == "p" else 0.0), items))
             y += TAP_H + (2.0 if kind == "p" else ROW_GAP)
         row_y.append(y)
         height = max(item.height for _, item in items)
         y += height + ROW_GAP
+        # Add a ptap strip above NMOS that stand out of reach of the strip under them
+        if kind in "np" and height + ROW_GAP > TAP_REACH:
+            if kind == "p" or height + 2 * ROW_GAP > 2 * TAP_REACH:
+                raise SystemExit(f"{cell}: row of {height:.1f} um out of its taps' reach")
+            taps.append((kind, y, items))
+            y += TAP_H + ROW_GAP
         track_y.append({net: y + number * PITCH for net, number in assign.items()})
         y += count * PITCH + ROW_GAP
     top_y = y
@@ -576,7 +583,7 @@ def build(cell):
             canvas.box(NWELL, x1, row_y[row] - 3.2, x2, row_y[row] + max(i.height for _, i in items) + 0.2)
 
     # taps: ptap in the substrate, ntap in the bleed well, each joined to its rail at the left
-    for (kind, ty), (rkind, items, _) in zip(taps, [p for p in placed if p[0] in "np"]):
+    for kind, ty, items in taps:
         x1 = min(px for px, _ in items)
         x2 = max(px + item.width for px, item in items)
         canvas.box(ACTIV, x1, ty, x2, ty + TAP_H)
