@@ -105,7 +105,9 @@ Results
 The checks come from ``signoff run signoff/vga_stage1.toml`` and ``signoff run
 signoff/vga_stage2.toml`` on commit 981de40, each ending in ``SIGNOFF PASS``. With the
 degeneration rule above (commit e285ce7) both pass again, the cells measure 172.3 x 377.3 um
-(64,994 um2) and 258.2 x 399.0 um (103,013 um2), with 3,659 and 3,823 fF of wiring, and the top gain at ``slow`` is 12.81 and 12.76 dB; the table below
+(64,994 um2) and 258.2 x 399.0 um (103,013 um2), with 3,659 and 3,823 fF of wiring, and the top gain at ``slow`` is 12.81 and 12.76 dB. With the
+sink row's second ptap strip, the CI run of commit 91bfd14 gives 66,897 and 111,738 um2, 3,808 and 3,855 fF and
+12.81 and 12.77 dB, and both configurations end in ``SIGNOFF PASS``; the table below
 keeps the figures of 981de40. DRC is the
 kit's KLayout deck on one thread, LVS is Magic and netgen, and the wiring capacitance is
 Magic's (``parasitics = "c"``).

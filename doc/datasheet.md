@@ -1,6 +1,6 @@
 # HARLEV datasheet
 
-This file was made by `make datasheet` (`scripts/datasheet.py`) at commit 121c753, from the sign-off run in `build/signoff/harlev` of 2026-12-26 06:44 UTC (signoff 1.6c, verdict OPEN). The 46 inputs that the run's report lists equal that commit's files. Model figures come from `build/model/summary.json` (model, typ corner, parameters from `build/signoff/harlev/spec/model/typ/model_params.json`). Edit the generator, not this file.
+This file was made by `make datasheet` (`scripts/datasheet.py`) at commit 91bfd14 with uncommitted changes, from the sign-off run in `build/signoff/harlev` of 2026-12-26 19:11 UTC (signoff 1.6c, verdict OPEN). The 46 inputs that the run's report lists equal that commit's files. Model figures come from `build/model/summary.json` (model, typ corner, parameters from `build/signoff/harlev/spec/model/typ/model_params.json`). Edit the generator, not this file.
 
 ## Design
 
@@ -63,24 +63,24 @@ Each cell gives the least and greatest figure at that corner, and whether all of
 
 | Row | Bench | Limit | typ | slow | slow_cold | fast | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| regulation_typ | agc | 356.5 to 448.8 mVpp | 401.1, met | not asked | not asked | not asked | met | extracted stages |
-| regulation | agc | 356.5 to 448.8 mVpp | 401.1, met | 422, met | 393.9, met | 376.1, met | met | extracted stages |
-| envelope | envelope | -1 to 1 dB | -0.12 to 0.38, met | -0.49 to 0.56, met | -0.63 to 0.57, met | -0.92 to 0.27, met | met at a crest release; missed at a zero-crossing release (release_phase) | extracted stages |
-| envelope_mismatch | mismatch | -2 to 2 dB | -2.29 to 0.75 (10 samples), missed | not asked | not asked | not asked | pending | extracted stages |
+| regulation_typ | agc | 356.5 to 448.8 mVpp | 401.2, met | not asked | not asked | not asked | met | extracted stages |
+| regulation | agc | 356.5 to 448.8 mVpp | 401.2, met | 422.1, met | 394.1, met | 376.2, met | met | extracted stages |
+| envelope | envelope | -1 to 1 dB | -0.12 to 0.38, met | -0.49 to 0.57, met | -0.63 to 0.57, met | -0.92 to 0.28, met | met at a crest release; missed at a zero-crossing release (release_phase) | extracted stages |
+| envelope_mismatch | mismatch | -2 to 2 dB | -2.84 to 0.73 (10 samples), missed | not asked | not asked | not asked | pending | extracted stages |
 | settle_down | steps | at most 2.5 us | 1, met | 1, met | 1, met | 1, met | met, counted in whole 500 ns periods, for a down step 275 ns after a detector reset ends only | extracted stages |
 | settle_up | steps | at most 600 ns | 500, met | 500, met | 500, met | 500, met | met | extracted stages |
-| thd_high_gain | thd | at most -40 dBc | -73.59, met | -47.03, met | -67.16, met | -66.58, met | met | extracted stages |
-| thd_low_gain | thd | at most -34 dBc | -46.44, met | -47.76, met | -40.82, met | -41.92, met | met | extracted stages |
-| bandwidth | bw | at least 20 MHz | 25.96, met | 23.09, met | 25.89, met | 30.51, met | met | extracted stages |
-| ready_envelope | wake | -1 to 1 dB | 0.07 to 0.23, met | -0.51 to 0.57, met | 0.00 to 0.81, met | -0.13 to 0.00, met | met at a crest release; not run at a zero-crossing release, where envelope misses (release_phase) | extracted stages |
+| thd_high_gain | thd | at most -40 dBc | -73.58, met | -47.03, met | -67.14, met | -66.58, met | met | extracted stages |
+| thd_low_gain | thd | at most -34 dBc | -46.43, met | -47.74, met | -40.82, met | -41.91, met | met | extracted stages |
+| bandwidth | bw | at least 20 MHz | 26, met | 23.1, met | 25.96, met | 30.59, met | met | extracted stages |
+| ready_envelope | wake | -1 to 1 dB | 0.08 to 0.23, met | -0.51 to 0.57, met | 0.01 to 0.82, met | -0.13 to -0.00, met | met at a crest release; not run at a zero-crossing release, where envelope misses (release_phase) | extracted stages |
 | ready_time | wake | at most 3 us | 2.627 to 2.777, met | 2.627 to 2.777, met | 2.627 to 2.777, met | 2.627 to 2.777, met | met | extracted stages |
-| pd_current | pd | at most 2 uA | not asked | not asked | not asked | 0.5781 (temp=85), met | met | extracted stages |
+| pd_current | pd | at most 2 uA | not asked | not asked | not asked | 0.5782 (temp=85), met | met | extracted stages |
 | active_current | active | at most 1.3 mA | 0.5782, met | not asked | not asked | not asked | met | extracted stages |
 | stage_span_low | stage | at most -4 dB | -9.44 to -6.38, met | -10.10 to -6.26, met | -8.82 to -5.83, met | -8.96 to -6.14, met | met | extracted stages |
 | stage_span_high | stage | at least 12 dB | 13.78 to 14.09, met | 12.79 to 12.81, met | 15.06 to 15.13, met | 14.90 to 15.29, met | met | extracted stages |
 | noise | noise | at most 20 nV/rtHz | 27.56, missed | 26.87, missed | 33.39, missed | 26.25, missed | missed (stretch) | extracted stages |
 | stability | stability | at least 45 deg | not measured | not measured | not measured | not measured | pending, not measured | extracted stages |
-| model_agreement | model | -0.5 to 0.5 dB | 0.01, met | not asked | not asked | not asked | met | model against extracted stages |
+| model_agreement | model | -0.5 to 0.5 dB | 0.00, met | not asked | not asked | not asked | met | model against extracted stages |
 | seq_bench | seq | at most 0 | 0, met | not asked | not asked | not asked | met | RTL (Icarus) |
 | seq_reset | seq | at most 0 | 0, met | not asked | not asked | not asked | met | RTL (Icarus) |
 | flow_setup | flow | at least 0 ns | 9.066, met | not asked | not asked | not asked | met | RTL, routed (OpenROAD) |
@@ -93,17 +93,17 @@ Each cell gives the least and greatest figure at that corner, and whether all of
 | det_hold_hot | peakdet | -0.5 to 0.5 mV | not asked | not asked | not asked | 7.068 (temp=85), missed | pending | schematic |
 | det_offset_40 | detoff | at most 0.5 mV | 2.457 (sigma of 40 samples), missed | not asked | not asked | not asked | pending | schematic |
 | det_comp_hysteresis | detsel | 1.5 to 6 mV | 3.148, met | not asked | not asked | not asked | met | schematic |
-| envelope_thd_high_gain | envelope | at most -40 dBc | -42.51, met | -40.33, met | -55.76, met | -52.29, met | met | extracted stages |
-| envelope_thd_low_gain | envelope | at most -34 dBc | -45.27, met | -39.61, met | -38.25, met | -41.18, met | met | extracted stages |
+| envelope_thd_high_gain | envelope | at most -40 dBc | -42.53, met | -40.36, met | -55.76, met | -52.18, met | met | extracted stages |
+| envelope_thd_low_gain | envelope | at most -34 dBc | -45.25, met | -39.60, met | -38.25, met | -41.18, met | met | extracted stages |
 | envelope_40_hot | hold40 | -1 to 1 dB | -1.33 to -1.18 (temp=85 vdd=1.08, temp=85 vdd=1.2, temp=85 vdd=1.32), missed | not asked | not asked | -2.80 to -2.56 (temp=85 vdd=1.08, temp=85 vdd=1.2, temp=85 vdd=1.32), missed | pending | extracted stages |
-| ready_envelope_63 | wake63 | -1 to 1 dB | 0.19 to 0.20, met | 0.12 to 0.14, met | -0.33 to -0.32, met | -0.68 to -0.65, met | met | extracted stages |
-| settle_up_crest | steps | at most 600 ns | 316.9 to 328.8, met | 351.5 to 572, met | 426.4 to 477.3, met | 339.5 to 393, met | met | extracted stages |
+| ready_envelope_63 | wake63 | -1 to 1 dB | 0.20 to 0.20, met | 0.12 to 0.14, met | -0.33 to -0.30, met | -0.68 to -0.66, met | met | extracted stages |
+| settle_up_crest | steps | at most 600 ns | 316.7 to 328.2, met | 351.3 to 572.7, met | 427.7 to 477.5, met | 339.4 to 390.9, met | met | extracted stages |
 | erramp_pair_match | erramp | 0.99 to 1.01 | 0.998 to 1.002 (10 samples), met | not asked | not asked | not asked | met | schematic |
 | erramp_linear | erramp | at least 0.8 ratio | 0.9622, met | 0.9594, met | 0.977, met | 0.9658, met | met | schematic |
-| thd_400 | thd | at most -34 dBc | -54.33, met | -42.18, met | -55.43, met | -52.76, met | met | extracted stages |
-| thd_250 | thd | at most -34 dBc | -42.76, met | -40.79, met | -54.05, met | -45.17, met | met | extracted stages |
-| thd_low_gain_hot | thd | at most -34 dBc | not asked | not asked | not asked | -36.93 (temp=85), met | met | extracted stages |
-| envelope_thd_low_gain_hot | thd630 | at most -34 dBc | not asked | not asked | not asked | -30.86 (temp=85 vdd=1.08), missed | pending | extracted stages |
+| thd_400 | thd | at most -34 dBc | -54.34, met | -42.16, met | -55.43, met | -52.77, met | met | extracted stages |
+| thd_250 | thd | at most -34 dBc | -42.76, met | -40.77, met | -54.04, met | -45.17, met | met | extracted stages |
+| thd_low_gain_hot | thd | at most -34 dBc | not asked | not asked | not asked | -36.91 (temp=85), met | met | extracted stages |
+| envelope_thd_low_gain_hot | thd630 | at most -34 dBc | not asked | not asked | not asked | -30.85 (temp=85 vdd=1.08), missed | pending | extracted stages |
 
 | Row | Figure | What it is |
 |---|---|---|
@@ -170,23 +170,23 @@ These come from the model at the typ corner, not from transistors.
 
 ![Envelope error against input level](datasheet_envelope.png)
 
-Envelope error against input level at typ, slow, slow_cold, fast, each level's worst period over its last 1 us (extracted stages), with the model's sweep. Made by `make datasheet`, run of 2026-12-26 06:44 UTC, commit 121c753.
+Envelope error against input level at typ, slow, slow_cold, fast, each level's worst period over its last 1 us (extracted stages), with the model's sweep. Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
 
 ![Step responses](datasheet_steps.png)
 
-Output after -20 and +20 dB steps at typ, slow, slow_cold, fast, from the steps bench's waveforms (extracted stages). Made by `make datasheet`, run of 2026-12-26 06:44 UTC, commit 121c753.
+Output after -20 and +20 dB steps at typ, slow, slow_cold, fast, from the steps bench's waveforms (extracted stages). Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
 
 ![Stage gain law](datasheet_gain_law.png)
 
-Gain of each VGA stage over VCTRL at typ, slow, slow_cold, fast, from the stage bench (extracted stages). Made by `make datasheet`, run of 2026-12-26 06:44 UTC, commit 121c753.
+Gain of each VGA stage over VCTRL at typ, slow, slow_cold, fast, from the stage bench (extracted stages). Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
 
 ![Distortion against input level](datasheet_thd.png)
 
-Main VGA THD at 400 mVpp out at the gain that regulates each input level, at typ, slow, slow_cold, fast (extracted stages), the envelope bench's closed-loop THD, and the model's spectra. Made by `make datasheet`, run of 2026-12-26 06:44 UTC, commit 121c753.
+Main VGA THD at 400 mVpp out at the gain that regulates each input level, at typ, slow, slow_cold, fast (extracted stages), the envelope bench's closed-loop THD, and the model's spectra. Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
 
 ![VGA stage cells](datasheet_layout.png)
 
-The two VGA stage cells as drawn (layout), which every bench simulates extracted, from `doc/vga_stage1_layout.png` and `doc/vga_stage2_layout.png`. Made by `make datasheet`, run of 2026-12-26 06:44 UTC, commit 121c753.
+The two VGA stage cells as drawn (layout), which every bench simulates extracted, from `doc/vga_stage1_layout.png` and `doc/vga_stage2_layout.png`. Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
 
 ## Open items
 
@@ -195,7 +195,7 @@ These are the rows of `signoff/pending` when the datasheet was made.
 | Item | Reason |
 |---|---|
 | harlev:spec:stability | the bench fails where a detector loop does not regulate: the crest and trough loops at 1 uA and 4 uA do not hold PK and TR within the bench's bound of IN at any corner, nor the crest loop at 1 nA at slow (the current-output loop's static error; a slow integrating path regulated within 0.1 mV but broke agc's power-down operating point and the 40 mVpp THD, doc/failure_det_regulation.rst, and the review in doc/design_review.rst finds that the rows need slew and a flat response at 2 MHz rather than static regulation at 4 uA). Of the loops that regulate, these keep less than 45 degrees: at slow_cold the crest loop at 10 and 100 nA (36.9, 41.9) and the trough loop at 1, 10 and 100 nA and 1 uA (27.3, 35.7, 34.9, 43.2); at fast the crest loop at 100 nA (44.5) and the trough loop at 10 nA (36.9); at typ the trough loop at 100 nA (44.1). The gain loop keeps 49.4 degrees (630 mVpp, fast) to 82.9 (signoff sim stability and a copy of its gain-loop section at the four corners, commit ee62e16), VRST 62.8 to 85.1, the common-mode loops on the extracted cores 65.4 to 84.1 (CI runs of commits 59ff1a2 and 28f5fa3, extracted stages; doc/failure_det_trough_reset.rst) |
-| harlev:spec:envelope_mismatch | -2.29 dB at 40 mVpp in sample 4 of 10 (limit ±2 dB; 40 values from -2.29 to +0.75 dB, CI run of commit 9e12840): a detector's stored-amplitude offset sets the gain at 40 mVpp, and the offset budget finds about 1.8 mV sigma in that path against 0.8 mV (offset_budget). Sample 4's two periods read -2.27 and -2.24 dB with the error amplifier of f1503a9 and -2.29 and -2.22 dB with that of ee62e16 (signoff sim mismatch --samples 4, side by side): their mean stays at -2.26 dB while they spread apart, which fits a faster gain loop that follows each detector's stored amplitude more closely. Stage 1's step devices of commit fe83844 changed every sample's draw; the samples before it read -1.86 to +0.78 dB (doc/offset_budget.rst, doc/failure_vga_stage1_hot_thd.rst, doc/failure_settle_up_phase.rst) |
+| harlev:spec:envelope_mismatch | -2.84 dB at 40 mVpp in sample 7 of 10 (limit ±2 dB; 40 values from -2.84 to +0.73 dB, CI run of commit 91bfd14): a detector's stored-amplitude offset sets the gain at 40 mVpp, and the offset budget finds about 1.8 mV sigma in that path against 0.8 mV (offset_budget). The ptap strips of 91bfd14 reorder the extracted stages' devices, and the samples' draws changed with them: the CI run of 121c753 read -2.29 to +0.75 dB, worst in sample 4, and the runs before commit fe83844 -1.86 to +0.78 dB (doc/offset_budget.rst, doc/failure_vga_stage1_hot_thd.rst, doc/failure_settle_up_phase.rst) |
 | harlev:spec:det_offset_40 | 2.46 mV sigma over 40 mismatch samples at typ (limit 0.5 mV, the detector's share of the 0.8 mV budget of doc/offset_budget.rst; detector 1 of the same runs 2.14 mV, values -3.45 to +6.74 mV; signoff sim signoff/harlev.toml detoff --corner typ, schematic detector): the detector alone is three times the whole path's budget and larger than the auxiliary unit's 1.8 mV. A device-by-device sweep gives 2.64 mV at capture: the transconductors' mirrors (1.97 mV) and fold sources (1.38 mV) carry 83% of the variance, as their gm is 0.54 and 0.68 of the pair's in hold, and larger devices alone reach about 1.15 mV at most (doc/offset_budget.rst). A 5 uA tail in every transconductor reads 1.91 mV but costs crest and trough margins; in the trough ones alone 2.12 mV, but det_capture_630 at slow grows to -15.29 mV; neither is taken (doc/failure_det_offset.rst) |
 | harlev:spec:envelope_40_hot | -2.80 dB at fast, 85 C and 1.08 V (-2.66 and -2.58 dB at 1.2 and 1.32 V) and -1.33 to -1.18 dB at typ and 85 C, 40 mVpp (limit ±1 dB; signoff sim hold40, extracted stages, on the circuit of commit 518f9da): each detector's stored amplitude grows through its hold, as the chargers pass nanoamperes in hold at 85 C (det_hold_hot), and the comparator passes the detector that has held longer. Hard-off cuts of the crest (a release tripped by the output cascode's current) and of the trough (a regulated-cascode output mirror) met the row at fast (+0.10 to +0.15 dB) but read +1.30 dB at typ and 85 C, +1.40 dB at typ and 27 C and +1.90 dB at slow, as each crest and trough then waits for its gate to leave the rail; each alone grew listed capture figures. The best crest and trough cuts found since meet it (-0.18 to +0.77 dB) but read +0.89 to +1.11 dB at slow and +0.94 to +1.07 dB at slow_cold on hold40, and the crest cut's park turns off by a leakage balance; neither is taken (doc/failure_det_hold_hot.rst) |
 | harlev:spec:envelope_thd_low_gain_hot | -30.86 dBc at fast, 1.08 V and 85 C, 630 mVpp, closed loop (limit -34 dBc; signoff sim thd630 --corner fast --at vdd=1.08 --at temp=85, extracted stages, on the circuit of commit 518f9da): the main VGA alone reads -34.15 dBc there (thd_low_gain_hot at 1.08 V), and the macro adds two parts. With both detectors fed from an ideal copy of the source the same deck reads -31.54 dBc, so their nonlinear load on INP and INN behind the 500 ohm source costs about 0.7 dB. With VCTRL held at its closed-loop mean (0.336 V) it reads -32.29 dBc, and -32.76 dBc at 0.330 V, where the output is 400 mVpp: VCTRL ripples 14.5 mV peak to peak, 5.3 mV at 2 MHz and 2.8 mV at 4 MHz, because each detector's crest capture at 630 mVpp takes about four crests at 1.08 V (the transconductor's output bottoms near 0.41 V and the charger gate reaches only 0.5 to 0.8 V), so the mux passes a stored amplitude that climbs from 285 to 310 mV between resets (det_capture_630). Scratch decks of thd630, not kept. A local gate for the crest transconductors' cascodes completes the capture in two crests and reads -33.50 dBc, but grows det_capture_40 (2.18 dB), det_hold_40 (2.19 dB) and det_hold_hot (7.71 mV) and loses the crest loop's crossover at 4 uA at slow, so it is not taken (doc/failure_vga_stage1_hot_thd.rst) |
@@ -213,4 +213,4 @@ These are the rows of `signoff/pending` when the datasheet was made.
 | vga_ff_wcs | fast process with wcs passives, 1.2 V, 27 C (stage crossing run, extracted): stage 2's lowest gain is -1.61 dB (limit -4) (doc/design_review.rst, crossings) |
 | det_crossings | peakdet at the crossings (schematic detector, commit 7e49696): capture at 40 mVpp +1.2 mV at slow with 0.85 V, +8.1 mV at slow_cold with 0.75 V (TR 1.9 mV under VRST after the reset) and +7.6 mV at fast, 85 C, 1.08 V; hold growth up to 18.8 mV at 630 mVpp (doc/design_review.rst, crossings) |
 | release_phase | the macro benches release every refresh at a crest of the input, because benches/sources.inc locks the 2 MHz tone to the 4 MHz clock; with the tone shifted 90 degrees, so that each refresh ends at a zero crossing, envelope reads -1.19 dB at typ and -1.52 dB at slow at 40 mVpp against +0.23 and -0.49 dB (limit 1 dB; signoff sim envelope --corner typ and slow on commit 9e12840 with that one change, extracted stages; -1.1858 and -1.5214 dB, where the error amplifier of f1503a9 gives -1.1830 and -1.5153 side by side, so the faster gain loop adds 0.003 and 0.006 dB): the detector loop's peaking stores 2.5 mV too much after a zero-crossing release (det_capture_40); peakdet releases at both phases, the macro benches do not yet |
-| ci_time | .ci/run took 2145 s on a clean clone of commit 121c753 with the machine to itself, 3100 s on one of b74fef9 and 3651 s on one of 942ede9 while other design simulations shared the machine, 3076 s on one of 518f9da and 3068 s on one of 9e12840 (1952 s on one of d44fd36, 1918 s on one of 28f5fa3), on 8 cores, against the 30 minutes that CI aims at: the spec benches took 1973 s in that run (2931 s in the run of b74fef9, 3462 s in that of 942ede9), with wake (18 to 30 minutes a corner) and stability (9 to 19) the longest runs. agc at typ took 551 s with the error amplifier of f1503a9 and 541 s with that of 9e12840, run side by side, so the new cell does not slow the benches |
+| ci_time | .ci/run took 1902 s on a clean clone of commit 91bfd14 and 2145 s on one of 121c753 with the machine to itself, 3100 s on one of b74fef9 and 3651 s on one of 942ede9 while other design simulations shared the machine, 3076 s on one of 518f9da and 3068 s on one of 9e12840 (1952 s on one of d44fd36, 1918 s on one of 28f5fa3), on 8 cores, against the 30 minutes that CI aims at: the spec benches took 1755 s in the run of 91bfd14 (1973 s in that of 121c753, 2931 s in the run of b74fef9, 3462 s in that of 942ede9), with wake (18 to 30 minutes a corner) and stability (9 to 19) the longest runs. agc at typ took 551 s with the error amplifier of f1503a9 and 541 s with that of 9e12840, run side by side, so the new cell does not slow the benches |
