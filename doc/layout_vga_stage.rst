@@ -55,7 +55,9 @@ an ntap strip lies in the bleed row's NWell; all go to their rail trunk at the l
 
 The kit's latch-up rules (LU.a and LU.b) hold every part of a MOS's Activ within 20 um of a
 tie. The sinks, turned, stand 34 um tall, so their row has a second ptap strip between the
-devices and their channel, and no part of their Activ lies more than 18.5 um from a strip.
+devices and their channel. In the drawn stages of commit 91bfd14 (``make layout``, measured
+on the GDS with KLayout region operations, not a sign-off check) no part of their Activ lies
+more than 18.5 um from a strip.
 The script adds such a strip to any NMOS row whose devices stand more than ``TAP_REACH``
 (19 um) above the strip under them, and stops if a row is too tall for two strips or is a
 PMOS row out of its ntap's reach.
