@@ -30,7 +30,7 @@ Two ping-pong detectors store the crest and the trough of the input, each on a h
 
 ## Results at the typical corner
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 91bfd14, with an empty HOME (the commits after it change only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `thd630`, `mismatch`, `steps`, `wake` and `wake63` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 34da6d4, with an empty HOME (the commits after it change only the README, `doc/` and the pending list's text), whose `signoff run signoff/harlev.toml` ran every bench at its corners and ended in SIGNOFF OPEN: every row that failed is on the pending list. `doc/datasheet.md` gives every row at every corner from the same run. The two VGA stage cells are drawn (`doc/layout_vga_stage.rst`) and every bench simulates their extracted netlists (capacitance only); every other block is its schematic, with junction areas and estimated wire loads. `agc`, `pd` and `active` run the sequencer as kit-cell transistors; `envelope`, `hold40`, `thd630`, `mismatch`, `steps`, `wake` and `wake63` run its RTL in Icarus through `d_cosim`, with kit cells driving RST0, RST1 and READY. The typical corner is tt, 1.2 V, 27 C. The worst corner is given where a row misses elsewhere, or its least margin where it is met.
 
 | Row | Bench | Limit | Typical | Worst corner |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ You need ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3.11 wit
 | `make datasheet` | writes `doc/datasheet.md` and its five plots (`doc/datasheet_*.png`) from the last whole sign-off run in `build/signoff/harlev/` and the model's `build/model/summary.json` (`scripts/datasheet.py`, which needs matplotlib); `SIM="FOLDER ..."` makes a preview from `signoff sim` folders instead, which shows no row as met |
 | `make test` | runs the pytest suite, then `signoff run` on `signoff/harlev.toml`, `signoff/vga_stage1.toml` and `signoff/vga_stage2.toml` |
 
-On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit 91bfd14, which the figures above come from, took 1902 s (32 minutes) on 8 cores with the machine to itself and passed, over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`); a run of 121c753 took 2145 s, also alone, and one of 942ede9 3651 s while other simulations shared the machine. `make model` and `make datasheet` then took under a minute each on that clone's run. `doc/model.rst` and its plots still come from the run of commit 9094a94, with earlier VGA cells and error amplifier; the datasheet's model figures come from the run of 91bfd14.
+On a fresh machine, `make typ` and `make test` each install the Python package and build what they need. `.ci/run` does all of it from nothing, prints the pending list and its elapsed time. Its run on a clean clone of commit 34da6d4, which the figures above come from, took 1955 s (33 minutes) on 8 cores with the machine to itself and passed, over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`); a run of 91bfd14, whose layout and benches are the same and whose figures match, took 1902 s and one of 121c753 2145 s, also alone, and one of 942ede9 3651 s while other simulations shared the machine. `make model` and `make datasheet` then took under a minute each on that clone's run. `doc/model.rst` and its plots still come from the run of commit 9094a94, with earlier VGA cells and error amplifier; the datasheet's model figures come from the run of 34da6d4.
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # HARLEV datasheet
 
-This file was made by `make datasheet` (`scripts/datasheet.py`) at commit 91bfd14 with uncommitted changes, from the sign-off run in `build/signoff/harlev` of 2026-12-26 19:11 UTC (signoff 1.6c, verdict OPEN). The 46 inputs that the run's report lists equal that commit's files. Model figures come from `build/model/summary.json` (model, typ corner, parameters from `build/signoff/harlev/spec/model/typ/model_params.json`). Edit the generator, not this file.
+This file was made by `make datasheet` (`scripts/datasheet.py`) at commit 34da6d4, from the sign-off run in `build/signoff/harlev` of 2026-12-26 19:58 UTC (signoff 1.6c, verdict OPEN). The 46 inputs that the run's report lists equal that commit's files. Model figures come from `build/model/summary.json` (model, typ corner, parameters from `build/signoff/harlev/spec/model/typ/model_params.json`). Edit the generator, not this file.
 
 ## Design
 
@@ -170,23 +170,23 @@ These come from the model at the typ corner, not from transistors.
 
 ![Envelope error against input level](datasheet_envelope.png)
 
-Envelope error against input level at typ, slow, slow_cold, fast, each level's worst period over its last 1 us (extracted stages), with the model's sweep. Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
+Envelope error against input level at typ, slow, slow_cold, fast, each level's worst period over its last 1 us (extracted stages), with the model's sweep. Made by `make datasheet`, run of 2026-12-26 19:58 UTC, commit 34da6d4.
 
 ![Step responses](datasheet_steps.png)
 
-Output after -20 and +20 dB steps at typ, slow, slow_cold, fast, from the steps bench's waveforms (extracted stages). Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
+Output after -20 and +20 dB steps at typ, slow, slow_cold, fast, from the steps bench's waveforms (extracted stages). Made by `make datasheet`, run of 2026-12-26 19:58 UTC, commit 34da6d4.
 
 ![Stage gain law](datasheet_gain_law.png)
 
-Gain of each VGA stage over VCTRL at typ, slow, slow_cold, fast, from the stage bench (extracted stages). Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
+Gain of each VGA stage over VCTRL at typ, slow, slow_cold, fast, from the stage bench (extracted stages). Made by `make datasheet`, run of 2026-12-26 19:58 UTC, commit 34da6d4.
 
 ![Distortion against input level](datasheet_thd.png)
 
-Main VGA THD at 400 mVpp out at the gain that regulates each input level, at typ, slow, slow_cold, fast (extracted stages), the envelope bench's closed-loop THD, and the model's spectra. Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
+Main VGA THD at 400 mVpp out at the gain that regulates each input level, at typ, slow, slow_cold, fast (extracted stages), the envelope bench's closed-loop THD, and the model's spectra. Made by `make datasheet`, run of 2026-12-26 19:58 UTC, commit 34da6d4.
 
 ![VGA stage cells](datasheet_layout.png)
 
-The two VGA stage cells as drawn (layout), which every bench simulates extracted, from `doc/vga_stage1_layout.png` and `doc/vga_stage2_layout.png`. Made by `make datasheet`, run of 2026-12-26 19:11 UTC, commit 91bfd14 with uncommitted changes.
+The two VGA stage cells as drawn (layout), which every bench simulates extracted, from `doc/vga_stage1_layout.png` and `doc/vga_stage2_layout.png`. Made by `make datasheet`, run of 2026-12-26 19:58 UTC, commit 34da6d4.
 
 ## Open items
 
@@ -213,4 +213,4 @@ These are the rows of `signoff/pending` when the datasheet was made.
 | vga_ff_wcs | fast process with wcs passives, 1.2 V, 27 C (stage crossing run, extracted): stage 2's lowest gain is -1.61 dB (limit -4) (doc/design_review.rst, crossings) |
 | det_crossings | peakdet at the crossings (schematic detector, commit 7e49696): capture at 40 mVpp +1.2 mV at slow with 0.85 V, +8.1 mV at slow_cold with 0.75 V (TR 1.9 mV under VRST after the reset) and +7.6 mV at fast, 85 C, 1.08 V; hold growth up to 18.8 mV at 630 mVpp (doc/design_review.rst, crossings) |
 | release_phase | the macro benches release every refresh at a crest of the input, because benches/sources.inc locks the 2 MHz tone to the 4 MHz clock; with the tone shifted 90 degrees, so that each refresh ends at a zero crossing, envelope reads -1.19 dB at typ and -1.52 dB at slow at 40 mVpp against +0.23 and -0.49 dB (limit 1 dB; signoff sim envelope --corner typ and slow on commit 9e12840 with that one change, extracted stages; -1.1858 and -1.5214 dB, where the error amplifier of f1503a9 gives -1.1830 and -1.5153 side by side, so the faster gain loop adds 0.003 and 0.006 dB): the detector loop's peaking stores 2.5 mV too much after a zero-crossing release (det_capture_40); peakdet releases at both phases, the macro benches do not yet |
-| ci_time | .ci/run took 1902 s on a clean clone of commit 91bfd14 and 2145 s on one of 121c753 with the machine to itself, 3100 s on one of b74fef9 and 3651 s on one of 942ede9 while other design simulations shared the machine, 3076 s on one of 518f9da and 3068 s on one of 9e12840 (1952 s on one of d44fd36, 1918 s on one of 28f5fa3), on 8 cores, against the 30 minutes that CI aims at: the spec benches took 1755 s in the run of 91bfd14 (1973 s in that of 121c753, 2931 s in the run of b74fef9, 3462 s in that of 942ede9), with wake (18 to 30 minutes a corner) and stability (9 to 19) the longest runs. agc at typ took 551 s with the error amplifier of f1503a9 and 541 s with that of 9e12840, run side by side, so the new cell does not slow the benches |
+| ci_time | .ci/run took 1955 s on a clean clone of commit 34da6d4, 1902 s on one of 91bfd14 and 2145 s on one of 121c753 with the machine to itself, 3100 s on one of b74fef9 and 3651 s on one of 942ede9 while other design simulations shared the machine, 3076 s on one of 518f9da and 3068 s on one of 9e12840 (1952 s on one of d44fd36, 1918 s on one of 28f5fa3), on 8 cores, against the 30 minutes that CI aims at: the spec benches took 1789 s in the run of 34da6d4 (1755 s in that of 91bfd14, 1973 s in that of 121c753, 2931 s in the run of b74fef9, 3462 s in that of 942ede9), with wake (18 to 30 minutes a corner) and stability (9 to 19) the longest runs. agc at typ took 551 s with the error amplifier of f1503a9 and 541 s with that of 9e12840, run side by side, so the new cell does not slow the benches |
